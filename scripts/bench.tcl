@@ -30,7 +30,7 @@ proc bench_trim {} {
 
 # HD3 of the differential output
 proc bench_hd3 {} {
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
     ladder::say "HD3 transient at code $code"
     set deck [ladder::write_deck hd3 [ladder::compose hd3 $code "" {} [ladder::hint $hints $code]]]
     ladder::run_spice $deck
@@ -44,7 +44,7 @@ proc bench_hd3 {} {
 
 # Supply rejection at the trimmed code
 proc bench_psrr {} {
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
     ladder::say "PSRR at code $code"
     set deck [ladder::write_deck psrr [ladder::compose psrr $code "" {} [ladder::hint $hints $code]]]
     set values [ladder::values [ladder::run_spice $deck]]
@@ -54,7 +54,7 @@ proc bench_psrr {} {
 
 # Output noise at the trimmed code
 proc bench_noise {} {
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
     ladder::say "noise at code $code"
     set deck [ladder::write_deck noise [ladder::compose noise $code "" {} [ladder::hint $hints $code]]]
     set values [ladder::values [ladder::run_spice $deck]]
@@ -71,7 +71,7 @@ proc bench_noise {} {
 
 # Power at the trimmed code
 proc bench_power {} {
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
     ladder::say "power at code $code"
     set deck [ladder::write_deck power [ladder::compose power $code "" {} [ladder::hint $hints $code]]]
     set values [ladder::values [ladder::run_spice $deck]]
@@ -81,7 +81,7 @@ proc bench_power {} {
 
 # Settling from the supply ramp
 proc bench_startup {} {
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
     ladder::say "start-up at code $code"
     set deck [ladder::write_deck startup [ladder::compose startup $code]]
     ladder::run_spice $deck
@@ -146,7 +146,7 @@ proc bench_cmfb {} {
 # Each selection is shifted in, given time to settle, and then compared over whole periods of the
 # 18 MHz tone, where the five nodes differ in amplitude and phase.
 proc bench_system {} {
-    set code [lindex [ladder::trimmed_code] 0]
+    set code [lindex [ladder::search_code] 0]
     set period 100e-9
     set step 0.93e-6
     set first 2.2e-6

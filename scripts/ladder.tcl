@@ -430,6 +430,118 @@ proc ladder::trimmed_code {} {
     return [list $code $table $hints]
 }
 
+# Successive-approximation search for the trimmed code
+# measure is a command prefix that returns the cutoff in MHz at a code. Bits are set from the top
+# while the cutoff stays at or below the target, and the result's two neighbours are measured too.
+# Returns the chosen code, the cutoffs by code in the order measured, and whether the search can be
+# trusted: its points rise with the code and the chosen cutoff lies within tolerance of the target.
+proc ladder::sar_search {measure target tolerance_pct codes} {
+    set bits [expr {int(round(log($codes) / log(2)))}]
+    if {$codes < 4 || (1 << $bits) != $codes} {
+        error "a search needs a power of two of at least 4 codes, not $codes"
+    }
+    set seen [dict create]
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set cutoff [ladder::search_measure $measure $trial seen]
+        if {$cutoff <= $target} {
+            set code $trial
+        }
+    }
+
+    # Measure both neighbours and take the nearest of the three
+    set candidates {}
+    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$neighbour >= 0 && $neighbour < $codes} {
+            ladder::search_measure $measure $neighbour seen
+            lappend candidates $neighbour
+        }
+    }
+    set chosen [lindex $candidates 0]
+    foreach candidate $candidates {
+        if {abs([dict get $seen $candidate] - $target) < abs([dict get $seen $chosen] - $target)} {
+            set chosen $candidate
+        }
+    }
+
+    # Trust only a rising set of points and a cutoff near the target
+    set ordered {}
+    foreach visited [lsort -integer [dict keys $seen]] {
+        lappend ordered [dict get $seen $visited]
+    }
+    set error_pct [expr {100.0 * abs([dict get $seen $chosen] - $target) / $target}]
+    set trusted [expr {[ladder::monotonic $ordered] && $error_pct <= $tolerance_pct}]
+    return [list $chosen $seen $trusted]
+}
+
+# Measure one code once
+proc ladder::search_measure {measure code seenName} {
+    upvar 1 $seenName seen
+    if {![dict exists $seen $code]} {
+        set cutoff [{*}$measure $code]
+        if {![string is double -strict $cutoff] || $cutoff <= 0} {
+            error "cutoff '$cutoff' at code $code is not a positive number"
+        }
+        dict set seen $code $cutoff
+    }
+    return [dict get $seen $code]
+}
+
+# One point of the search on the filter
+# Each code starts from the node voltages of the nearest code already found.
+proc ladder::search_point {code} {
+    variable search_rows
+    variable search_hints
+    if {![dict size $search_hints]} {
+        set hint [ladder::first_hint $code]
+    } else {
+        set from [ladder::nearest_found $search_hints $code]
+        set hint [ladder::hint $search_hints $from $code]
+    }
+    lassign [ladder::sweep_point $code $hint] f3db atten raw
+    dict set search_rows $code [list $f3db $atten]
+    dict set search_hints $code $raw
+    ladder::say [format "code %2d: cutoff %.3f MHz, %.1f dB at 60 MHz" $code [expr {$f3db / 1e6}] $atten]
+    return [expr {$f3db / 1e6}]
+}
+
+# The found code nearest another
+proc ladder::nearest_found {hints code} {
+    set best ""
+    foreach found [dict keys $hints] {
+        if {$best eq "" || abs($found - $code) < abs($best - $code)} {
+            set best $found
+        }
+    }
+    if {$best eq ""} {
+        error "no code has been found yet"
+    }
+    return $best
+}
+
+# Trimmed code by search, or by the whole sweep where the search cannot be trusted
+# Returns the code, a dict of cutoff and attenuation by code, and a dict of node voltage files by code.
+proc ladder::search_code {} {
+    variable target_mhz
+    variable codes
+    variable search_rows [dict create]
+    variable search_hints [dict create]
+    ladder::say "trim search over $codes codes"
+    lassign [ladder::sar_search ladder::search_point $target_mhz 1.5 $codes] code seen trusted
+    if {!$trusted} {
+        ladder::say "search points [lsort -integer -stride 2 -index 0 $seen] are not rising or miss the target by more than 1.5 %, so every code is swept"
+        lassign [ladder::trimmed_code] code table hints
+        set rows [dict create]
+        for {set index 0} {$index < $codes} {incr index} {
+            dict set rows $index [lindex $table $index]
+        }
+        return [list $code $rows $hints]
+    }
+    ladder::say [format "trimmed code %d by search, cutoff %.3f MHz" $code [dict get $seen $code]]
+    return [list $code $search_rows $search_hints]
+}
+
 # Read a table written by wrdata
 # Every row repeats the scale before each vector, so only the first scale is kept.
 proc ladder::read_wrdata {path count} {

@@ -74,6 +74,53 @@ check "steps of one code fail" {ladder::step_max_pct {10}} error
 check "monotonic" {ladder::monotonic {1 2 3}} 1
 check "not monotonic" {ladder::monotonic {1 3 2}} 0
 
+puts "trim search"
+# Table lookup standing in for the filter, counting its calls
+proc table_cutoff {table code} {
+    incr ::table_calls
+    return [lindex $table $code]
+}
+set rising {}
+set falling {}
+set bit3 {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend rising [expr {15.0 * pow(1.022, $code)}]
+    lappend falling [expr {27.0 * pow(1.022, -$code)}]
+    lappend bit3 [expr {15.0 * pow(1.022, $code ^ 8)}]
+}
+set table_calls 0
+lassign [ladder::sar_search [list table_cutoff $rising] 20.0 1.5 32] code seen trusted
+check "search finds the code nearest 20 MHz" {set code} [ladder::nearest_code $rising 20.0]
+check "search is trusted on a rising table" {set trusted} 1
+check "search starts at the middle code" {lindex [dict keys $seen] 0} 16
+check "search measures seven codes at most" {expr {$table_calls <= 7}} 1
+check "search measures both neighbours" {expr {[dict exists $seen [expr {$code - 1}]] && [dict exists $seen [expr {$code + 1}]]}} 1
+lassign [ladder::sar_search [list table_cutoff $rising] 25.0 1.5 32] code seen trusted
+check "search into the upper half" {set code} [ladder::nearest_code $rising 25.0]
+lassign [ladder::sar_search [list table_cutoff $rising] 14.0 1.5 32] code seen trusted
+check "target below code 0 gives code 0" {set code} 0
+check "target below code 0 is not trusted" {set trusted} 0
+lassign [ladder::sar_search [list table_cutoff $rising] 40.0 1.5 32] code seen trusted
+check "target above code 31 gives code 31" {set code} 31
+lassign [ladder::sar_search [list table_cutoff $bit3] 20.0 1.5 32] code seen trusted
+check "inverted bit 3 misleads the search to code 15" {set code} 15
+check "inverted bit 3 search is not trusted" {set trusted} 0
+check "inverted bit 3 sweep finds code 5" {ladder::nearest_code $bit3 20.0} 5
+lassign [ladder::sar_search [list table_cutoff $falling] 20.0 1.5 32] code seen trusted
+check "falling table is not trusted" {set trusted} 0
+set dip $rising
+lset dip 14 [lindex $rising 10]
+lassign [ladder::sar_search [list table_cutoff $dip] 20.0 1.5 32] code seen trusted
+check "a point out of order is not trusted" {list $code $trusted} {13 0}
+set garbled $rising
+lset garbled 8 nan?
+check "garbled cutoff fails the search" {ladder::sar_search [list table_cutoff $garbled] 20.0 1.5 32} error
+check "zero cutoff fails the search" {ladder::sar_search [list table_cutoff [lreplace $rising 16 16 0.0]] 20.0 1.5 32} error
+check "codes not a power of two fail" {ladder::sar_search [list table_cutoff $rising] 20.0 1.5 30} error
+check "nearest found code" {ladder::nearest_found {16 a 8 b 12 c} 10} 8
+check "nearest found code, other order" {ladder::nearest_found {12 c 8 b 16 a} 13} 12
+check "nearest of none fails" {ladder::nearest_found {} 10} error
+
 puts "operating-point hints"
 set folder [file join [ladder::run_dir] tests]
 file mkdir $folder
