@@ -98,6 +98,47 @@ proc bench_startup {} {
     figure settle_us [expr {$worst * 1e6}]
 }
 
+# Start-up with the register never reset
+# The register's shadow comes up selecting node 3, so its gates join node 3 to the 2 pF bus wires
+# from the start. The cutoff at the trimmed code is then taken again with that load.
+proc bench_reset_high {} {
+    lassign [ladder::search_code] code rows hints
+    set select "esel2 sel_drive2 0 vddl 0 1"
+    set text [ladder::compose startup $code]
+    if {[string first "vsel2 sel_drive2 0 0" $text] < 0} {
+        error "the start-up deck has no select source for node 3"
+    }
+    set text [string map [list "vsel2 sel_drive2 0 0" $select] $text]
+    ladder::say "start-up at code $code with node 3 on the bus"
+    set deck [ladder::write_deck reset_high $text]
+    ladder::run_spice $deck
+    set columns [ladder::read_wrdata [file join [file dirname $deck] startup.data] 6]
+    set times [lindex $columns 0]
+    set worst [ladder::settle_time $times [lindex $columns 1] 0.01 1]
+    foreach index {2 3 4 5 6} {
+        set worst [expr {max($worst, [ladder::settle_time $times [lindex $columns $index] 0.010])}]
+    }
+
+    # Cutoff with node 3 on the bus
+    set idle [ladder::slurp [file join $ladder::root benches idle.inc]]
+    set idle [string map [list "vsel2 sel_drive2 0 0" $select] $idle]
+    set dir [ladder::run_dir]
+    set raw [file join $dir selected.ic]
+    set text [ladder::compose sweep $code "" {} [ladder::hint $hints $code]]
+    set text [string map [list ".include [file join $ladder::root benches idle.inc]" $idle @hint_out@ $raw @response_out@ [file join $dir selected.data]] $text]
+    if {[string first $select $text] < 0} {
+        error "the sweep deck has no select source for node 3"
+    }
+    set values [ladder::values [ladder::run_spice [ladder::write_deck selected $text]]]
+    set loaded [expr {[ladder::need $values sweep_f3db] / 1e6}]
+    set free [expr {[lindex [dict get $rows $code] 0] / 1e6}]
+    figure code $code
+    figure settle_us [expr {$worst * 1e6}]
+    figure f3db_free_mhz $free
+    figure f3db_node3_on_bus_mhz $loaded
+    figure detune_pct [expr {100.0 * ($loaded - $free) / $free}]
+}
+
 # CMFB phase margin in every loop
 # Each code runs in its own deck, so that its operating point starts from its own hint.
 proc bench_cmfb {} {
@@ -240,7 +281,7 @@ proc bench_system {} {
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands bench_$bench] eq ""} {
-    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system"
+    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system|reset_high"
     exit 2
 }
 if {[catch {bench_$bench} message]} {
