@@ -20,7 +20,7 @@ vtrimb0 trimb0 0 {(1-bit0)*vdd}
 * one OTA and a CMFB with the node held at VCM
 xota vcm vcm outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 ota
-xcmfb outp outn vcm vcmfb vbn vdda 0 cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc vdda 0 cmfb
 eoutp outp 0 vcm 0 1
 eoutn outn 0 vcm 0 1
 

@@ -11,7 +11,7 @@ xforward ap an outp outn vcmfb vbn vbnc vbpc
 xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
-xcmfb outp outn vcm vcmfb vbn vdda vss cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
 * C3, 6.37 pF per side: 0.3 pF of parasitics, 2 pF grounded and a 2.03 pF crossed floating pair
 * The grounded share sets the CMFB loop's dominant pole. With every capacitor floating the

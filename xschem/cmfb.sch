@@ -9,6 +9,7 @@ C {ipin.sym} -1100 -660 0 0 {name=p2 lab=senn}
 C {ipin.sym} -1100 -620 0 0 {name=p3 lab=vcm}
 C {opin.sym} -1100 -580 0 0 {name=p4 lab=vcmfb}
 C {ipin.sym} -1100 -540 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -1100 -520 0 0 {name=p8 lab=vbpc}
 C {iopin.sym} -1100 -500 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -1100 -460 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MDR l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -19,14 +20,10 @@ C {lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=vdda}
 T {diode: 2/3 of an OTA load at the same density} -260 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MCR l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l5 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} -320 -450 0 0 {name=l6 sig_type=std_logic lab=ref_shift}
+C {lab_pin.sym} -320 -450 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -280 -420 0 0 {name=l7 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -450 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {cascode: 2/3 of the OTA cascode} -260 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -280 -330 0 0 {name=RSR w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -280 -360 0 0 {name=l9 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} -280 -300 0 0 {name=l10 sig_type=std_logic lab=ref_shift}
-T {level shift 0.45 V at 73 uA, sets the diode Vsd near the OTA load Vsd} -260 -320 0 0 0.2 0.2 {}
+T {cascode: 2/3 of the OTA cascode, gate on vbpc as in the OTA, so the diode runs at the OTA load Vsd at every code} -260 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MDS l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 -600 0 0 {name=l12 sig_type=std_logic lab=sense_top}
@@ -35,38 +32,34 @@ C {lab_pin.sym} 320 -600 0 0 {name=l14 sig_type=std_logic lab=vdda}
 T {sense side copy of the diode} 340 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -450 0 0 {name=MCS l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l15 sig_type=std_logic lab=sense_mid}
-C {lab_pin.sym} 280 -450 0 0 {name=l16 sig_type=std_logic lab=sense_shift}
+C {lab_pin.sym} 280 -450 0 0 {name=l16 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -420 0 0 {name=l17 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 320 -450 0 0 {name=l18 sig_type=std_logic lab=vdda}
 T {sense side copy of the cascode} 340 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 -330 0 0 {name=RSS w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 -360 0 0 {name=l19 sig_type=std_logic lab=sense_top}
-C {lab_pin.sym} 320 -300 0 0 {name=l20 sig_type=std_logic lab=sense_shift}
-T {level shift as on the reference side} 340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 -150 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -680 -180 0 0 {name=l21 sig_type=std_logic lab=sense_shift}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -150 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 -180 0 0 {name=l21 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} -720 -150 0 0 {name=l22 sig_type=std_logic lab=senp}
 C {lab_pin.sym} -680 -120 0 0 {name=l23 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -680 -150 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {sense, one bias core unit} -660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -350 -150 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -330 -180 0 0 {name=l25 sig_type=std_logic lab=ref_shift}
+T {sense, one bias core unit at the OTA input density, so the tails sit at the OTA tail Vds} -660 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 -150 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -330 -180 0 0 {name=l25 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -370 -150 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -330 -120 0 0 {name=l27 sig_type=std_logic lab=source2}
 C {lab_pin.sym} -330 -150 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {reference, one bias core unit} -310 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 50 -150 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 70 -180 0 0 {name=l29 sig_type=std_logic lab=sense_shift}
+T {reference, as the sense devices} -310 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 -150 0 0 {name=M3 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 70 -180 0 0 {name=l29 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 30 -150 0 0 {name=l30 sig_type=std_logic lab=senn}
 C {lab_pin.sym} 70 -120 0 0 {name=l31 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 70 -150 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sense, one bias core unit} 90 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -180 0 0 {name=l33 sig_type=std_logic lab=ref_shift}
+T {sense, one bias core unit at the OTA input density, so the tails sit at the OTA tail Vds} 90 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -180 0 0 {name=l33 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 380 -150 0 0 {name=l34 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -120 0 0 {name=l35 sig_type=std_logic lab=source4}
 C {lab_pin.sym} 420 -150 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {reference, one bias core unit} 440 -140 0 0 0.2 0.2 {}
+T {reference, as the sense devices} 440 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -520 -60 0 0 {name=RD1 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -520 -90 0 0 {name=l37 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -520 -30 0 0 {name=l38 sig_type=std_logic lab=source2}
