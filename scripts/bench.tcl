@@ -99,42 +99,102 @@ proc bench_startup {} {
 }
 
 # CMFB phase margin in every loop
-# Each code runs in its own deck, so that its operating point starts from its own hint.
+# Each code runs in its own deck, which starts from the trimmed code's node voltages. The deck
+# gives every node's common mode, a common-mode step on every node, and every loop's gain with
+# that loop broken alone and the other four closed.
 proc bench_cmfb {} {
+    set nets $ladder::node_nets
+    set start 0.3e-6
+    set spacing 0.5e-6
+    set current 5e-6
+    set stop [expr {$start + [llength $nets] * $spacing}]
     lassign [ladder::trimmed_code] code table hints
-    set swaps {}
+
+    # Probe every loop and step every node
+    set swaps [ladder::probe_swaps]
     set params {}
     for {set node 1} {$node <= 5} {incr node} {
-        set path [file join $ladder::root spice integrator$node.spice]
-        set probed [ladder::write_deck integrator${node}_probed [ladder::tian_probe [ladder::slurp $path] integrator$node $node]]
-        dict set swaps integrator$node.spice $probed
         lappend params "tian_v_$node=0 tian_i_$node=0"
     }
+    set steps [ladder::step_sources $nets $start $spacing $current]
+
     set margins {}
-    set phases {}
+    set errors {}
+    set faults {}
     foreach setting [list $code 0 31] label {trimmed code0 code31} {
+        set errors_lines {}
+        set cm_names {}
+        set node 1
+        foreach pair $nets {
+            lassign $pair plus minus
+            lappend errors_lines "let cm_error_$node = 1000 * ((v($plus) + v($minus)) / 2 - v(vcm))"
+            lappend errors_lines "echo \"cm_error_mv_node${node}_$label = \$&cm_error_$node\""
+            lappend cm_names "cm$node"
+            incr node
+        }
+        set data [file join [ladder::run_dir] step_$label.data]
+        set step_lines {}
+        set node 1
+        foreach pair $nets {
+            lassign $pair plus minus
+            lappend step_lines "let cm$node = (v($plus) + v($minus)) / 2"
+            incr node
+        }
+        lappend step_lines "wrdata $data [join $cm_names { }]"
         set control {}
         for {set node 1} {$node <= 5} {incr node} {
             lappend control [ladder::tian_control $node xdut.xnode$node.vcmfb_drive xdut.xnode$node.vcmfb v.xdut.xnode$node.vtian node${node}_$label]
         }
-        set text [ladder::compose cmfb $setting ".param [join $params { }]" $swaps [ladder::hint $hints $setting]]
-        set text [string map [list "* tian control" [join $control \n]] $text]
-        ladder::say "Tian probes in five CMFB loops at code $setting"
+        set text [ladder::compose cmfb $setting ".param [join $params { }]" $swaps [ladder::hint $hints $code $setting]]
+        set text [string map [list \
+            "* step sources" $steps \
+            "* common-mode errors" [join $errors_lines \n] \
+            "* step data" [join $step_lines \n] \
+            "* tian control" [join $control \n] \
+            @stop@ $stop] $text]
+        ladder::say "common modes, steps and five CMFB loops at code $setting"
         set values [ladder::values [ladder::run_spice [ladder::write_deck cmfb_$label $text]]]
+
+        # Read the common-mode errors
+        for {set node 1} {$node <= 5} {incr node} {
+            set name cm_error_mv_node${node}_$label
+            dict set errors $name [ladder::need $values $name]
+            figure $name [dict get $errors $name]
+        }
+
+        # Judge each node's own step
+        set columns [ladder::read_wrdata $data 5]
+        set times [lindex $columns 0]
+        for {set node 1} {$node <= 5} {incr node} {
+            set from [expr {$start + ($node - 1) * $spacing}]
+            set response [ladder::step_response $times [lindex $columns $node] $from [expr {$from + $spacing}]]
+            set name node${node}_$label
+            figure step_mv_$name [expr {1e3 * [dict get $response step]}]
+            figure step_overshoot_pct_$name [dict get $response overshoot_pct]
+            figure step_decay_$name [dict get $response decay]
+            figure step_ripple_pct_$name [dict get $response ripple_pct]
+            set fault [ladder::step_fault $response 1 50e-6]
+            if {$fault ne ""} {
+                ladder::say "node $node at code $setting does not settle: $fault"
+                lappend faults $name
+            }
+        }
+
+        # Read every loop's margin at crossover
         for {set node 1} {$node <= 5} {incr node} {
             set name node${node}_$label
-            dict set margins $name [ladder::need $values pm_$name]
-            dict set phases $name [ladder::need $values dc_phase_$name]
-            figure pm_$name [dict get $margins $name]
+            set margin [ladder::phase_diff [ladder::need $values pm_$name] 0]
+            dict set margins $name $margin
+            figure pm_$name $margin
             figure dc_gain_$name [ladder::need $values dc_gain_$name]
         }
     }
 
-    # Refuse a margin where the loop gain is not positive at low frequency
-    # A margin read from such a loop means nothing, so the worst figure is withheld.
-    set undecided [ladder::negative_loops $phases]
-    if {[llength $undecided]} {
-        error "loop gain is negative at 10 kHz in [join $undecided {, }], so no phase margin is given"
+    lassign [ladder::worst_abs $errors] where error
+    ladder::say "largest common-mode error at $where"
+    figure cm_error_max_mv [expr {abs($error)}]
+    if {[llength $faults]} {
+        error "the common-mode step does not settle at [join $faults {, }], so no phase margin is given"
     }
     lassign [ladder::worst_min $margins] where worst
     ladder::say "worst loop $where"

@@ -8,6 +8,9 @@ namespace eval ladder {
     # Core current probe and the bias copy's mirror ratio
     variable core_current "@n.xdut.xbias.xm1.nsg13_hv_nmos\[ids\]"
     variable mirror_ratio 1.0
+
+    # Both sides of every ladder node, node 1 first
+    variable node_nets {{xdut.n1p xdut.n1n} {xdut.n2p xdut.n2n} {xdut.n3p xdut.n3n} {xdut.n4p xdut.n4n} {outp outn}}
 }
 
 # Report progress on stderr
@@ -776,16 +779,139 @@ proc ladder::thermal_ratio {density ohms celsius} {
     return [expr {$density / sqrt(4 * 1.380649e-23 * ($celsius + 273.15) * $ohms)}]
 }
 
-# Loops whose gain is not positive at low frequency
-proc ladder::negative_loops {phases} {
-    set found {}
-    dict for {name phase} $phases {
-        if {![string is double -strict $phase]} {
-            error "loop phase of $name is '$phase', not a number"
+# Probed copies of the five ladder levels
+# Returns a dict from each level's file name to a copy with a loop-gain probe in its CMFB loop. Every
+# reading of integrator text for the probe happens here.
+proc ladder::probe_swaps {} {
+    variable root
+    set swaps [dict create]
+    for {set node 1} {$node <= 5} {incr node} {
+        set path [file join $root spice integrator$node.spice]
+        set probed [ladder::tian_probe [ladder::slurp $path] integrator$node $node]
+        dict set swaps integrator$node.spice [ladder::write_deck integrator${node}_probed $probed]
+    }
+    return $swaps
+}
+
+# Current steps into both sides of every node
+# Node k's step starts at start plus k-1 spacings and stays on, so each node is watched alone
+# for one spacing after its own step.
+proc ladder::step_sources {nets start spacing current {edge 1e-9}} {
+    if {$spacing <= $edge || $start <= 0} {
+        error "steps need a positive start and a spacing longer than their edge"
+    }
+    set lines {}
+    set node 1
+    foreach pair $nets {
+        set time [expr {$start + ($node - 1) * $spacing}]
+        foreach net $pair side {p n} {
+            lappend lines [format "istep%d%s 0 %s dc 0 pwl(0 0 %.6g 0 %.6g %.6g)" $node $side $net $time [expr {$time + $edge}] $current]
         }
-        if {abs([ladder::phase_diff $phase 0]) > 90} {
-            lappend found $name
+        incr node
+    }
+    return [join $lines \n]
+}
+
+# Common-mode step response of one node
+# The step is the mean over the last fifth of the window less the last sample before it. Overshoot is
+# the largest excursion past that final value in the step's direction, as percent of the step, and
+# decay is the largest excursion back past it after that peak over the overshoot, which is
+# exp(-pi zeta / sqrt(1 - zeta^2)) for a complex pair of damping ratio zeta. Decay is left at 0
+# where the overshoot is below a tenth of the step, because a pair with a damping ratio below 0.4
+# overshoots by more than a quarter. Ripple is the span of the last two fifths of the window, as
+# percent of the step.
+proc ladder::step_response {times samples start stop} {
+    if {[llength $times] != [llength $samples]} {
+        error "a step response needs matched times and samples"
+    }
+    if {[lindex $times 0] >= $start || [lindex $times end] < $stop * (1 - 1e-9)} {
+        error [format "samples run from %g to %g s, not over the step at %g to %g s" [lindex $times 0] [lindex $times end] $start $stop]
+    }
+    set span [expr {$stop - $start}]
+    set before {}
+    set inside {}
+    set tail {}
+    foreach time $times value $samples {
+        if {$time < $start} {
+            set before $value
+        } elseif {$time <= $stop} {
+            lappend inside $value
+            if {$time >= $stop - 0.4 * $span} {
+                lappend tail $value
+            }
         }
     }
-    return $found
+    if {[llength $inside] < 20 || [llength $tail] < 8} {
+        error "too few samples in the step window $start to $stop s"
+    }
+    set final [ladder::window_mean $times $samples [expr {$stop - 0.2 * $span}] [expr {0.2 * $span}]]
+    set step [expr {$final - $before}]
+    if {$step == 0} {
+        return [dict create step 0.0 overshoot_pct Inf decay Inf ripple_pct Inf]
+    }
+
+    # Find the peak, then the largest swing back after it
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set peak 0.0
+    set back 0.0
+    foreach value $inside {
+        set excursion [expr {$sign * ($value - $final)}]
+        if {$excursion > $peak} {
+            set peak $excursion
+            set back 0.0
+        } else {
+            set back [expr {max($back, -$excursion)}]
+        }
+    }
+    set decay [expr {$peak > 0.1 * abs($step) ? $back / $peak : 0.0}]
+    set ripple [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+    return [dict create step $step \
+        overshoot_pct [expr {100.0 * $peak / abs($step)}] \
+        decay $decay \
+        ripple_pct [expr {100.0 * $ripple / abs($step)}]]
+}
+
+# Judge a step response
+# Returns an empty string for a settled node, else the reason. A sustained or growing oscillation
+# leaves more than 1 % ripple at the window's end, and a complex pair with a damping ratio below 0.4
+# swings back by more than a quarter of its overshoot. A step against the injected current, or too
+# small to read, fails as well. Overshoot alone is not judged, because the injected current sees the
+# loop's zero as well as its poles.
+proc ladder::step_fault {response direction least} {
+    foreach name {step overshoot_pct decay ripple_pct} {
+        if {![dict exists $response $name] || ![string is double -strict [dict get $response $name]]} {
+            error "step response has no number for $name"
+        }
+    }
+    set step [dict get $response step]
+    if {$step * $direction <= 0} {
+        return [format "the common mode moved %.3g mV against the injected current" [expr {$step * 1e3}]]
+    }
+    if {abs($step) < $least} {
+        return [format "the step of %.3g mV is too small to judge" [expr {$step * 1e3}]]
+    }
+    if {[dict get $response ripple_pct] > 1} {
+        return [format "%.1f %% ripple at the end of the window, so it has not settled" [dict get $response ripple_pct]]
+    }
+    if {[dict get $response decay] > 0.25} {
+        return [format "it swings back by %.2f of its overshoot, so it is poorly damped" [dict get $response decay]]
+    }
+    return ""
+}
+
+# Largest magnitude of a set of named figures
+proc ladder::worst_abs {figures} {
+    if {![dict size $figures]} {
+        error "no figures to pick the worst from"
+    }
+    set worst {}
+    dict for {name value} $figures {
+        if {![string is double -strict $value]} {
+            error "figure $name is '$value', not a number"
+        }
+        if {$worst eq "" || abs($value) > abs([lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
 }

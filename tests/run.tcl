@@ -162,9 +162,6 @@ check "worst margin, other order" {ladder::worst_min {node3 70.1 node2 48.5 node
 check "garbled margin fails" {ladder::worst_min {node1 62.0 node2 none}} error
 check "no margins fail" {ladder::worst_min {}} error
 
-check "loop with positive gain" {ladder::negative_loops {node1 -0.3 node5 359.5}} {}
-check "loop with negative gain" {ladder::negative_loops {node1 -0.3 node2 -177.7 node3 181.0}} {node2 node3}
-check "garbled loop phase fails" {ladder::negative_loops {node1 nan?}} error
 
 puts "data files"
 set handle [open [file join $folder good.data] w]
@@ -194,6 +191,92 @@ catch {set margin [dict get [ladder::values [ladder::run_spice $path]] pm_loop]}
 check "phase margin of a known loop" {set margin} 19.93 0.3
 catch {set dc [dict get [ladder::values [ladder::slurp [file rootname $path].log]] dc_gain_loop]}
 check "loop gain of a known loop at 10 kHz" {set dc} [expr {99 / hypot(1, 0.1)}] 0.05
+
+puts "common-mode steps"
+set probes [ladder::probe_swaps]
+check "five levels probed" {dict size $probes} 5
+check "node 3 probe in its own copy" {regexp {vtian vcmfb vcmfb_drive dc 0 ac \{tian_v_3\}} [ladder::slurp [dict get $probes integrator3.spice]]} 1
+set sources [split [ladder::step_sources {{xdut.n1p xdut.n1n} {outp outn}} 0.3e-6 0.5e-6 5e-6] \n]
+check "two sides of two nodes" {llength $sources} 4
+check "first node steps at the start" {lindex $sources 1} "istep1n 0 xdut.n1n dc 0 pwl(0 0 3e-07 0 3.01e-07 5e-06)"
+check "second node one spacing later" {lindex $sources 2} "istep2p 0 outp dc 0 pwl(0 0 8e-07 0 8.01e-07 5e-06)"
+check "spacing shorter than the edge fails" {ladder::step_sources {{a b}} 0.3e-6 0.5e-9 5e-6} error
+
+# Second-order step of 10 mV from 1.7 V at 0.1 us, 20 MHz natural frequency
+proc stepped {zeta {size 0.01} {extra {}}} {
+    set times {}
+    set values {}
+    set omega [expr {2 * acos(-1) * 20e6}]
+    for {set index 0} {$index <= 1200} {incr index} {
+        set time [expr {$index * 0.5e-9}]
+        set value 1.7
+        if {$time > 0.1e-6} {
+            set t [expr {$time - 0.1e-6}]
+            if {$zeta >= 1} {
+                set response [expr {1 - exp(-$omega * $t) * (1 + $omega * $t)}]
+            } else {
+                set damped [expr {$omega * sqrt(1 - $zeta * $zeta)}]
+                set response [expr {1 - exp(-$zeta * $omega * $t) * (cos($damped * $t) + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $t))}]
+            }
+            set value [expr {1.7 + $size * $response}]
+            foreach {amplitude rate} $extra {
+                set value [expr {$value + $size * $amplitude * exp($rate * $t) * sin(2 * acos(-1) * 9e6 * $t)}]
+            }
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+lassign [stepped 1.0] times values
+set response [ladder::step_response $times $values 0.1e-6 0.6e-6]
+check "step of a critically damped node" {dict get $response step} 0.01 1e-5
+check "no overshoot when critically damped" {dict get $response overshoot_pct} 0.0 0.1
+check "critically damped node settles" {ladder::step_fault $response 1 50e-6} ""
+lassign [stepped 0.2] times values
+set response [ladder::step_response $times $values 0.1e-6 0.6e-6]
+check "overshoot at a damping of 0.2" {dict get $response overshoot_pct} [expr {100 * exp(-acos(-1) * 0.2 / sqrt(1 - 0.04))}] 1.0
+check "decay at a damping of 0.2" {dict get $response decay} [expr {exp(-acos(-1) * 0.2 / sqrt(1 - 0.04))}] 0.01
+check "damping of 0.2 fails" {string match "*poorly damped*" [ladder::step_fault $response 1 50e-6]} 1
+lassign [stepped 0.35] times values
+check "damping of 0.35 fails" {string match "*poorly damped*" [ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6]} 1
+lassign [stepped 0.45] times values
+check "damping of 0.45 settles" {ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6} ""
+lassign [stepped 0.6] times values
+check "damping of 0.6 settles" {ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6} ""
+
+# Real poles and a zero: 45 % overshoot and no swing back
+set times {}
+set values {}
+for {set index 0} {$index <= 1200} {incr index} {
+    set time [expr {$index * 0.5e-9}]
+    set x [expr {max(0.0, $time - 0.1e-6) * 2 * acos(-1) * 20e6}]
+    lappend times $time
+    lappend values [expr {1.7 + ($time > 0.1e-6 ? 0.01 * (1 + exp(-$x) * (2 * $x - 1)) : 0)}]
+}
+set response [ladder::step_response $times $values 0.1e-6 0.6e-6]
+check "overshoot of real poles and a zero" {dict get $response overshoot_pct} [expr {200 * exp(-1.5)}] 0.5
+check "real poles and a zero settle" {ladder::step_fault $response 1 50e-6} ""
+lassign [stepped 0.6 -0.01] times values
+set response [ladder::step_response $times $values 0.1e-6 0.6e-6]
+check "falling step" {dict get $response step} -0.01 1e-5
+check "falling step against the current fails" {string match "*against*" [ladder::step_fault $response 1 50e-6]} 1
+check "falling step with the current settles" {ladder::step_fault $response -1 50e-6} ""
+lassign [stepped 1.0 0.01 {0.2 0}] times values
+check "sustained oscillation fails" {string match "*not settled*" [ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6]} 1
+lassign [stepped 1.0 0.01 {0.008 0}] times values
+check "small sustained oscillation fails" {string match "*not settled*" [ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6]} 1
+lassign [stepped 1.0 0.01 {0.01 1e7}] times values
+check "growing oscillation fails" {string match "*not settled*" [ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6]} 1
+lassign [stepped 1.0 20e-6] times values
+check "a step too small to read fails" {string match "*too small*" [ladder::step_fault [ladder::step_response $times $values 0.1e-6 0.6e-6] 1 50e-6]} 1
+check "window past the samples fails" {ladder::step_response $times $values 0.1e-6 0.7e-6} error
+check "window from the first sample fails" {ladder::step_response $times $values 0 0.5e-6} error
+check "garbled response fails" {ladder::step_fault {step 0.01 overshoot_pct 3 decay none ripple_pct 1} 1 50e-6} error
+check "response without decay fails" {ladder::step_fault {step 0.01 overshoot_pct 3 ripple_pct 1} 1 50e-6} error
+check "largest error" {ladder::worst_abs {node1 3.0 node2 -12.5 node3 5.0}} {node2 -12.5}
+check "largest error, other order" {ladder::worst_abs {node3 5.0 node2 -12.5 node1 3.0}} {node2 -12.5}
+check "garbled error fails" {ladder::worst_abs {node1 3.0 node2 nan?}} error
 
 puts "register waveforms"
 check "PWL source lines" {ladder::pwl_line vsle sle_drive {0 0 1e-6 1.2}} "vsle sle_drive 0 pwl(\n+ 0 0\n+ 1e-06 1.2\n+ )"
