@@ -107,6 +107,7 @@ proc bench_cmfb {} {
     set start 0.3e-6
     set spacing 0.5e-6
     set current 5e-6
+    set least 50e-6
     set stop [expr {$start + [llength $nets] * $spacing}]
     lassign [ladder::trimmed_code] code table hints
 
@@ -122,25 +123,18 @@ proc bench_cmfb {} {
     set errors {}
     set faults {}
     foreach setting [list $code 0 31] label {trimmed code0 code31} {
-        set errors_lines {}
-        set cm_names {}
-        set node 1
-        foreach pair $nets {
-            lassign $pair plus minus
-            lappend errors_lines "let cm_error_$node = 1000 * ((v($plus) + v($minus)) / 2 - v(vcm))"
-            lappend errors_lines "echo \"cm_error_mv_node${node}_$label = \$&cm_error_$node\""
-            lappend cm_names "cm$node"
-            incr node
-        }
         set data [file join [ladder::run_dir] step_$label.data]
+        set error_lines {}
         set step_lines {}
         set node 1
         foreach pair $nets {
             lassign $pair plus minus
+            lappend error_lines "let cm_error_$node = 1000 * ((v($plus) + v($minus)) / 2 - v(vcm))"
+            lappend error_lines "echo \"cm_error_mv_node${node}_$label = \$&cm_error_$node\""
             lappend step_lines "let cm$node = (v($plus) + v($minus)) / 2"
             incr node
         }
-        lappend step_lines "wrdata $data [join $cm_names { }]"
+        lappend step_lines "wrdata $data cm1 cm2 cm3 cm4 cm5"
         set control {}
         for {set node 1} {$node <= 5} {incr node} {
             lappend control [ladder::tian_control $node xdut.xnode$node.vcmfb_drive xdut.xnode$node.vcmfb v.xdut.xnode$node.vtian node${node}_$label]
@@ -148,12 +142,16 @@ proc bench_cmfb {} {
         set text [ladder::compose cmfb $setting ".param [join $params { }]" $swaps [ladder::hint $hints $code $setting]]
         set text [string map [list \
             "* step sources" $steps \
-            "* common-mode errors" [join $errors_lines \n] \
+            "* common-mode errors" [join $error_lines \n] \
             "* step data" [join $step_lines \n] \
             "* tian control" [join $control \n] \
             @stop@ $stop] $text]
         ladder::say "common modes, steps and five CMFB loops at code $setting"
-        set values [ladder::values [ladder::run_spice [ladder::write_deck cmfb_$label $text]]]
+        set log [ladder::run_spice [ladder::write_deck cmfb_$label $text]]
+        set values [ladder::values $log]
+        foreach line [ladder::op_fallbacks $log] {
+            ladder::say "operating point at code $setting not found directly from the hint: $line"
+        }
 
         # Read the common-mode errors
         for {set node 1} {$node <= 5} {incr node} {
@@ -173,7 +171,7 @@ proc bench_cmfb {} {
             figure step_overshoot_pct_$name [dict get $response overshoot_pct]
             figure step_decay_$name [dict get $response decay]
             figure step_ripple_pct_$name [dict get $response ripple_pct]
-            set fault [ladder::step_fault $response 1 50e-6]
+            set fault [ladder::step_fault $response 1 $least]
             if {$fault ne ""} {
                 ladder::say "node $node at code $setting does not settle: $fault"
                 lappend faults $name
@@ -187,6 +185,7 @@ proc bench_cmfb {} {
             dict set margins $name $margin
             figure pm_$name $margin
             figure dc_gain_$name [ladder::need $values dc_gain_$name]
+            figure dc_phase_$name [ladder::need $values dc_phase_$name]
         }
     }
 

@@ -50,6 +50,18 @@ proc ladder::spice_errors {text} {
     return $bad
 }
 
+# Find operating-point fallbacks in an ngspice log
+# Returns the lines where direct Newton iteration failed and ngspice stepped gmin or the sources.
+proc ladder::op_fallbacks {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {gmin stepping|source stepping|transient op} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
 # Run folder
 proc ladder::run_dir {} {
     if {[info exists ::env(SIGNOFF_DIR)]} {

@@ -56,6 +56,8 @@ check "missing value fails" {ladder::need [ladder::values "a = 1"] b} error
 check "finds an ngspice error" {llength [ladder::spice_errors "x\nError: no such vector foo\ny"]} 1
 check "finds a time-step stall" {llength [ladder::spice_errors "doAnalyses: TRAN:  Timestep too small"]} 1
 check "clean log has no error" {llength [ladder::spice_errors "No. of Data Rows : 101\npm = 61.2"]} 0
+check "finds gmin stepping" {llength [ladder::op_fallbacks "Initial Transient Solution\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping"]} 2
+check "direct operating point has no fallback" {llength [ladder::op_fallbacks "Initial Transient Solution\nNo. of Data Rows : 1"]} 0
 
 puts "trim code and span"
 check "nearest code" {ladder::nearest_code {15.0 17.5 19.1 20.6 22.0} 20.0} 3
