@@ -113,6 +113,32 @@ proc mos {name type l w x y strips gates} {
         [expr {$x + $nf * $pitch / 2.0 + 0.67}] [expr {$y + $h + 0.67}]]
 }
 
+# Draw one rppd unit with its body tied up to vss
+# Pins face the channel below or above, by which end carries the net.
+proc res {name l x y bottom top} {
+    set def [place rppd $name $x $y w 1 l $l bar 0]
+    cellname property $def MASKHINTS_EXTBLOCK "-0.68 [expr {-$l / 2.0 - 0.61}] 0.68 [expr {$l / 2.0 + 0.61}]"
+    set end [expr {$l / 2.0 + 0.24}]
+    if {$bottom ne ""} {
+        lappend ::down [list $x [expr {$y - $end}] $bottom]
+    }
+    if {$top ne ""} {
+        lappend ::up [list $x [expr {$y + $end}] $top]
+    }
+    set cx [expr {$x - 1.06}]
+    set cy [expr {$y + $l / 2.0 + 0.99}]
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    lappend ::up [list $cx $cy vss]
+    return [list [expr {$x - 1.21}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + 1.21}] [expr {$y + $l / 2.0 + 1.14}]]
+}
+
+# Join two unit terminals on metal2
+proc strap {x1 x2 y} {
+    rect metal2 [expr {$x1 + 0.43}] [expr {$y - 0.185}] [expr {$x2 - 0.43}] [expr {$y + 0.185}]
+}
+
 # Allot tracks above a base height, one per net in order
 proc tracks {base nets} {
     set y [expr {$base + 0.8}]
@@ -120,39 +146,65 @@ proc tracks {base nets} {
         dict set ::track $net $y
         set y [expr {$y + $::track_pitch}]
     }
+    set ::drops {}
     return [expr {$y - $::track_pitch + 0.8}]
 }
 
-# Run each collected pin on metal2 to its net's track and join the track to its spine
-proc route {pins} {
+# Claim a vertical drop, stopping the script where it would meet another net's
+proc claim {x y1 y2 net} {
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    foreach other $::drops {
+        lassign $other ox olow ohigh onet
+        if {$onet ne $net && abs($ox - $x) < 0.46 && min($high, $ohigh) > max($low, $olow) - 0.5} {
+            error "drop of $net at $x meets $onet"
+        }
+    }
+    lappend ::drops [list $x $low $high $net]
+}
+
+# Run each collected pin to its net's track and join the track to its spine
+# Pins on metal2 come from devices, pins on metal4 from a subcell's spines.
+# Two drops of different nets that would touch stop the script.
+proc route {pins {layer metal2}} {
     set reach {}
     foreach pin $pins {
         lassign $pin x y net
         set ty [dict get $::track $net]
-        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
-        via via2 $x $ty
+        claim $x $y $ty $net
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+            via via2 $x $ty
+        } else {
+            rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+            via via3 $x $ty
+        }
         dict lappend reach $net $x
     }
     dict for {net xs} $reach {
         set ty [dict get $::track $net]
         set sx [dict get $::spine $net]
-        rect metal3 $sx [expr {$ty - 0.15}] [expr {max([tcl::mathfunc::max {*}$xs], $sx)}] [expr {$ty + 0.15}]
+        set xs [concat $xs $sx]
+        rect metal3 [tcl::mathfunc::min {*}$xs] [expr {$ty - 0.15}] [tcl::mathfunc::max {*}$xs] [expr {$ty + 0.15}]
         via via3 $sx $ty
         dict lappend ::spine_y $net $ty
     }
 }
 
-# Draw the spines on metal4 from their lowest to their highest use
-proc spines {bottom} {
+# Draw the spines on metal4, the ports down to the cell's lower edge
+proc spines {bottom ports} {
     dict for {net sx} $::spine {
         if {![dict exists $::spine_y $net]} continue
         set ys [dict get $::spine_y $net]
-        set low [expr {min($bottom, [tcl::mathfunc::min {*}$ys])}]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+        if {$net in $ports} {
+            set low $bottom
+        }
         rect metal4 [expr {$sx - 0.15}] $low [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
     }
 }
 
-# Start a cell with its own spines, left of its devices
+# Start a cell with its spines at given places, or left of its devices
 proc begin {cell nets left} {
     load $cell
     set ::up {}
@@ -167,7 +219,7 @@ proc begin {cell nets left} {
     }
 }
 
-# Place a row of MOS devices centred on a height, then route the pins below
+# Place a row of MOS devices on a base height
 proc row {devices y} {
     set top -1e9
     foreach device $devices {
@@ -178,15 +230,25 @@ proc row {devices y} {
     return $top
 }
 
+# Route the pins of one channel and start the next
+proc channel {base nets} {
+    set top [tracks $base $nets]
+    route $::up
+    set ::up {}
+    return $top
+}
+
 # OTA
 set ota_ports {inp inn outp outn vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss}
-set ota_nets [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}]
-begin ota $ota_nets -22.5
+begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -22.5
 
+# Tails interdigitated, 4 fingers each
 set s vss; set a source_p; set b source_n
 set tails [list [list mt sg13_hv_nmos 1 7.5 0 \
     [list $s $s $a $s $b $s $b $s $a $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+
+# Input pair in common centroid
 set inputs [list \
     [list dummy_in1 sg13_hv_nmos 1 6 -20 {vss vss vss} {off off}] \
     [list minp1 sg13_hv_nmos 1 6 -13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
@@ -194,6 +256,8 @@ set inputs [list \
     [list minn2 sg13_hv_nmos 1 6 4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
     [list minp2 sg13_hv_nmos 1 6 13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
     [list dummy_in2 sg13_hv_nmos 1 6 20 {vss vss vss} {off off}]]
+
+# Cascodes mirrored about the middle
 set cascodes_n [list \
     [list dummy_nc1 sg13_hv_nmos 0.5 6 -13.5 {vss vss vss} {off off}] \
     [list mncp sg13_hv_nmos 0.5 6 -8 {drain_p outn drain_p outn drain_p} {vbnc vbnc vbnc vbnc}] \
@@ -204,35 +268,215 @@ set cascodes_p [list \
     [list mpcp sg13_hv_pmos 0.5 8 -9 {outn_load outn outn_load outn outn_load outn outn_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
     [list mpcn sg13_hv_pmos 0.5 8 9 {outp_load outp outp_load outp outp_load outp outp_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
     [list dummy_pc2 sg13_hv_pmos 0.5 8 14.6 {vdda vdda vdda} {off off}]]
+
+# Loads interdigitated, 8 fingers each
 set s vdda; set a outn_load; set b outp_load
 set loads [list [list ml sg13_hv_pmos 1 6 0 \
     [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] \
-    {off vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb vcmfb off}]]
+    [concat off [lrepeat 16 vcmfb] off]]]
 
+# Stack the rows with a channel between each two
 set y [tracks 0 {vbn}]
 set top [row $tails $y]
 route $::down; set ::down {}
-set y [tracks $top {vss source_p source_n inp inn}]
-route $::up; set ::up {}
+set y [channel $top {vss source_p source_n inp inn}]
 set top [row $inputs $y]
 route $::down; set ::down {}
-set y [tracks $top {vss source_p source_n drain_p drain_n vbnc}]
-route $::up; set ::up {}
+set y [channel $top {vss source_p source_n drain_p drain_n vbnc}]
 set top [row $cascodes_n $y]
 route $::down; set ::down {}
-set y [tracks $top {vss drain_p drain_n outp outn vbpc}]
-route $::up; set ::up {}
+set y [channel $top {vss drain_p drain_n outp outn vbpc}]
 set top [row $cascodes_p $y]
 route $::down; set ::down {}
-set y [tracks $top {vdda outp outn outp_load outn_load vcmfb}]
-route $::up; set ::up {}
+set y [channel $top {vdda outp outn outp_load outn_load vcmfb}]
 set top [row $loads $y]
 route $::down; set ::down {}
-set y [tracks $top {vdda outp_load outn_load}]
-route $::up; set ::up {}
-spines -3
-foreach net $ota_ports { if {[dict exists $::spine_y $net]} { pin $net metal4 [dict get $::spine $net] -2.8 } }
-save ota
+set cell_top(ota) [channel $top {vdda outp_load outn_load}]
+set ota_bottom -3
+spines $ota_bottom $ota_ports
+set cell_spine(ota) $::spine
 
-gds write /tmp/lay/ota_test.gds
+# CMFB
+set cmfb_ports {senp senn vcm vcmfb vbn vbpc vdda vss}
+begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -14.5
+
+# Tails interdigitated with the source resistors beside them
+set s vss
+set tails [list [list mt sg13_hv_nmos 1 5 -3 \
+    [list $s $s source1 $s source2 $s source4 $s source3 $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+set inputs [list \
+    [list dummy_in1 sg13_hv_nmos 1 8 -12.3 {vss vss vss} {off off}] \
+    [list m1 sg13_hv_nmos 1 8 -7.4 {source1 sense_top source1} {senp senp}] \
+    [list m2 sg13_hv_nmos 1 8 -2.5 {source2 vcmfb source2} {vcm vcm}] \
+    [list m4 sg13_hv_nmos 1 8 2.5 {source4 vcmfb source4} {vcm vcm}] \
+    [list m3 sg13_hv_nmos 1 8 7.4 {source3 sense_top source3} {senn senn}] \
+    [list dummy_in2 sg13_hv_nmos 1 8 12.3 {vss vss vss} {off off}]]
+set cascodes [list \
+    [list dummy_c1 sg13_hv_pmos 0.5 8 -8.2 {vdda vdda vdda} {off off}] \
+    [list mcr sg13_hv_pmos 0.5 8 -3.5 {ref_mid vcmfb ref_mid vcmfb ref_mid} {vbpc vbpc vbpc vbpc}] \
+    [list mcs sg13_hv_pmos 0.5 8 3.5 {sense_mid sense_top sense_mid sense_top sense_mid} {vbpc vbpc vbpc vbpc}] \
+    [list dummy_c2 sg13_hv_pmos 0.5 8 8.2 {vdda vdda vdda} {off off}]]
+set diodes [list \
+    [list dummy_d1 sg13_hv_pmos 1 8 -10.6 {vdda vdda vdda} {off off}] \
+    [list mdr sg13_hv_pmos 1 8 -4.4 {vdda ref_mid vdda ref_mid vdda} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mds sg13_hv_pmos 1 8 4.4 {vdda sense_mid vdda sense_mid vdda} {sense_top sense_top sense_top sense_top}] \
+    [list dummy_d2 sg13_hv_pmos 1 8 10.6 {vdda vdda vdda} {off off}]]
+
+# Stack the rows
+set y [tracks 0 {vbn source2 source3}]
+set top [row $tails $y]
+foreach {name x bottom top_net} {rd1 7 source2 source1 rd2 10 source3 source4} {
+    set edge [res $name 40 $x [expr {$y + 21.14}] $bottom $top_net]
+    set top [expr {max($top, [lindex $edge 3])}]
+}
+route $::down; set ::down {}
+set y [channel $top {vss source1 source2 source3 source4 senp vcm senn}]
+set top [row $inputs $y]
+route $::down; set ::down {}
+set y [channel $top {vss source1 source2 source3 source4 sense_top vcmfb vbpc}]
+set top [row $cascodes $y]
+route $::down; set ::down {}
+set y [channel $top {vdda ref_mid sense_mid vcmfb sense_top}]
+set top [row $diodes $y]
+route $::down; set ::down {}
+set cell_top(cmfb) [channel $top {vdda ref_mid sense_mid}]
+set cmfb_bottom -3
+spines $cmfb_bottom $cmfb_ports
+set cell_spine(cmfb) $::spine
+
+# C1 as a row of unit MIMs
+# Grounded units alternate between the sides and the crossed pair sits in
+# the middle, so every group shares one centroid.
+proc halves {first second count} {
+    set left {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend left [expr {$i % 2 ? $second : $first}]
+    }
+    set right [lreverse $left]
+    if {$count % 2} {
+        set right [string map [list $first @ $second $first] $right]
+        set right [string map [list @ $second] $right]
+    }
+    return [list $left $right]
+}
+lassign [halves grounded_p grounded_n $mim_grounded] left right
+lassign [halves floating_p floating_n $mim_floating] middle_left middle_right
+set mim_units [concat $left $middle_left $middle_right $right]
+set mim_plates {grounded_p {outp vss} grounded_n {outn vss} floating_p {outp outn} floating_n {outn outp}}
+set mim_pitch [expr {$mim_unit + 3.2}]
+
+# Stack each plate down to metal4, top plate on the left
+proc mim {name x top_net bottom_net} {
+    set half [expr {$::mim_unit / 2.0}]
+    place cap_cmim $name $x 0 w $::mim_unit l $::mim_unit
+    set stub [expr {$half + 3.0}]
+    rect metal6 [expr {$x - 4.0}] [expr {$half - 1.0}] [expr {$x - 2.2}] [expr {$half + 2.6}]
+    rect via5 [expr {$x - 3.41}] [expr {$half + 1.29}] [expr {$x - 2.79}] [expr {$half + 1.91}]
+    rect metal5 [expr {$x - 3.6}] [expr {$half + 1.15}] [expr {$x - 2.6}] [expr {$stub + 0.4}]
+    via via4 [expr {$x - 3.1}] $stub
+    rect metal5 [expr {$x + 2.2}] [expr {$half}] [expr {$x + 4.0}] [expr {$stub + 0.4}]
+    via via4 [expr {$x + 3.1}] $stub
+    return [list [list [expr {$x - 3.1}] $stub $top_net] [list [expr {$x + 3.1}] $stub $bottom_net]]
+}
+
+# Integrator
+set buses {vss outp outn inp inn fbp fbn vcm vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
+    trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
+begin integrator1 {} 0
+
+# C1 below the buses
+set stubs {}
+set x 0
+foreach unit $mim_units {
+    lassign [dict get $mim_plates $unit] top_net bottom_net
+    set stubs [concat $stubs [mim c1_[incr count] $x $top_net $bottom_net]]
+    set x [expr {$x + $mim_pitch}]
+}
+set bus_base [expr {$mim_unit / 2.0 + 4.0}]
+set y [tracks $bus_base $buses]
+foreach stub $stubs {
+    lassign $stub sx sy net
+    set ty [dict get $::track $net]
+    claim $sx $sy $ty $net
+    rect metal4 [expr {$sx - 0.15}] $sy [expr {$sx + 0.15}] $ty
+    via via3 $sx $ty
+    dict lappend reach $net $sx
+}
+
+# Blocks above the buses, their ports dropped onto the buses on metal4
+set block_base [expr {$y + 3.0 - $ota_bottom}]
+set blocks [list \
+    xin ota 50 {} \
+    xterm ota 120 {inp outn inn outp} \
+    xfeedback ota 190 {inp fbn inn fbp} \
+    xcmfb cmfb 260 {senp outp senn outn}]
+set block_top 0
+foreach {name cell x map} $blocks {
+    set block_top [expr {max($block_top, $block_base + $cell_top($cell))}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um ${block_base}um
+    identify $name
+    select clear
+    set ports [expr {$cell eq "ota" ? $ota_ports : $cmfb_ports}]
+    set cell_spines $::cell_spine($cell)
+    foreach port $ports {
+        set net [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
+        set sx [expr {$x + [dict get $cell_spines $port]}]
+        set ty [dict get $::track $net]
+        claim $sx $ty [expr {$block_base - 3.0}] $net
+        rect metal4 [expr {$sx - 0.15}] $ty [expr {$sx + 0.15}] [expr {$block_base - 3.0 + 0.1}]
+        via via3 $sx $ty
+        dict lappend reach $net $sx
+    }
+}
+
+# Buses from their labels to their last drop
+set bus_left -10
+foreach net $buses {
+    set ty [dict get $::track $net]
+    rect metal3 $bus_left [expr {$ty - 0.15}] [tcl::mathfunc::max {*}[dict get $reach $net]] [expr {$ty + 0.15}]
+}
+
+# Supply rings, vss inside vdda, horizontal sides on metal3 and vertical on metal4
+select top cell
+set ring_right [expr {[lindex [box values] 2] + 4.0}]
+select clear
+set ring_bottom [expr {-$mim_unit / 2.0 - 4.0}]
+set ring_top [expr {$block_top + 4.0}]
+proc ring {left bottom right top} {
+    foreach y [list $bottom $top] {
+        rect metal3 $left [expr {$y - 1.0}] $right [expr {$y + 1.0}]
+        foreach x [list $left $right] {
+            rect metal4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            rect via3 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        }
+    }
+    foreach x [list $left $right] {
+        rect metal4 [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] $top
+    }
+}
+ring [expr {$bus_left - 4.0}] $ring_bottom $ring_right $ring_top
+ring [expr {$bus_left - 7.0}] [expr {$ring_bottom - 3.0}] [expr {$ring_right + 3.0}] [expr {$ring_top + 3.0}]
+
+# Tie the supply buses to both sides of their rings
+foreach {net offset} {vss 4.0 vdda 7.0} {
+    set ty [dict get $::track $net]
+    set left [expr {$bus_left - $offset}]
+    set right [expr {$ring_right + $offset - 4.0}]
+    rect metal3 $left [expr {$ty - 0.15}] $right [expr {$ty + 0.15}]
+    via via3 $left $ty
+    via via3 $right $ty
+}
+
+# Ports and the CMFB output
+foreach net $buses {
+    if {$net in {vss vdda vcmfb}} continue
+    pin $net metal3 [expr {$bus_left + 0.2}] [dict get $::track $net]
+}
+pin vss metal4 [expr {$bus_left - 4.0}] [expr {$ring_top - 3.0}]
+pin vdda metal4 [expr {$bus_left - 7.0}] [expr {$ring_top - 3.0}]
+rect metal3 [expr {$bus_left + 0.05}] [expr {[dict get $::track vcmfb] - 0.15}] [expr {$bus_left + 0.35}] [expr {[dict get $::track vcmfb] + 0.15}]
+label vcmfb c metal3
+
+gds write integrator1.gds
 quit -noprompt
