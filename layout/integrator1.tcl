@@ -5,6 +5,55 @@ set mim_unit 10.5
 set mim_grounded 6
 set mim_floating 1
 
+# Rdeg DAC from a to b, in drawing order
+# res NAME NODE NODE SERIES PARALLEL counts unit rppd; sw NAME DRAIN GATE SOURCE W NF
+set dac_unit_l 1.6
+set dac_row_units 12
+set dac_table {
+    res r1 a main_fixed1 1 1
+    res r2 main_fixed1 main_fixed2 1 1
+    res r5 main_fixed2 main_fixed5 1 2
+    res r6 main_fixed5 main1 1 4
+    res r7 main1 main_segend3 1 1
+    sw m1 main_segend3 trimb3 main2 5 10
+    sw m2 main1 trim3 main2 5 10
+    res r8 main2 main_segend2 1 2
+    sw m3 main_segend2 trimb2 main3 5 10
+    sw m4 main2 trim2 main3 5 10
+    res r9 main3 main_segend1 1 4
+    sw m5 main_segend1 trimb1 main4 5 10
+    sw m6 main3 trim1 main4 5 10
+    res r10 main4 main_segend0 1 8
+    sw m7 main_segend0 trimb0 main_tail 5 10
+    sw m8 main4 trim0 main_tail 5 10
+    res r3 main_tail main_tail2 1 1
+    res r4 main_tail2 b 1 1
+    res r11 a copy_fixed1 1 1
+    res r18 copy_fixed1 copy_fixed9 2 1
+    res r20 copy_fixed9 copy_fixed10 1 1
+    res r21 copy_fixed10 copy_fixed11 1 2
+    res r22 copy_fixed11 copy1 1 4
+    res r23 copy1 copy_seg3_2 2 1
+    res r25 copy_seg3_2 copy_segend3 1 2
+    sw m9 copy_segend3 trimb3 copy2 5 2
+    sw m10 copy1 trim3 copy2 5 2
+    res r26 copy2 copy_seg2_1 1 1
+    res r27 copy_seg2_1 copy_segend2 1 4
+    sw m11 copy_segend2 trimb2 copy3 5 2
+    sw m12 copy2 trim2 copy3 5 2
+    res r28 copy3 copy_seg1_1 1 2
+    res r29 copy_seg1_1 copy_segend1 1 8
+    sw m13 copy_segend1 trimb1 copy4 5 2
+    sw m14 copy3 trim1 copy4 5 2
+    res r30 copy4 copy_seg0_1 1 4
+    res r31 copy_seg0_1 copy_segend0 1 16
+    sw m15 copy_segend0 trimb0 copy5 5 2
+    sw m16 copy4 trim0 copy5 5 2
+    sw m17 copy5 trim4 copy_tail 5 5
+    res r12 copy_tail copy_fixed6 5 1
+    res r17 copy_fixed6 b 1 1
+}
+
 # Grid and wiring pitches
 set track_pitch 0.7
 set spine_pitch 0.8
@@ -157,7 +206,7 @@ proc claim {x y1 y2 net} {
     foreach other $::drops {
         lassign $other ox olow ohigh onet
         if {$onet ne $net && abs($ox - $x) < 0.46 && min($high, $ohigh) > max($low, $olow) - 0.5} {
-            error "drop of $net at $x meets $onet"
+            error "drop of $net at $x from $low to $high meets $onet at $ox from $olow to $ohigh"
         }
     }
     lappend ::drops [list $x $low $high $net]
@@ -200,23 +249,35 @@ proc spines {bottom ports} {
         if {$net in $ports} {
             set low $bottom
         }
-        rect metal4 [expr {$sx - 0.15}] $low [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.6)}]
+        rect metal4 [expr {$sx - 0.15}] $low [expr {$sx + 0.15}] $high
     }
 }
 
-# Start a cell with its spines at given places, or left of its devices
-proc begin {cell nets left} {
+# Start a cell with its spines from a given place, leftwards unless told
+proc begin {cell nets start {step -0.8}} {
     load $cell
     set ::up {}
     set ::down {}
     set ::track {}
     set ::spine {}
     set ::spine_y {}
-    set x [expr {$left - 1.0}]
+    set x $start
     foreach net $nets {
         dict set ::spine $net $x
-        set x [expr {$x - $::spine_pitch}]
+        set x [expr {$x + $step}]
     }
+}
+
+# Keep a cell's wiring state while another cell is drawn
+proc suspend {cell} {
+    set ::state($cell) [list $::track $::spine $::spine_y]
+}
+proc resume {cell} {
+    load $cell
+    lassign $::state($cell) ::track ::spine ::spine_y
+    set ::up {}
+    set ::down {}
 }
 
 # Place a row of MOS devices on a base height
@@ -241,7 +302,7 @@ proc channel {base nets} {
 # OTA
 set ota_ports {inp inn outp outn vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss}
-begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -22.5
+begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -23.5
 
 # Tails interdigitated, 4 fingers each
 set s vss; set a source_p; set b source_n
@@ -292,13 +353,11 @@ set y [channel $top {vdda outp outn outp_load outn_load vcmfb}]
 set top [row $loads $y]
 route $::down; set ::down {}
 set cell_top(ota) [channel $top {vdda outp_load outn_load}]
-set ota_bottom -3
-spines $ota_bottom $ota_ports
-set cell_spine(ota) $::spine
+suspend ota
 
 # CMFB
 set cmfb_ports {senp senn vcm vcmfb vbn vbpc vdda vss}
-begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -14.5
+begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -15.5
 
 # Tails interdigitated with the source resistors beside them
 set s vss
@@ -343,6 +402,7 @@ set cell_top(cmfb) [channel $top {vdda ref_mid sense_mid}]
 set cmfb_bottom -3
 spines $cmfb_bottom $cmfb_ports
 set cell_spine(cmfb) $::spine
+set cell_bottom(cmfb) $cmfb_bottom
 
 # C1 as a row of unit MIMs
 # Grounded units alternate between the sides and the crossed pair sits in
@@ -378,6 +438,176 @@ proc mim {name x top_net bottom_net} {
     via via4 [expr {$x + 3.1}] $stub
     return [list [list [expr {$x - 3.1}] $stub $top_net] [list [expr {$x + 3.1}] $stub $bottom_net]]
 }
+
+# Rdeg DAC
+# Units fill rows in table order, each row with a dummy at both ends, and
+# each row shifts by 1.3 um from the last so that drops from two rows never line up. A
+# series run stays in one row, joined on metal2 at alternate ends.
+set units {}
+set row_units {}
+set switches {}
+set dac_nets {}
+set fields {res 6 sw 7}
+for {set i 0} {$i < [llength $dac_table]} {incr i $step} {
+    set kind [lindex $dac_table $i]
+    set step [dict get $fields $kind]
+    set entry [lrange $dac_table $i [expr {$i + $step - 1}]]
+    if {$kind eq "sw"} {
+        lassign $entry kind name drain gate source w nf
+        lappend switches [list $name $drain $gate $source $w $nf]
+        lappend dac_nets $drain $gate $source
+        continue
+    }
+    lassign $entry kind name from to series parallel
+    lappend dac_nets $from $to
+    set block {}
+    for {set k 0} {$k < $series * $parallel} {incr k} {
+        if {$series == 1} {
+            lappend block [list $from $to none]
+            continue
+        }
+        set low [expr {$k == 0 ? $from : ""}]
+        set high [expr {$k == $series - 1 ? $to : ""}]
+        set strap [expr {$k == $series - 1 ? "none" : ($k % 2 ? "bottom" : "top")}]
+        lappend block [expr {$k % 2 ? [list $high $low $strap] : [list $low $high $strap]}]
+    }
+    if {[llength $row_units] + [llength $block] > $dac_row_units} {
+        lappend units $row_units
+        set row_units {}
+    }
+    set row_units [concat $row_units $block]
+}
+lappend units $row_units
+set dac_ports {a b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vss}
+set dac_nets [lsort -unique [concat $dac_ports $dac_nets]]
+set dac_left -21.0
+begin dac $dac_nets $dac_left 0.8
+
+# Resistor rows
+proc unit_row {row units y} {
+    set x [expr {$::dac_left + fmod(1.3 * $row, 3.0)}]
+    set centre [expr {$y + $::dac_unit_l / 2.0 + 1.14}]
+    set end [expr {$::dac_unit_l / 2.0 + 0.24}]
+    set count 0
+    foreach unit [concat {{vss vss none}} $units {{vss vss none}}] {
+        lassign $unit bottom top strap
+        res r${row}_[incr count] $::dac_unit_l $x $centre $bottom $top
+        if {$strap eq "top"} {
+            strap $x [expr {$x + 3.0}] [expr {$centre + $end}]
+        } elseif {$strap eq "bottom"} {
+            strap $x [expr {$x + 3.0}] [expr {$centre - $end}]
+        }
+        set x [expr {$x + 3.0}]
+    }
+    return [expr {$y + $::dac_unit_l + 2.28}]
+}
+
+# Nets that a row of units sends down
+proc unit_nets {units index} {
+    set nets vss
+    foreach unit $units {
+        set net [lindex $unit $index]
+        if {$net ne ""} {
+            lappend nets $net
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Order a channel's nets so that those from below come first
+proc channel_nets {below above} {
+    set nets {}
+    foreach net $below {
+        if {$net ni $above} {lappend nets $net}
+    }
+    foreach net $below {
+        if {$net in $above} {lappend nets $net}
+    }
+    foreach net $above {
+        if {$net ni $below} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Switch rows, as many as fit the DAC's width
+set switch_rows {}
+set devices {}
+set x $dac_left
+foreach switch $switches {
+    lassign $switch name drain gate source w nf
+    set width [expr {$nf * 0.83 + 1.34}]
+    if {$x + $width > -$dac_left + 2.5} {
+        lappend switch_rows $devices
+        set devices {}
+        set x $dac_left
+    }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $source : $drain}]
+    }
+    lappend devices [list $name sg13_hv_nmos 0.45 $w [expr {$x + $width / 2.0}] $strips [lrepeat $nf $gate]]
+    set x [expr {$x + $width + 1.0}]
+}
+lappend switch_rows $devices
+
+# Stack the rows
+set y [tracks 0 [unit_nets [lindex $units 0] 0]]
+set count 0
+foreach row_units $units {
+    set top [unit_row $count $row_units $y]
+    route $::down; set ::down {}
+    incr count
+    if {$count < [llength $units]} {
+        set above [unit_nets [lindex $units $count] 0]
+    } else {
+        set above [lsort -unique [lmap device [lindex $switch_rows 0] {lindex $device 6 0}]]
+    }
+    set y [channel $top [channel_nets [lsort -unique [lmap pin $::up {lindex $pin 2}]] $above]]
+}
+set count 0
+foreach devices $switch_rows {
+    set top [row $devices $y]
+    route $::down; set ::down {}
+    incr count
+    set above {}
+    if {$count < [llength $switch_rows]} {
+        set above [lsort -unique [lmap device [lindex $switch_rows $count] {lindex $device 6 0}]]
+    }
+    set y [channel $top [channel_nets [lsort -unique [lmap pin $::up {lindex $pin 2}]] $above]]
+}
+set dac_top $y
+spines $dac_top {}
+set dac_ports [lmap net $dac_ports {expr {[dict exists $::spine_y $net] ? $net : [continue]}}]
+foreach net $dac_ports {
+    set sx [dict get $::spine $net]
+    rect metal4 [expr {$sx - 0.15}] [lindex [dict get $::spine_y $net] end] [expr {$sx + 0.15}] $dac_top
+}
+set dac_spine $::spine
+
+# DAC below the OTA's tails, its ports joined on a channel of their own
+resume ota
+set dac_map {a source_p b source_n}
+set pins {}
+set nets {}
+foreach port $dac_ports {
+    set net [expr {[dict exists $dac_map $port] ? [dict get $dac_map $port] : $port}]
+    lappend nets $net
+}
+set base [expr {-0.8 - [llength $nets] * $track_pitch - 0.8}]
+tracks $base $nets
+set dac_y [expr {$base - $dac_top}]
+box 0 0 0 0
+getcell dac child 0 0 parent 0um [snap $dac_y]um
+identify xdac
+select clear
+foreach port $dac_ports net $nets {
+    lappend pins [list [dict get $dac_spine $port] $base $net]
+}
+route $pins metal4
+set ota_bottom [expr {$dac_y - 3.0}]
+spines $ota_bottom [concat $ota_ports source_p source_n]
+set cell_spine(ota) $::spine
+set cell_bottom(ota) $ota_bottom
 
 # Integrator
 set buses {vss outp outn inp inn fbp fbn vcm vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
@@ -423,8 +653,9 @@ foreach {name cell x map} $blocks {
         set net [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
         set sx [expr {$x + [dict get $cell_spines $port]}]
         set ty [dict get $::track $net]
-        claim $sx $ty [expr {$block_base - 3.0}] $net
-        rect metal4 [expr {$sx - 0.15}] $ty [expr {$sx + 0.15}] [expr {$block_base - 3.0 + 0.1}]
+        set bottom [expr {$block_base + $cell_bottom($cell)}]
+        claim $sx $ty $bottom $net
+        rect metal4 [expr {$sx - 0.15}] $ty [expr {$sx + 0.15}] [expr {$bottom + 0.1}]
         via via3 $sx $ty
         dict lappend reach $net $sx
     }
