@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl test unit register signoff response clean
+.PHONY: all netlist rtl layout test unit register signoff response clean
 
 all: netlist rtl
 
@@ -25,6 +25,22 @@ build/xschem/%.spice: xschem/%.sch
 	  | sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' >$@.tmp && mv $@.tmp $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; exit 1; }
+
+# Draw integrator1 and its picture
+layout: build/layout/integrator1.gds doc/integrator1_layout.png
+
+# Run Magic in the build folder, so that no cell views land in the sources
+# Magic stays up after a script error, so the GDS is removed first and must come back.
+build/layout/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p $(@D)
+	@echo "draw integrator1"
+	@cd $(@D) && rm -f *.mag integrator1.gds && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/integrator1.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { grep -i error $(@D)/magic.log; echo "no GDS from layout/integrator1.tcl"; exit 1; }
+
+doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # Compile the register for d_cosim
 build/rtl/test_register.vvp: rtl/test_register.sv

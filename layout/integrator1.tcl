@@ -442,7 +442,8 @@ proc mim {name x top_net bottom_net} {
 # Rdeg DAC
 # Units fill rows in table order, each row with a dummy at both ends, and
 # each row shifts by 1.3 um from the last so that drops from two rows never line up. A
-# series run stays in one row, joined on metal2 at alternate ends.
+# series run stays in one row, joined on metal2 at alternate ends, while
+# parallel units may break across rows.
 set units {}
 set row_units {}
 set switches {}
@@ -471,11 +472,17 @@ for {set i 0} {$i < [llength $dac_table]} {incr i $step} {
         set strap [expr {$k == $series - 1 ? "none" : ($k % 2 ? "bottom" : "top")}]
         lappend block [expr {$k % 2 ? [list $high $low $strap] : [list $low $high $strap]}]
     }
-    if {[llength $row_units] + [llength $block] > $dac_row_units} {
+    if {$series > 1 && [llength $row_units] + [llength $block] > $dac_row_units} {
         lappend units $row_units
         set row_units {}
     }
-    set row_units [concat $row_units $block]
+    foreach unit $block {
+        if {[llength $row_units] == $dac_row_units} {
+            lappend units $row_units
+            set row_units {}
+        }
+        lappend row_units $unit
+    }
 }
 lappend units $row_units
 set dac_ports {a b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vss}
@@ -634,7 +641,7 @@ foreach stub $stubs {
 }
 
 # Blocks above the buses, their ports dropped onto the buses on metal4
-set block_base [expr {$y + 3.0 - $ota_bottom}]
+set block_base [expr {$y + 3.0}]
 set blocks [list \
     xin ota 50 {} \
     xterm ota 120 {inp outn inn outp} \
@@ -642,9 +649,10 @@ set blocks [list \
     xcmfb cmfb 260 {senp outp senn outn}]
 set block_top 0
 foreach {name cell x map} $blocks {
-    set block_top [expr {max($block_top, $block_base + $cell_top($cell))}]
+    set block_y [expr {$block_base - $cell_bottom($cell)}]
+    set block_top [expr {max($block_top, $block_y + $cell_top($cell))}]
     box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${block_base}um
+    getcell $cell child 0 0 parent ${x}um [snap $block_y]um
     identify $name
     select clear
     set ports [expr {$cell eq "ota" ? $ota_ports : $cmfb_ports}]
@@ -653,7 +661,7 @@ foreach {name cell x map} $blocks {
         set net [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
         set sx [expr {$x + [dict get $cell_spines $port]}]
         set ty [dict get $::track $net]
-        set bottom [expr {$block_base + $cell_bottom($cell)}]
+        set bottom $block_base
         claim $sx $ty $bottom $net
         rect metal4 [expr {$sx - 0.15}] $ty [expr {$sx + 0.15}] [expr {$bottom + 0.1}]
         via via3 $sx $ty

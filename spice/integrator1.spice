@@ -20,12 +20,9 @@ xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 * C1, 1.97 pF per side: 0.3 pF of parasitics, 1 pF grounded and a 0.33 pF crossed floating pair
 * The grounded share sets the CMFB loop's dominant pole. With every capacitor floating the
 * five loops, coupled through the OTAs' input common mode, oscillated near 9 MHz.
-xgp outp vss cap_cmim w=25.8u l=25.8u m=1
-xgn outn vss cap_cmim w=25.8u l=25.8u m=1
+* Every part is made of 10.5 um unit MIMs, as drawn.
+xgp outp vss cap_cmim w=10.5u l=10.5u m=6
+xgn outn vss cap_cmim w=10.5u l=10.5u m=6
 xcp outp outn cap_cmim w=10.5u l=10.5u m=1
 xcn outn outp cap_cmim w=10.5u l=10.5u m=1
-
-* estimated wire load
-cwirep outp vss 30f
-cwiren outn vss 30f
 .ends integrator1

@@ -1,0 +1,14 @@
+# Layout picture
+# Run as klayout -zz -r scripts/plot_layout.py -rd gds=FILE -rd png=FILE
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+print(f"writing {png}")
+view.save_image(png, 900, 900)
