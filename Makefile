@@ -33,10 +33,10 @@ layout: build/layout/integrator1.gds doc/integrator1_layout.png
 # Magic stays up after a script error, so the GDS is removed first and must come back.
 build/layout/integrator1.gds: layout/integrator1.tcl
 	@mkdir -p $(@D)
-	@echo "draw integrator1"
 	@cd $(@D) && rm -f *.mag integrator1.gds && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  $(CURDIR)/layout/integrator1.tcl </dev/null >magic.log 2>&1
+	  $(CURDIR)/layout/integrator1.tcl </dev/null >magic.log 2>&1; \
+	  grep -E '^(drawing|writing) ' magic.log
 	@test -s $@ || { grep -i error $(@D)/magic.log; echo "no GDS from layout/integrator1.tcl"; exit 1; }
 
 doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py

@@ -300,6 +300,7 @@ proc channel {base nets} {
 }
 
 # OTA
+puts "drawing ota"
 set ota_ports {inp inn outp outn vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss}
 begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -23.5
@@ -356,6 +357,7 @@ set cell_top(ota) [channel $top {vdda outp_load outn_load}]
 suspend ota
 
 # CMFB
+puts "drawing cmfb"
 set cmfb_ports {senp senn vcm vcmfb vbn vbpc vdda vss}
 begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -15.5
 
@@ -440,6 +442,7 @@ proc mim {name x top_net bottom_net} {
 }
 
 # Rdeg DAC
+puts "drawing trim_dac"
 # Units fill rows in table order, each row with a dummy at both ends, and
 # each row shifts by 1.3 um from the last so that drops from two rows never line up. A
 # series run stays in one row, joined on metal2 at alternate ends, while
@@ -617,6 +620,7 @@ set cell_spine(ota) $::spine
 set cell_bottom(ota) $ota_bottom
 
 # Integrator
+puts "drawing integrator1"
 set buses {vss outp outn inp inn fbp fbn vcm vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 begin integrator1 {} 0
@@ -717,5 +721,6 @@ pin vdda metal4 [expr {$bus_left - 7.0}] [expr {$ring_top - 3.0}]
 rect metal3 [expr {$bus_left + 0.05}] [expr {[dict get $::track vcmfb] - 0.15}] [expr {$bus_left + 0.35}] [expr {[dict get $::track vcmfb] + 0.15}]
 label vcmfb c metal3
 
+puts "writing integrator1.gds"
 gds write integrator1.gds
 quit -noprompt

@@ -1,5 +1,4 @@
 # Layout picture
-# Run as klayout -zz -r scripts/plot_layout.py -rd gds=FILE -rd png=FILE
 
 import pya
 
