@@ -5,53 +5,47 @@ set mim_unit 10.5
 set mim_grounded 6
 set mim_floating 1
 
-# Rdeg DAC from a to b, in drawing order
+# Rdeg DAC, one half from its end (a or b) to mid; the other half mirrors it
 # res NAME NODE NODE SERIES PARALLEL counts unit rppd; sw NAME DRAIN GATE SOURCE W NF
-set dac_unit_l 1.6
-set dac_row_units 12
-set dac_table {
-    res r1 a main_fixed1 1 1
-    res r2 main_fixed1 main_fixed2 1 1
-    res r5 main_fixed2 main_fixed5 1 2
-    res r6 main_fixed5 main1 1 4
-    res r7 main1 main_segend3 1 1
-    sw m1 main_segend3 trimb3 main2 5 10
-    sw m2 main1 trim3 main2 5 10
-    res r8 main2 main_segend2 1 2
-    sw m3 main_segend2 trimb2 main3 5 10
-    sw m4 main2 trim2 main3 5 10
-    res r9 main3 main_segend1 1 4
-    sw m5 main_segend1 trimb1 main4 5 10
-    sw m6 main3 trim1 main4 5 10
-    res r10 main4 main_segend0 1 8
-    sw m7 main_segend0 trimb0 main_tail 5 10
-    sw m8 main4 trim0 main_tail 5 10
-    res r3 main_tail main_tail2 1 1
-    res r4 main_tail2 b 1 1
-    res r11 a copy_fixed1 1 1
-    res r18 copy_fixed1 copy_fixed9 2 1
-    res r20 copy_fixed9 copy_fixed10 1 1
-    res r21 copy_fixed10 copy_fixed11 1 2
-    res r22 copy_fixed11 copy1 1 4
-    res r23 copy1 copy_seg3_2 2 1
-    res r25 copy_seg3_2 copy_segend3 1 2
-    sw m9 copy_segend3 trimb3 copy2 5 2
-    sw m10 copy1 trim3 copy2 5 2
-    res r26 copy2 copy_seg2_1 1 1
-    res r27 copy_seg2_1 copy_segend2 1 4
-    sw m11 copy_segend2 trimb2 copy3 5 2
-    sw m12 copy2 trim2 copy3 5 2
-    res r28 copy3 copy_seg1_1 1 2
-    res r29 copy_seg1_1 copy_segend1 1 8
-    sw m13 copy_segend1 trimb1 copy4 5 2
-    sw m14 copy3 trim1 copy4 5 2
-    res r30 copy4 copy_seg0_1 1 4
-    res r31 copy_seg0_1 copy_segend0 1 16
-    sw m15 copy_segend0 trimb0 copy5 5 2
-    sw m16 copy4 trim0 copy5 5 2
-    sw m17 copy5 trim4 copy_tail 5 5
-    res r12 copy_tail copy_fixed6 5 1
-    res r17 copy_fixed6 b 1 1
+set dac_unit_w 2
+set dac_unit_l 1.75
+set dac_row_units 14
+set dac_half {
+    res main_fixed1 end main_fixed1 4 1
+    res main_fixed2 main_fixed1 main_fixed2 1 2
+    res main_fixed3 main_fixed2 main_bit3 1 8
+    res main_bit3 main_bit3 main_segment3 1 1
+    sw main_series3 main_segment3 trimb3 main_bit2 5 20
+    sw main_bypass3 main_bit3 trim3 main_bit2 5 20
+    res main_bit2 main_bit2 main_segment2 1 2
+    sw main_series2 main_segment2 trimb2 main_bit1 5 20
+    sw main_bypass2 main_bit2 trim2 main_bit1 5 20
+    res main_bit1 main_bit1 main_segment1 1 4
+    sw main_series1 main_segment1 trimb1 main_bit0 5 20
+    sw main_bypass1 main_bit1 trim1 main_bit0 5 20
+    res main_bit0 main_bit0 main_segment0 1 8
+    sw main_series0 main_segment0 trimb0 mid 5 20
+    sw main_bypass0 main_bit0 trim0 mid 5 20
+    sw copy_on end trim4 copy_on 5 10
+    res copy_fixed1 copy_on copy_fixed1 11 1
+    res copy_fixed2 copy_fixed1 copy_fixed2 1 2
+    res copy_fixed3 copy_fixed2 copy_bit3 1 4
+    res copy_bit3_1 copy_bit3 copy_bit3_1 2 1
+    res copy_bit3_2 copy_bit3_1 copy_segment3 1 2
+    sw copy_series3 copy_segment3 trimb3 copy_bit2 5 10
+    sw copy_bypass3 copy_bit3 trim3 copy_bit2 5 10
+    res copy_bit2_1 copy_bit2 copy_bit2_1 1 1
+    res copy_bit2_2 copy_bit2_1 copy_segment2 1 4
+    sw copy_series2 copy_segment2 trimb2 copy_bit1 5 10
+    sw copy_bypass2 copy_bit2 trim2 copy_bit1 5 10
+    res copy_bit1_1 copy_bit1 copy_bit1_1 1 2
+    res copy_bit1_2 copy_bit1_1 copy_segment1 1 8
+    sw copy_series1 copy_segment1 trimb1 copy_bit0 5 10
+    sw copy_bypass1 copy_bit1 trim1 copy_bit0 5 10
+    res copy_bit0_1 copy_bit0 copy_bit0_1 1 4
+    res copy_bit0_2 copy_bit0_1 copy_segment0 1 16
+    sw copy_series0 copy_segment0 trimb0 mid 5 10
+    sw copy_bypass0 copy_bit0 trim0 mid 5 10
 }
 
 # Grid and wiring pitches
@@ -164,9 +158,10 @@ proc mos {name type l w x y strips gates} {
 
 # Draw one rppd unit with its body tied up to vss
 # Pins face the channel below or above, by which end carries the net.
-proc res {name l x y bottom top} {
-    set def [place rppd $name $x $y w 1 l $l bar 0]
-    cellname property $def MASKHINTS_EXTBLOCK "-0.68 [expr {-$l / 2.0 - 0.61}] 0.68 [expr {$l / 2.0 + 0.61}]"
+proc res {name w l x y bottom top} {
+    set def [place rppd $name $x $y w $w l $l bar 0]
+    set half [expr {$w / 2.0 + 0.18}]
+    cellname property $def MASKHINTS_EXTBLOCK "-$half [expr {-$l / 2.0 - 0.61}] $half [expr {$l / 2.0 + 0.61}]"
     set end [expr {$l / 2.0 + 0.24}]
     if {$bottom ne ""} {
         lappend ::down [list $x [expr {$y - $end}] $bottom]
@@ -174,18 +169,19 @@ proc res {name l x y bottom top} {
     if {$top ne ""} {
         lappend ::up [list $x [expr {$y + $end}] $top]
     }
-    set cx [expr {$x - 1.06}]
+    set cx [expr {$x - $w / 2.0 - 0.56}]
     set cy [expr {$y + $l / 2.0 + 0.99}]
     rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
     rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
     rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
     lappend ::up [list $cx $cy vss]
-    return [list [expr {$x - 1.21}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + 1.21}] [expr {$y + $l / 2.0 + 1.14}]]
+    return [list [expr {$x - $w / 2.0 - 0.71}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + $w / 2.0 + 0.71}] [expr {$y + $l / 2.0 + 1.14}]]
 }
 
 # Join two unit terminals on metal2
-proc strap {x1 x2 y} {
-    rect metal2 [expr {$x1 + 0.43}] [expr {$y - 0.185}] [expr {$x2 - 0.43}] [expr {$y + 0.185}]
+proc strap {w x1 x2 y} {
+    set pad [expr {$w / 2.0 - 0.07}]
+    rect metal2 [expr {$x1 + $pad}] [expr {$y - 0.185}] [expr {$x2 - $pad}] [expr {$y + 0.185}]
 }
 
 # Allot tracks above a base height, one per net in order
@@ -234,7 +230,8 @@ proc route {pins {layer metal2}} {
         set ty [dict get $::track $net]
         set sx [dict get $::spine $net]
         set xs [concat $xs $sx]
-        rect metal3 [tcl::mathfunc::min {*}$xs] [expr {$ty - 0.15}] [tcl::mathfunc::max {*}$xs] [expr {$ty + 0.15}]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
         via via3 $sx $ty
         dict lappend ::spine_y $net $ty
     }
@@ -387,7 +384,7 @@ set diodes [list \
 set y [tracks 0 {vbn source2 source3}]
 set top [row $tails $y]
 foreach {name x bottom top_net} {rd1 7 source2 source1 rd2 10 source3 source4} {
-    set edge [res $name 40 $x [expr {$y + 21.14}] $bottom $top_net]
+    set edge [res $name 1 40 $x [expr {$y + 21.14}] $bottom $top_net]
     set top [expr {max($top, [lindex $edge 3])}]
 }
 route $::down; set ::down {}
@@ -447,15 +444,39 @@ puts "drawing trim_dac"
 # each row shifts by 1.3 um from the last so that drops from two rows never line up. A
 # series run stays in one row, joined on metal2 at alternate ends, while
 # parallel units may break across rows.
+set fields {res 6 sw 7}
+set entries {}
+for {set i 0} {$i < [llength $dac_half]} {incr i $step} {
+    set step [dict get $fields [lindex $dac_half $i]]
+    lappend entries [lrange $dac_half $i [expr {$i + $step - 1}]]
+}
+
+# Name each half's nodes after its end
+proc half {entries end} {
+    set named {}
+    foreach entry $entries {
+        set fields [lassign $entry kind name]
+        set nodes {}
+        foreach field $fields {
+            if {$field eq "end"} {
+                set field $end
+            } elseif {[regexp {^[a-z]} $field] && $field ne "mid" && ![string match trim* $field]} {
+                set field ${end}_$field
+            }
+            lappend nodes $field
+        }
+        lappend named [concat $kind ${end}_$name $nodes]
+    }
+    return $named
+}
+set dac_table [concat [half $entries a] [lreverse [half $entries b]]]
+
 set units {}
 set row_units {}
 set switches {}
 set dac_nets {}
-set fields {res 6 sw 7}
-for {set i 0} {$i < [llength $dac_table]} {incr i $step} {
-    set kind [lindex $dac_table $i]
-    set step [dict get $fields $kind]
-    set entry [lrange $dac_table $i [expr {$i + $step - 1}]]
+foreach entry $dac_table {
+    set kind [lindex $entry 0]
     if {$kind eq "sw"} {
         lassign $entry kind name drain gate source w nf
         lappend switches [list $name $drain $gate $source $w $nf]
@@ -491,23 +512,25 @@ lappend units $row_units
 set dac_ports {a b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vss}
 set dac_nets [lsort -unique [concat $dac_ports $dac_nets]]
 set dac_left -21.0
+set dac_right [expr {$dac_left + ($dac_row_units + 2) * ($dac_unit_w + 2.0) + 1.0}]
 begin dac $dac_nets $dac_left 0.8
 
 # Resistor rows
 proc unit_row {row units y} {
-    set x [expr {$::dac_left + fmod(1.3 * $row, 3.0)}]
+    set pitch [expr {$::dac_unit_w + 2.0}]
+    set x [expr {$::dac_left + fmod(1.3 * $row, $pitch)}]
     set centre [expr {$y + $::dac_unit_l / 2.0 + 1.14}]
     set end [expr {$::dac_unit_l / 2.0 + 0.24}]
     set count 0
     foreach unit [concat {{vss vss none}} $units {{vss vss none}}] {
         lassign $unit bottom top strap
-        res r${row}_[incr count] $::dac_unit_l $x $centre $bottom $top
+        res r${row}_[incr count] $::dac_unit_w $::dac_unit_l $x $centre $bottom $top
         if {$strap eq "top"} {
-            strap $x [expr {$x + 3.0}] [expr {$centre + $end}]
+            strap $::dac_unit_w $x [expr {$x + $pitch}] [expr {$centre + $end}]
         } elseif {$strap eq "bottom"} {
-            strap $x [expr {$x + 3.0}] [expr {$centre - $end}]
+            strap $::dac_unit_w $x [expr {$x + $pitch}] [expr {$centre - $end}]
         }
-        set x [expr {$x + 3.0}]
+        set x [expr {$x + $pitch}]
     }
     return [expr {$y + $::dac_unit_l + 2.28}]
 }
@@ -546,7 +569,7 @@ set x $dac_left
 foreach switch $switches {
     lassign $switch name drain gate source w nf
     set width [expr {$nf * 0.83 + 1.34}]
-    if {$x + $width > -$dac_left + 2.5} {
+    if {$x + $width > $dac_right} {
         lappend switch_rows $devices
         set devices {}
         set x $dac_left
@@ -648,9 +671,9 @@ foreach stub $stubs {
 set block_base [expr {$y + 3.0}]
 set blocks [list \
     xin ota 50 {} \
-    xterm ota 120 {inp outn inn outp} \
-    xfeedback ota 190 {inp fbn inn fbp} \
-    xcmfb cmfb 260 {senp outp senn outn}]
+    xterm ota 147 {inp outn inn outp} \
+    xfeedback ota 244 {inp fbn inn fbp} \
+    xcmfb cmfb 325 {senp outp senn outn}]
 set block_top 0
 foreach {name cell x map} $blocks {
     set block_y [expr {$block_base - $cell_bottom($cell)}]
