@@ -17,13 +17,9 @@ xfeedback fbn fbp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C1, 1.97 pF per side: 0.3 pF of parasitics and 1.67 pF grounded
+* C1, 1.97 pF per side: 0.3 pF of parasitics and 1.67 pF grounded, in 10.5 um unit MIMs as drawn
 * Every capacitor is grounded, because the whole of C1 then sets the CMFB loop's dominant pole.
 * With part of it floating this loop had 52 degrees at the fast corner.
-xgp outp vss cap_cmim w=33.32u l=33.32u m=1
-xgn outn vss cap_cmim w=33.32u l=33.32u m=1
-
-* estimated wire load
-cwirep outp vss 30f
-cwiren outn vss 30f
+xgp outp vss cap_cmim w=10.5u l=10.5u m=10
+xgn outn vss cap_cmim w=10.5u l=10.5u m=10
 .ends integrator1

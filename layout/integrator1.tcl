@@ -1,0 +1,748 @@
+# integrator1 layout
+
+# MIM unit counts of C1 per side
+set mim_unit 10.5
+set mim_grounded 10
+set mim_floating 0
+
+# Rdeg DAC, one half from its end (a or b) to mid; the other half mirrors it
+# res NAME NODE NODE SERIES PARALLEL counts unit rppd; sw NAME DRAIN GATE SOURCE W NF
+set dac_unit_w 2
+set dac_unit_l 1.8
+set dac_row_units 14
+set dac_half {
+    res main_fixed1 end main_fixed1 4 1
+    res main_fixed2 main_fixed1 main_fixed2 1 2
+    res main_fixed3 main_fixed2 main_bit3 1 8
+    res main_bit3 main_bit3 main_segment3 1 1
+    sw main_series3 main_segment3 trimb3 main_bit2 5 20
+    sw main_bypass3 main_bit3 trim3 main_bit2 5 20
+    res main_bit2 main_bit2 main_segment2 1 2
+    sw main_series2 main_segment2 trimb2 main_bit1 5 20
+    sw main_bypass2 main_bit2 trim2 main_bit1 5 20
+    res main_bit1 main_bit1 main_segment1 1 4
+    sw main_series1 main_segment1 trimb1 main_bit0 5 20
+    sw main_bypass1 main_bit1 trim1 main_bit0 5 20
+    res main_bit0 main_bit0 main_segment0 1 8
+    sw main_series0 main_segment0 trimb0 mid 5 20
+    sw main_bypass0 main_bit0 trim0 mid 5 20
+    sw copy_on end trim4 copy_on 5 4
+    res copy_fixed1 copy_on copy_fixed1 10 1
+    res copy_fixed2 copy_fixed1 copy_bit3 1 2
+    res copy_bit3_1 copy_bit3 copy_bit3_1 2 1
+    res copy_bit3_2 copy_bit3_1 copy_segment3 1 2
+    sw copy_series3 copy_segment3 trimb3 copy_bit2 5 10
+    sw copy_bypass3 copy_bit3 trim3 copy_bit2 5 10
+    res copy_bit2_1 copy_bit2 copy_bit2_1 1 1
+    res copy_bit2_2 copy_bit2_1 copy_segment2 1 4
+    sw copy_series2 copy_segment2 trimb2 copy_bit1 5 10
+    sw copy_bypass2 copy_bit2 trim2 copy_bit1 5 10
+    res copy_bit1_1 copy_bit1 copy_bit1_1 1 2
+    res copy_bit1_2 copy_bit1_1 copy_segment1 1 8
+    sw copy_series1 copy_segment1 trimb1 copy_bit0 5 10
+    sw copy_bypass1 copy_bit1 trim1 copy_bit0 5 10
+    res copy_bit0_1 copy_bit0 copy_bit0_1 1 4
+    res copy_bit0_2 copy_bit0_1 copy_segment0 1 16
+    sw copy_series0 copy_segment0 trimb0 mid 5 10
+    sw copy_bypass0 copy_bit0 trim0 mid 5 10
+}
+
+# Grid and wiring pitches
+set track_pitch 0.7
+set spine_pitch 0.8
+
+# Snap to the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Paint one rectangle in microns
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Label a port on a small patch of metal in the current cell
+proc pin {net layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c $layer
+    port make
+}
+
+# Paint one cut with its metal pads, the upper pad 0.2 wide across x
+proc via {layer x y} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $layer]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $layer]
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $lower [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect $upper [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# Place a kit device with its origin on a point
+proc place {device name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device tmp_$name {*}$args
+    set def [instance list celldef tmp_$name]
+    select cell tmp_$name
+    delete
+    getcell $def child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+    select clear
+    return $def
+}
+
+# Draw a MOS with one net per diffusion strip and one per finger
+# A finger whose gate is "off" is a dummy, tied to the guard ring. Strips
+# leave upwards on metal2 and the joined gates downwards, so the two
+# groups never meet between rows.
+proc mos {name type l w x y strips gates} {
+    set nf [llength $gates]
+    set pitch [expr {$l + 0.38}]
+    set h [expr {$w / 2.0}]
+    place $type $name $x $y w $w l $l nf $nf guard 1 viagate 0
+    set body [expr {$type eq "sg13_hv_nmos" ? "vss" : "vdda"}]
+
+    # Strips
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        lappend ::up [list $sx [expr {$y + $h - 0.03}] [lindex $strips $i]]
+    }
+
+    # Dummy gates onto the ring, active gates onto a bar below
+    set active {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set fx [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
+        set half [expr {$l / 2.0 - 0.02}]
+        if {[lindex $gates $i] eq "off"} {
+            rect metal1 [expr {$fx - $half}] [expr {$y + $h + 0.14}] [expr {$fx + $half}] [expr {$y + $h + 0.67}]
+            rect metal1 [expr {$fx - $half}] [expr {$y - $h - 0.14}] [expr {$fx + $half}] [expr {$y - $h - 0.67}]
+        } else {
+            lappend active $fx
+            set net [lindex $gates $i]
+        }
+    }
+    set half [expr {$l / 2.0 - 0.07}]
+    if {$active eq ""} {
+        set active [list $x]
+        set net ""
+    }
+    foreach side {-1 1} {
+        if {$net eq ""} break
+        rect metal1 [expr {[lindex $active 0] - $half}] [expr {$y + $side * ($h + 0.325)}] \
+            [expr {[lindex $active end] + $half}] [expr {$y + $side * ($h + 0.115)}]
+    }
+    if {$net ne ""} {
+        set gx [lindex $active [expr {[llength $active] / 2}]]
+        set gy [expr {$y - $h - 0.22}]
+        rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.145}] [expr {$gx + 0.1}] [expr {$gy + 0.145}]
+        lappend ::down [list $gx $gy $net]
+    }
+
+    # Body from the ring's upper left corner
+    set cx [expr {$x - $nf * $pitch / 2.0 - 0.51}]
+    set cy [expr {$y + $h + 0.59}]
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    lappend ::up [list $cx $cy $body]
+
+    return [list [expr {$x - $nf * $pitch / 2.0 - 0.67}] [expr {$y - $h - 0.67}] \
+        [expr {$x + $nf * $pitch / 2.0 + 0.67}] [expr {$y + $h + 0.67}]]
+}
+
+# Draw one rppd unit with its body tied up to vss
+# Pins face the channel below or above, by which end carries the net.
+proc res {name w l x y bottom top} {
+    set def [place rppd $name $x $y w $w l $l bar 0]
+    set half [expr {$w / 2.0 + 0.18}]
+    cellname property $def MASKHINTS_EXTBLOCK "-$half [expr {-$l / 2.0 - 0.61}] $half [expr {$l / 2.0 + 0.61}]"
+    set end [expr {$l / 2.0 + 0.24}]
+    if {$bottom ne ""} {
+        lappend ::down [list $x [expr {$y - $end}] $bottom]
+    }
+    if {$top ne ""} {
+        lappend ::up [list $x [expr {$y + $end}] $top]
+    }
+    set cx [expr {$x - $w / 2.0 - 0.56}]
+    set cy [expr {$y + $l / 2.0 + 0.99}]
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    lappend ::up [list $cx $cy vss]
+    return [list [expr {$x - $w / 2.0 - 0.71}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + $w / 2.0 + 0.71}] [expr {$y + $l / 2.0 + 1.14}]]
+}
+
+# Join two unit terminals on metal2
+proc strap {w x1 x2 y} {
+    set pad [expr {$w / 2.0 - 0.07}]
+    rect metal2 [expr {$x1 + $pad}] [expr {$y - 0.185}] [expr {$x2 - $pad}] [expr {$y + 0.185}]
+}
+
+# Allot tracks above a base height, one per net in order
+proc tracks {base nets} {
+    set y [expr {$base + 0.8}]
+    foreach net $nets {
+        dict set ::track $net $y
+        set y [expr {$y + $::track_pitch}]
+    }
+    set ::drops {}
+    return [expr {$y - $::track_pitch + 0.8}]
+}
+
+# Claim a vertical drop, stopping the script where it would meet another net's
+proc claim {x y1 y2 net} {
+    set low [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    foreach other $::drops {
+        lassign $other ox olow ohigh onet
+        if {$onet ne $net && abs($ox - $x) < 0.46 && min($high, $ohigh) > max($low, $olow) - 0.5} {
+            error "drop of $net at $x from $low to $high meets $onet at $ox from $olow to $ohigh"
+        }
+    }
+    lappend ::drops [list $x $low $high $net]
+}
+
+# Run each collected pin to its net's track and join the track to its spine
+# Pins on metal2 come from devices, pins on metal4 from a subcell's spines.
+# Two drops of different nets that would touch stop the script.
+proc route {pins {layer metal2}} {
+    set reach {}
+    foreach pin $pins {
+        lassign $pin x y net
+        set ty [dict get $::track $net]
+        claim $x $y $ty $net
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+            via via2 $x $ty
+        } else {
+            rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+            via via3 $x $ty
+        }
+        dict lappend reach $net $x
+    }
+    dict for {net xs} $reach {
+        set ty [dict get $::track $net]
+        set sx [dict get $::spine $net]
+        set xs [concat $xs $sx]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+        via via3 $sx $ty
+        dict lappend ::spine_y $net $ty
+    }
+}
+
+# Draw the spines on metal4, the ports down to the cell's lower edge
+proc spines {bottom ports} {
+    dict for {net sx} $::spine {
+        if {![dict exists $::spine_y $net]} continue
+        set ys [dict get $::spine_y $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+        if {$net in $ports} {
+            set low $bottom
+        }
+        set high [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $low + 0.6)}]
+        rect metal4 [expr {$sx - 0.15}] $low [expr {$sx + 0.15}] $high
+    }
+}
+
+# Start a cell with its spines from a given place, leftwards unless told
+proc begin {cell nets start {step -0.8}} {
+    load $cell
+    set ::up {}
+    set ::down {}
+    set ::track {}
+    set ::spine {}
+    set ::spine_y {}
+    set x $start
+    foreach net $nets {
+        dict set ::spine $net $x
+        set x [expr {$x + $step}]
+    }
+}
+
+# Keep a cell's wiring state while another cell is drawn
+proc suspend {cell} {
+    set ::state($cell) [list $::track $::spine $::spine_y]
+}
+proc resume {cell} {
+    load $cell
+    lassign $::state($cell) ::track ::spine ::spine_y
+    set ::up {}
+    set ::down {}
+}
+
+# Place a row of MOS devices on a base height
+proc row {devices y} {
+    set top -1e9
+    foreach device $devices {
+        lassign $device name type l w x strips gates
+        set edge [mos $name $type $l $w $x [expr {$y + $w / 2.0 + 0.67}] $strips $gates]
+        set top [expr {max($top, [lindex $edge 3])}]
+    }
+    return $top
+}
+
+# Route the pins of one channel and start the next
+proc channel {base nets} {
+    set top [tracks $base $nets]
+    route $::up
+    set ::up {}
+    return $top
+}
+
+# OTA
+puts "drawing ota"
+set ota_ports {inp inn outp outn vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
+    trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss}
+begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -23.5
+
+# Tails interdigitated, 4 fingers each
+set s vss; set a source_p; set b source_n
+set tails [list [list mt sg13_hv_nmos 1 7.5 0 \
+    [list $s $s $a $s $b $s $b $s $a $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+
+# Input pair in common centroid
+set inputs [list \
+    [list dummy_in1 sg13_hv_nmos 1 6 -20 {vss vss vss} {off off}] \
+    [list minp1 sg13_hv_nmos 1 6 -13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
+    [list minn1 sg13_hv_nmos 1 6 -4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
+    [list minn2 sg13_hv_nmos 1 6 4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
+    [list minp2 sg13_hv_nmos 1 6 13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
+    [list dummy_in2 sg13_hv_nmos 1 6 20 {vss vss vss} {off off}]]
+
+# Cascodes mirrored about the middle
+set cascodes_n [list \
+    [list dummy_nc1 sg13_hv_nmos 0.5 6 -13.5 {vss vss vss} {off off}] \
+    [list mncp sg13_hv_nmos 0.5 6 -8 {drain_p outn drain_p outn drain_p} {vbnc vbnc vbnc vbnc}] \
+    [list mncn sg13_hv_nmos 0.5 6 8 {drain_n outp drain_n outp drain_n} {vbnc vbnc vbnc vbnc}] \
+    [list dummy_nc2 sg13_hv_nmos 0.5 6 13.5 {vss vss vss} {off off}]]
+set cascodes_p [list \
+    [list dummy_pc1 sg13_hv_pmos 0.5 8 -14.6 {vdda vdda vdda} {off off}] \
+    [list mpcp sg13_hv_pmos 0.5 8 -9 {outn_load outn outn_load outn outn_load outn outn_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
+    [list mpcn sg13_hv_pmos 0.5 8 9 {outp_load outp outp_load outp outp_load outp outp_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
+    [list dummy_pc2 sg13_hv_pmos 0.5 8 14.6 {vdda vdda vdda} {off off}]]
+
+# Loads interdigitated, 8 fingers each
+set s vdda; set a outn_load; set b outp_load
+set loads [list [list ml sg13_hv_pmos 1 6 0 \
+    [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] \
+    [concat off [lrepeat 16 vcmfb] off]]]
+
+# Stack the rows with a channel between each two
+set y [tracks 0 {vbn}]
+set top [row $tails $y]
+route $::down; set ::down {}
+set y [channel $top {vss source_p source_n inp inn}]
+set top [row $inputs $y]
+route $::down; set ::down {}
+set y [channel $top {vss source_p source_n drain_p drain_n vbnc}]
+set top [row $cascodes_n $y]
+route $::down; set ::down {}
+set y [channel $top {vss drain_p drain_n outp outn vbpc}]
+set top [row $cascodes_p $y]
+route $::down; set ::down {}
+set y [channel $top {vdda outp outn outp_load outn_load vcmfb}]
+set top [row $loads $y]
+route $::down; set ::down {}
+set cell_top(ota) [channel $top {vdda outp_load outn_load}]
+suspend ota
+
+# CMFB
+puts "drawing cmfb"
+set cmfb_ports {senp senn vcm vcmfb vbn vbpc vdda vss}
+begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -15.5
+
+# Tails interdigitated with the source resistors beside them
+set s vss
+set tails [list [list mt sg13_hv_nmos 1 5 -3 \
+    [list $s $s source1 $s source2 $s source4 $s source3 $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+set inputs [list \
+    [list dummy_in1 sg13_hv_nmos 1 8 -12.3 {vss vss vss} {off off}] \
+    [list m1 sg13_hv_nmos 1 8 -7.4 {source1 sense_top source1} {senp senp}] \
+    [list m2 sg13_hv_nmos 1 8 -2.5 {source2 vcmfb source2} {vcm vcm}] \
+    [list m4 sg13_hv_nmos 1 8 2.5 {source4 vcmfb source4} {vcm vcm}] \
+    [list m3 sg13_hv_nmos 1 8 7.4 {source3 sense_top source3} {senn senn}] \
+    [list dummy_in2 sg13_hv_nmos 1 8 12.3 {vss vss vss} {off off}]]
+set cascodes [list \
+    [list dummy_c1 sg13_hv_pmos 0.5 8 -8.2 {vdda vdda vdda} {off off}] \
+    [list mcr sg13_hv_pmos 0.5 8 -3.5 {ref_mid vcmfb ref_mid vcmfb ref_mid} {vbpc vbpc vbpc vbpc}] \
+    [list mcs sg13_hv_pmos 0.5 8 3.5 {sense_mid sense_top sense_mid sense_top sense_mid} {vbpc vbpc vbpc vbpc}] \
+    [list dummy_c2 sg13_hv_pmos 0.5 8 8.2 {vdda vdda vdda} {off off}]]
+set diodes [list \
+    [list dummy_d1 sg13_hv_pmos 1 8 -10.6 {vdda vdda vdda} {off off}] \
+    [list mdr sg13_hv_pmos 1 8 -4.4 {vdda ref_mid vdda ref_mid vdda} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mds sg13_hv_pmos 1 8 4.4 {vdda sense_mid vdda sense_mid vdda} {sense_top sense_top sense_top sense_top}] \
+    [list dummy_d2 sg13_hv_pmos 1 8 10.6 {vdda vdda vdda} {off off}]]
+
+# Stack the rows
+set y [tracks 0 {vbn source2 source3}]
+set top [row $tails $y]
+foreach {name x bottom top_net} {rd1 7 source2 source1 rd2 10 source3 source4} {
+    set edge [res $name 1 40 $x [expr {$y + 21.14}] $bottom $top_net]
+    set top [expr {max($top, [lindex $edge 3])}]
+}
+route $::down; set ::down {}
+set y [channel $top {vss source1 source2 source3 source4 senp vcm senn}]
+set top [row $inputs $y]
+route $::down; set ::down {}
+set y [channel $top {vss source1 source2 source3 source4 sense_top vcmfb vbpc}]
+set top [row $cascodes $y]
+route $::down; set ::down {}
+set y [channel $top {vdda ref_mid sense_mid vcmfb sense_top}]
+set top [row $diodes $y]
+route $::down; set ::down {}
+set cell_top(cmfb) [channel $top {vdda ref_mid sense_mid}]
+set cmfb_bottom -3
+spines $cmfb_bottom $cmfb_ports
+set cell_spine(cmfb) $::spine
+set cell_bottom(cmfb) $cmfb_bottom
+
+# C1 as a row of unit MIMs
+# Grounded units alternate between the sides and a crossed pair, where
+# there is one, sits in the middle, so every group shares one centroid.
+proc halves {first second count} {
+    set left {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend left [expr {$i % 2 ? $second : $first}]
+    }
+    set right [lreverse $left]
+    if {$count % 2} {
+        set right [string map [list $first @ $second $first] $right]
+        set right [string map [list @ $second] $right]
+    }
+    return [list $left $right]
+}
+lassign [halves grounded_p grounded_n $mim_grounded] left right
+lassign [halves floating_p floating_n $mim_floating] middle_left middle_right
+set mim_units [concat $left $middle_left $middle_right $right]
+set mim_plates {grounded_p {outp vss} grounded_n {outn vss} floating_p {outp outn} floating_n {outn outp}}
+set mim_pitch [expr {$mim_unit + 3.2}]
+
+# Stack each plate down to metal4, top plate on the left
+proc mim {name x top_net bottom_net} {
+    set half [expr {$::mim_unit / 2.0}]
+    place cap_cmim $name $x 0 w $::mim_unit l $::mim_unit
+    set stub [expr {$half + 3.0}]
+    rect metal6 [expr {$x - 4.0}] [expr {$half - 1.0}] [expr {$x - 2.2}] [expr {$half + 2.6}]
+    rect via5 [expr {$x - 3.41}] [expr {$half + 1.29}] [expr {$x - 2.79}] [expr {$half + 1.91}]
+    rect metal5 [expr {$x - 3.6}] [expr {$half + 1.15}] [expr {$x - 2.6}] [expr {$stub + 0.4}]
+    via via4 [expr {$x - 3.1}] $stub
+    rect metal5 [expr {$x + 2.2}] [expr {$half}] [expr {$x + 4.0}] [expr {$stub + 0.4}]
+    via via4 [expr {$x + 3.1}] $stub
+    return [list [list [expr {$x - 3.1}] $stub $top_net] [list [expr {$x + 3.1}] $stub $bottom_net]]
+}
+
+# Rdeg DAC
+puts "drawing trim_dac"
+# Units fill rows in table order, each row with a dummy at both ends, and
+# each row shifts by 1.3 um from the last so that drops from two rows never line up. A
+# series run stays in one row, joined on metal2 at alternate ends, while
+# parallel units may break across rows.
+set fields {res 6 sw 7}
+set entries {}
+for {set i 0} {$i < [llength $dac_half]} {incr i $step} {
+    set step [dict get $fields [lindex $dac_half $i]]
+    lappend entries [lrange $dac_half $i [expr {$i + $step - 1}]]
+}
+
+# Name each half's nodes after its end
+proc half {entries end} {
+    set named {}
+    foreach entry $entries {
+        set fields [lassign $entry kind name]
+        set nodes {}
+        foreach field $fields {
+            if {$field eq "end"} {
+                set field $end
+            } elseif {[regexp {^[a-z]} $field] && $field ne "mid" && ![string match trim* $field]} {
+                set field ${end}_$field
+            }
+            lappend nodes $field
+        }
+        lappend named [concat $kind ${end}_$name $nodes]
+    }
+    return $named
+}
+set dac_table [concat [half $entries a] [lreverse [half $entries b]]]
+
+set units {}
+set row_units {}
+set switches {}
+set dac_nets {}
+foreach entry $dac_table {
+    set kind [lindex $entry 0]
+    if {$kind eq "sw"} {
+        lassign $entry kind name drain gate source w nf
+        lappend switches [list $name $drain $gate $source $w $nf]
+        lappend dac_nets $drain $gate $source
+        continue
+    }
+    lassign $entry kind name from to series parallel
+    lappend dac_nets $from $to
+    set block {}
+    for {set k 0} {$k < $series * $parallel} {incr k} {
+        if {$series == 1} {
+            lappend block [list $from $to none]
+            continue
+        }
+        set low [expr {$k == 0 ? $from : ""}]
+        set high [expr {$k == $series - 1 ? $to : ""}]
+        set strap [expr {$k == $series - 1 ? "none" : ($k % 2 ? "bottom" : "top")}]
+        lappend block [expr {$k % 2 ? [list $high $low $strap] : [list $low $high $strap]}]
+    }
+    if {$series > 1 && [llength $row_units] + [llength $block] > $dac_row_units} {
+        lappend units $row_units
+        set row_units {}
+    }
+    foreach unit $block {
+        if {[llength $row_units] == $dac_row_units} {
+            lappend units $row_units
+            set row_units {}
+        }
+        lappend row_units $unit
+    }
+}
+lappend units $row_units
+set dac_ports {a b trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vss}
+set dac_nets [lsort -unique [concat $dac_ports $dac_nets]]
+set dac_left -21.0
+set dac_right [expr {$dac_left + ($dac_row_units + 2) * ($dac_unit_w + 2.0) + 1.0}]
+begin dac $dac_nets $dac_left 0.8
+
+# Resistor rows
+proc unit_row {row units y} {
+    set pitch [expr {$::dac_unit_w + 2.0}]
+    set x [expr {$::dac_left + fmod(1.3 * $row, $pitch)}]
+    set centre [expr {$y + $::dac_unit_l / 2.0 + 1.14}]
+    set end [expr {$::dac_unit_l / 2.0 + 0.24}]
+    set count 0
+    foreach unit [concat {{vss vss none}} $units {{vss vss none}}] {
+        lassign $unit bottom top strap
+        res r${row}_[incr count] $::dac_unit_w $::dac_unit_l $x $centre $bottom $top
+        if {$strap eq "top"} {
+            strap $::dac_unit_w $x [expr {$x + $pitch}] [expr {$centre + $end}]
+        } elseif {$strap eq "bottom"} {
+            strap $::dac_unit_w $x [expr {$x + $pitch}] [expr {$centre - $end}]
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$y + $::dac_unit_l + 2.28}]
+}
+
+# Nets that a row of units sends down
+proc unit_nets {units index} {
+    set nets vss
+    foreach unit $units {
+        set net [lindex $unit $index]
+        if {$net ne ""} {
+            lappend nets $net
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Order a channel's nets so that those from below come first
+proc channel_nets {below above} {
+    set nets {}
+    foreach net $below {
+        if {$net ni $above} {lappend nets $net}
+    }
+    foreach net $below {
+        if {$net in $above} {lappend nets $net}
+    }
+    foreach net $above {
+        if {$net ni $below} {lappend nets $net}
+    }
+    return $nets
+}
+
+# Switch rows, as many as fit the DAC's width
+set switch_rows {}
+set devices {}
+set x $dac_left
+foreach switch $switches {
+    lassign $switch name drain gate source w nf
+    set width [expr {$nf * 0.83 + 1.34}]
+    if {$x + $width > $dac_right} {
+        lappend switch_rows $devices
+        set devices {}
+        set x $dac_left
+    }
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $source : $drain}]
+    }
+    lappend devices [list $name sg13_hv_nmos 0.45 $w [expr {$x + $width / 2.0}] $strips [lrepeat $nf $gate]]
+    set x [expr {$x + $width + 1.0}]
+}
+lappend switch_rows $devices
+
+# Stack the rows
+set y [tracks 0 [unit_nets [lindex $units 0] 0]]
+set count 0
+foreach row_units $units {
+    set top [unit_row $count $row_units $y]
+    route $::down; set ::down {}
+    incr count
+    if {$count < [llength $units]} {
+        set above [unit_nets [lindex $units $count] 0]
+    } else {
+        set above [lsort -unique [lmap device [lindex $switch_rows 0] {lindex $device 6 0}]]
+    }
+    set y [channel $top [channel_nets [lsort -unique [lmap pin $::up {lindex $pin 2}]] $above]]
+}
+set count 0
+foreach devices $switch_rows {
+    set top [row $devices $y]
+    route $::down; set ::down {}
+    incr count
+    set above {}
+    if {$count < [llength $switch_rows]} {
+        set above [lsort -unique [lmap device [lindex $switch_rows $count] {lindex $device 6 0}]]
+    }
+    set y [channel $top [channel_nets [lsort -unique [lmap pin $::up {lindex $pin 2}]] $above]]
+}
+set dac_top $y
+spines $dac_top {}
+set dac_ports [lmap net $dac_ports {expr {[dict exists $::spine_y $net] ? $net : [continue]}}]
+foreach net $dac_ports {
+    set sx [dict get $::spine $net]
+    rect metal4 [expr {$sx - 0.15}] [lindex [dict get $::spine_y $net] end] [expr {$sx + 0.15}] $dac_top
+}
+set dac_spine $::spine
+
+# DAC below the OTA's tails, its ports joined on a channel of their own
+resume ota
+set dac_map {a source_p b source_n}
+set pins {}
+set nets {}
+foreach port $dac_ports {
+    set net [expr {[dict exists $dac_map $port] ? [dict get $dac_map $port] : $port}]
+    lappend nets $net
+}
+set base [expr {-0.8 - [llength $nets] * $track_pitch - 0.8}]
+tracks $base $nets
+set dac_y [expr {$base - $dac_top}]
+box 0 0 0 0
+getcell dac child 0 0 parent 0um [snap $dac_y]um
+identify xdac
+select clear
+foreach port $dac_ports net $nets {
+    lappend pins [list [dict get $dac_spine $port] $base $net]
+}
+route $pins metal4
+set ota_bottom [expr {$dac_y - 3.0}]
+spines $ota_bottom [concat $ota_ports source_p source_n]
+set cell_spine(ota) $::spine
+set cell_bottom(ota) $ota_bottom
+
+# Integrator
+puts "drawing integrator1"
+set buses {vss outp outn inp inn fbp fbn vcm vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
+    trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
+begin integrator1 {} 0
+
+# C1 below the buses
+set stubs {}
+set x 0
+foreach unit $mim_units {
+    lassign [dict get $mim_plates $unit] top_net bottom_net
+    set stubs [concat $stubs [mim c1_[incr count] $x $top_net $bottom_net]]
+    set x [expr {$x + $mim_pitch}]
+}
+set bus_base [expr {$mim_unit / 2.0 + 4.0}]
+set y [tracks $bus_base $buses]
+foreach stub $stubs {
+    lassign $stub sx sy net
+    set ty [dict get $::track $net]
+    claim $sx $sy $ty $net
+    rect metal4 [expr {$sx - 0.15}] $sy [expr {$sx + 0.15}] $ty
+    via via3 $sx $ty
+    dict lappend reach $net $sx
+}
+
+# Blocks above the buses, their ports dropped onto the buses on metal4
+set block_base [expr {$y + 3.0}]
+set blocks [list \
+    xin ota 50 {} \
+    xterm ota 147 {inp outn inn outp} \
+    xfeedback ota 244 {inp fbn inn fbp} \
+    xcmfb cmfb 325 {senp outp senn outn}]
+set block_top 0
+foreach {name cell x map} $blocks {
+    set block_y [expr {$block_base - $cell_bottom($cell)}]
+    set block_top [expr {max($block_top, $block_y + $cell_top($cell))}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent ${x}um [snap $block_y]um
+    identify $name
+    select clear
+    set ports [expr {$cell eq "ota" ? $ota_ports : $cmfb_ports}]
+    set cell_spines $::cell_spine($cell)
+    foreach port $ports {
+        set net [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
+        set sx [expr {$x + [dict get $cell_spines $port]}]
+        set ty [dict get $::track $net]
+        set bottom $block_base
+        claim $sx $ty $bottom $net
+        rect metal4 [expr {$sx - 0.15}] $ty [expr {$sx + 0.15}] [expr {$bottom + 0.1}]
+        via via3 $sx $ty
+        dict lappend reach $net $sx
+    }
+}
+
+# Buses from their labels to their last drop
+set bus_left -10
+foreach net $buses {
+    set ty [dict get $::track $net]
+    rect metal3 $bus_left [expr {$ty - 0.15}] [tcl::mathfunc::max {*}[dict get $reach $net]] [expr {$ty + 0.15}]
+}
+
+# Supply rings, vss inside vdda, horizontal sides on metal3 and vertical on metal4
+select top cell
+set ring_right [expr {[lindex [box values] 2] + 4.0}]
+select clear
+set ring_bottom [expr {-$mim_unit / 2.0 - 4.0}]
+set ring_top [expr {$block_top + 4.0}]
+proc ring {left bottom right top} {
+    foreach y [list $bottom $top] {
+        rect metal3 $left [expr {$y - 1.0}] $right [expr {$y + 1.0}]
+        foreach x [list $left $right] {
+            rect metal4 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            rect via3 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        }
+    }
+    foreach x [list $left $right] {
+        rect metal4 [expr {$x - 1.0}] $bottom [expr {$x + 1.0}] $top
+    }
+}
+ring [expr {$bus_left - 4.0}] $ring_bottom $ring_right $ring_top
+ring [expr {$bus_left - 7.0}] [expr {$ring_bottom - 3.0}] [expr {$ring_right + 3.0}] [expr {$ring_top + 3.0}]
+
+# Tie the supply buses to both sides of their rings
+foreach {net offset} {vss 4.0 vdda 7.0} {
+    set ty [dict get $::track $net]
+    set left [expr {$bus_left - $offset}]
+    set right [expr {$ring_right + $offset - 4.0}]
+    rect metal3 $left [expr {$ty - 0.15}] $right [expr {$ty + 0.15}]
+    via via3 $left $ty
+    via via3 $right $ty
+}
+
+# Ports and the CMFB output
+foreach net $buses {
+    if {$net in {vss vdda vcmfb}} continue
+    pin $net metal3 [expr {$bus_left + 0.2}] [dict get $::track $net]
+}
+pin vss metal4 [expr {$bus_left - 4.0}] [expr {$ring_top - 3.0}]
+pin vdda metal4 [expr {$bus_left - 7.0}] [expr {$ring_top - 3.0}]
+rect metal3 [expr {$bus_left + 0.05}] [expr {[dict get $::track vcmfb] - 0.15}] [expr {$bus_left + 0.35}] [expr {[dict get $::track vcmfb] + 0.15}]
+label vcmfb c metal3
+
+puts "writing integrator1.gds"
+gds write integrator1.gds
+quit -noprompt
