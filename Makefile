@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl layout test unit register signoff response clean
 
-all: netlist rtl
+all: netlist rtl build/layout/integrator1.gds
 
 netlist: $(NETLISTS)
 

@@ -150,7 +150,7 @@ proc bench_cmfb {} {
     set current 5e-6
     set least 50e-6
     set stop [expr {$start + [llength $nets] * $spacing}]
-    lassign [ladder::trimmed_code] code table hints
+    lassign [ladder::search_code] code table hints
 
     # Probe every loop and step every node
     set swaps [ladder::probe_swaps]

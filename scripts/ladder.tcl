@@ -137,11 +137,19 @@ proc ladder::compose {bench code {extra ""} {swaps {}} {hint ""}} {
         if {![info exists ::env($name)]} {
             error "$name is not set: run this bench through signoff"
         }
-        lappend includes ".include $::env($name)"
+        if {[dict exists $swaps $name]} {
+            lappend includes ".include [dict get $swaps $name]"
+        } else {
+            lappend includes ".include $::env($name)"
+        }
     }
     lappend includes ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    set extracted [ladder::netlist_levels]
     foreach level [lsort [glob [file join $root spice *.spice]]] {
         set name [file tail $level]
+        if {[file rootname $name] in $extracted} {
+            continue
+        }
         if {[dict exists $swaps $name]} {
             set level [dict get $swaps $name]
         }
@@ -151,6 +159,23 @@ proc ladder::compose {bench code {extra ""} {swaps {}} {hint ""}} {
         lappend includes ".include $hint"
     }
     return "$title\n[join $includes \n]\n.param code=$code\n$extra\n$body\n.end\n"
+}
+
+# Levels that the sign-off netlist already holds
+# A drawn level comes extracted in $SIGNOFF_NETLIST, so its hand-written text is left out.
+proc ladder::netlist_levels {} {
+    variable root
+    if {![info exists ::env(SIGNOFF_NETLIST)]} {
+        error "SIGNOFF_NETLIST is not set: run this bench through signoff"
+    }
+    set levels {}
+    set names [lmap path [glob -nocomplain [file join $root spice *.spice]] {file rootname [file tail $path]}]
+    foreach line [split [ladder::slurp $::env(SIGNOFF_NETLIST)] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && $name in $names} {
+            lappend levels $name
+        }
+    }
+    return $levels
 }
 
 # Write a deck into the run folder
@@ -316,7 +341,7 @@ proc ladder::first_hint {code} {
     set values [ladder::values [ladder::run_spice [ladder::write_deck block_hint $text]]]
     set guess [ladder::need $values vcm_guess]
     ladder::say [format "VCM from the bias cells at code %d: %.4f V" $code $guess]
-    set lines [ladder::block_nodes [ladder::slurp $raw] [ladder::ota_paths] $guess $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDL)]
+    set lines [ladder::block_nodes [ladder::slurp $raw] [ladder::ota_paths] $guess $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDL) [ladder::flat_instances]]
     set expanded [file join $dir block_expanded.ic]
     set handle [open $expanded w]
     puts $handle [join $lines \n]
@@ -354,7 +379,7 @@ proc ladder::ota_paths {} {
 # Copy block node voltages onto the filter
 # Returns .ic lines for the filter from the block deck's own, with every ladder node at VCM and
 # the select path off.
-proc ladder::block_nodes {text otas vcm vdd vddl} {
+proc ladder::block_nodes {text otas vcm vdd vddl {flat {}}} {
     set lines {}
     set cmfb_nodes [lsort -unique [lmap path $otas {file rootname $path}]]
     foreach line [split $text \n] {
@@ -363,11 +388,11 @@ proc ladder::block_nodes {text otas vcm vdd vddl} {
         }
         if {[regexp {^xota\.(.+)$} $node -> inner]} {
             foreach path $otas {
-                lappend lines ".ic v($path.$inner) = $value"
+                lappend lines ".ic v([ladder::inner_net $path $inner $flat]) = $value"
             }
         } elseif {[regexp {^xcmfb\.(.+)$} $node -> inner]} {
             foreach path $cmfb_nodes {
-                lappend lines ".ic v($path.xcmfb.$inner) = $value"
+                lappend lines ".ic v([ladder::inner_net $path.xcmfb $inner $flat]) = $value"
             }
         } elseif {$node eq "vcmfb"} {
             foreach path $cmfb_nodes {
@@ -386,6 +411,33 @@ proc ladder::block_nodes {text otas vcm vdd vddl} {
         lappend lines ".ic v(xdut.en$bit) = 0" ".ic v(xdut.enb$bit) = $vdd"
     }
     return $lines
+}
+
+# Name of a net inside an instance
+# Inside an extracted level the hierarchy is flat, and x1/n is named x1_n.
+proc ladder::inner_net {path inner flat} {
+    foreach level $flat {
+        if {[string first "$level." $path] == 0} {
+            set below [string range $path [string length $level.] end]
+            return "$level.[string map {. _} $below.$inner]"
+        }
+    }
+    return "$path.$inner"
+}
+
+# Ladder instances whose level is extracted
+proc ladder::flat_instances {} {
+    variable root
+    set extracted [ladder::netlist_levels]
+    set top [ladder::slurp [file join $root spice ladder_filter.spice]]
+    regsub -all {\n\+} $top { } top
+    set flat {}
+    foreach line [split $top \n] {
+        if {[regexp {^(xnode[0-9]+)\s.*\s(integrator[0-9]+)\s*$} $line -> instance cell] && $cell in $extracted} {
+            lappend flat xdut.$instance
+        }
+    }
+    return $flat
 }
 
 # Cutoff at one code, from a hint
@@ -909,12 +961,83 @@ proc ladder::thermal_ratio {density ohms celsius} {
 proc ladder::probe_swaps {} {
     variable root
     set swaps [dict create]
+    set extracted [ladder::netlist_levels]
+    set netlist [ladder::slurp $::env(SIGNOFF_NETLIST)]
     for {set node 1} {$node <= 5} {incr node} {
         set path [file join $root spice integrator$node.spice]
+        if {"integrator$node" in $extracted} {
+            set otas [ladder::level_otas [ladder::slurp $path]]
+            set netlist [ladder::tian_probe_flat $netlist integrator$node $node $otas]
+            continue
+        }
         set probed [ladder::tian_probe [ladder::slurp $path] integrator$node $node]
         dict set swaps integrator$node.spice [ladder::write_deck integrator${node}_probed $probed]
     }
+    if {[llength $extracted]} {
+        dict set swaps SIGNOFF_NETLIST [ladder::write_deck cells_probed $netlist]
+    }
     return $swaps
+}
+
+# OTA instances of a hand-written level
+proc ladder::level_otas {text} {
+    regsub -all {\n\+} $text { } text
+    set otas {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\S+)\s.*\sota\s*$} $line -> ota]} {
+            lappend otas $ota
+        }
+    }
+    return $otas
+}
+
+# Break one CMFB loop in an extracted level
+# The flat netlist has no CMFB instance, so the OTA loads are found by their drains: a MOS gated by
+# vcmfb whose drain lies inside one of the OTAs keeps vcmfb, and every other terminal on vcmfb
+# (the CMFB's own output and diode, and the wiring capacitance) moves to vcmfb_drive.
+proc ladder::tian_probe_flat {text subckt tag otas} {
+    set out {}
+    set inside 0
+    set loads 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+            set found 1
+            if {"vcmfb" in [lrange $words 2 end]} {
+                error "vcmfb is a port of $subckt, so its loop cannot be broken inside it"
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            if {!$loads} {
+                error "no OTA load gated by vcmfb in $subckt"
+            }
+            lappend out "vtian vcmfb vcmfb_drive dc 0 ac {tian_v_$tag}"
+            lappend out "itian 0 vcmfb dc 0 ac {tian_i_$tag}"
+            set inside 0
+        } elseif {$inside && "vcmfb" in $words} {
+            set load 0
+            if {[string match -nocase {*mos*} [join $words]] && [lindex $words 2] eq "vcmfb"} {
+                foreach ota $otas {
+                    if {[string first ${ota}_ [lindex $words 1]] == 0} {
+                        set load 1
+                    }
+                }
+            }
+            if {$load} {
+                incr loads
+            } else {
+                set words [lmap word $words {expr {$word eq "vcmfb" ? "vcmfb_drive" : $word}}]
+                set line [join $words " "]
+            }
+        }
+        lappend out $line
+    }
+    if {!$found} {
+        error "no subcircuit $subckt in the netlist"
+    }
+    return [join $out \n]
 }
 
 # Current steps into both sides of every node

@@ -242,9 +242,31 @@ catch {set dc [dict get [ladder::values [ladder::slurp [file rootname $path].log
 check "loop gain of a known loop at 10 kHz" {set dc} [expr {99 / hypot(1, 0.1)}] 0.05
 
 puts "common-mode steps"
+set env(SIGNOFF_NETLIST) [file join $cases integrator_probe.spice]
 set probes [ladder::probe_swaps]
 check "five levels probed" {dict size $probes} 5
 check "node 3 probe in its own copy" {regexp {vtian vcmfb vcmfb_drive dc 0 ac \{tian_v_3\}} [ladder::slurp [dict get $probes integrator3.spice]]} 1
+check "no extracted level in a schematic netlist" {ladder::netlist_levels} {}
+
+puts "extracted levels"
+set env(SIGNOFF_NETLIST) [file join $cases cells_flat.spice]
+check "extracted level found" {ladder::netlist_levels} integrator1
+check "extracted instance in the ladder" {ladder::flat_instances} xdut.xnode1
+set probes [ladder::probe_swaps]
+check "extracted level probed in a netlist copy" {lsort [dict keys $probes]} {SIGNOFF_NETLIST integrator2.spice integrator3.spice integrator4.spice integrator5.spice}
+set flat [ladder::slurp [dict get $probes SIGNOFF_NETLIST]]
+check "OTA loads keep vcmfb" {regexp {X2 xterm_outn_load vcmfb vdda} $flat} 1
+check "CMFB diode moves to the drive side" {regexp {X3 xcmfb_ref_mid vcmfb_drive vdda} $flat} 1
+check "CMFB output moves to the drive side" {regexp {X5 vcmfb_drive vcm} $flat} 1
+check "wiring capacitance moves to the drive side" {regexp {C0 vcmfb_drive vss} $flat} 1
+check "probe closes the extracted level" {regexp {itian 0 vcmfb dc 0 ac \{tian_i_1\}\n\.ends} $flat} 1
+check "other level untouched" {regexp {X0 xforward_outn_load vcmfb vdda} $flat} 1
+check "no loads fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator1 1 {xfeedback}} error
+check "missing level fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator7 7 {xin}} error
+check "net inside an extracted level" {ladder::inner_net xdut.xnode1.xin xrdeg.a_main_bit3 {xdut.xnode1}} xdut.xnode1.xin_xrdeg_a_main_bit3
+check "net inside a hand-written level" {ladder::inner_net xdut.xnode2.xin xrdeg.mid {xdut.xnode1}} xdut.xnode2.xin.xrdeg.mid
+check "CMFB net inside an extracted level" {ladder::inner_net xdut.xnode1.xcmfb ref_mid {xdut.xnode1}} xdut.xnode1.xcmfb_ref_mid
+set env(SIGNOFF_NETLIST) [file join $cases integrator_probe.spice]
 set sources [split [ladder::step_sources {{xdut.n1p xdut.n1n} {outp outn}} 0.3e-6 0.5e-6 5e-6] \n]
 check "two sides of two nodes" {llength $sources} 4
 check "first node steps at the start" {lindex $sources 1} "istep1n 0 xdut.n1n dc 0 pwl(0 0 3e-07 0 3.01e-07 5e-06)"
