@@ -16,7 +16,7 @@ PMOS loads in triode at slow, code 31
    40 um loads had 0.54 V Vdsat against 0.28 V Vsd at ss, 3.0 V, 85 C and code 31. The loads are now 48 um, and vbpc tracks the OTA current.
 
 CMFB reference error
-   A plain PMOS diode in the CMFB sat at about 1 V Vsd against 0.45 V for the OTA loads, a 7 % current error and more than 20 mV of common-mode error. The diode now has a cascode self-biased through an rppd level shift.
+   A plain PMOS diode in the CMFB sat at about 1 V Vsd against 0.45 V for the OTA loads, a 7 % current error and more than 20 mV of common-mode error. The first cut gave the diode a cascode self-biased through an rppd level shift, which was later replaced (see Changes after the first cut).
 
 CMFB phase margin
    With undegenerated sense pairs the loop crossed over near 39 MHz with 47 degrees (three OTAs, 1 pF grounded). A 10 kOhm split degeneration in each pair gives at least 61 degrees with parasitics alone, over the four corners.
@@ -62,3 +62,44 @@ Operating point
 
 Test bus with no DC path
    The open test bus is held only by the leakage of the off gates, and Newton could not find its level. The testbench surroundings give each bus wire 1 GOhm of probe-pad leakage.
+
+Changes after the first cut
+---------------------------
+
+These entries come from the work that closed the review of the first cut. Figures are from the schematic unless an entry names the extracted integrator1, and each names the command that gave it.
+
+CMFB level shift in triode at high current
+   The rppd level shift of the CMFB's reference diode carried the reference pair's current, which follows the code, and dropped 1.15 V at slow, code 31. The cascode gates of the CMFB now take vbpc, as the OTA cascodes do, so the reference branch is a 2/3 copy of the OTA load stack at every code. The smallest Vds - Vdsat of any CMFB device is now 0.086 V at slow (``signoff sim signoff/ladder.toml cmfb_op --corner slow``), always in the diode copy at code 0, where it is set by vbpc.
+
+Nodes 24 mV low after the level shift was removed
+   With 8 um input devices the CMFB pairs ran at twice the OTA's input current density, so their tails sat at a lower Vds and the copy of the OTA current came out short (slow, code 31, ``benches/blocks/cmfb_op.sp``). The pairs were widened to 16 um, the OTA's density, and every node now settles within 1.7 mV of VCM at every corner.
+
+Margin of nodes 1 and 5 at fast
+   With the new CMFB the loops of nodes 1 and 5 had about 52 degrees at fast, codes 0 and trimmed. Only the grounded share of a node's capacitance sets its loop's dominant pole, so C1 and C5 are now wholly grounded at the same capacitance per side, which gives 59.1 degrees at fast (``signoff sim signoff/ladder.toml cmfb --corner fast``).
+
+Step criterion refused a well-damped loop
+   A first stability check on the common-mode steps limited the overshoot to 25 % and refused nodes 1 and 5 at 52 degrees. A current step sees the loop's zero, so a 55-degree loop overshoots by about 23 % while it is well damped. The check now judges the swing back after the peak (damping ratio at least 0.4) and the ripple at the end of each node's window.
+
+Supply ripple turned differential by the DAC
+   The first DAC put its switches at different distances from its two ends, and their gates move with vdda through the level shifters, so PSRR was 32.8 dB even with matched devices. The DAC is now two mirrored halves from a and from b to a middle node, and matched devices give 203.6 dB (``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``).
+
+Idle copy string loading Rdeg
+   With bit 4's switch at the middle of the mirrored DAC, the idle copy string hung from a and b as an RC line, and the OTA's Gm rose 6.7 % by 25 MHz (OTA testbench, typical). Moving that switch to the DAC's ends hangs the idle copy from the middle node, and Gm stays flat to 100 MHz.
+
+Cutoff falling from code 15 to 16
+   A 50 um bit-4 switch at the DAC's ends added capacitance at the OTA's sources while it conducted, and the phase lead it gave to Gm lowered the cutoff by about 2.6 %, so code 16 fell below code 15 (20.31 and then 19.93 MHz, typical). A 20 um switch with the copy's fixed part re-centred removed the fall.
+
+Trim bench too slow with every rppd unit
+   With each of the 160 rppd units of a DAC as its own instance, a code took about 45 s and the trim bench ran out of its 20 minutes. Each group of parallel units is one rppd with m set to the group's count, which gives the same cutoff in 11 s. Such a group shares one mismatch draw, so DAC mismatch figures err on the pessimistic side. The layout draws every unit.
+
+Dummies that LVS would not drop
+   Dummy fingers that shared diffusion with an active device had source and drain on a signal net and the gate on the body, which LVS does not drop. Every dummy is now its own device with all terminals on vss or vdda.
+
+Supply ring through the CMFB
+   The ring's right side was placed from the bus ends and cut through the CMFB's metal4 risers, shorting outp, outn and vcm to vss. The ring is now placed from the cell's bounding box, and the script stops when two nets' drops would touch.
+
+Extracted integrator1 too slow for every bench
+   With the extracted integrator1 in the whole filter, one point of the trim search took about 2.5 minutes at typical (56 s for the operating point, 92 s for the 121-point .ac) against about 10 s on the schematic. Thirty-two codes per corner in the trim bench, and the search in every other bench, would not fit CI. The supply run with the extracted integrator1 is therefore a record outside CI (``signoff sim benches/records.toml psrr_extracted``), and the filter benches in CI run the schematic of integrator1 without its estimated wire loads.
+
+Register never reset at power-up
+   With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.

@@ -67,3 +67,63 @@ The plan was reviewed before any circuit was built, by reviewers who had no part
      - blocks test mode at wafer sort
      - The system bench steps through all six selections and compares the bus with the selected node at 18 MHz, where the nodes differ in amplitude and phase, in both amplitude and phase (a swapped pair is 180 degrees off).
      - ``system`` bench at every corner: every node within 0.05 dB and 6 degrees, isolation at least 64 dB when off
+
+Review of the first cut
+-----------------------
+
+The first cut was read (netlists, benches, open items) and CI was run once on a clean clone (27.5 minutes, 11 of 20 rows met). The PSRR deck was run with matched devices, once as built and once with a symmetric stand-in for the DAC. A second reading of the changed plan added D1 to D4. The figures in the last column are from the schematic, with the command that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With its CMFB broken, each of nodes 2 to 4 reads a loop gain of about -450 at 10 kHz, because the coupling through the neighbours' OTA tails outweighs the node's own output conductance. The broken loop has a slow right-half-plane pole, and the bench withheld every margin. Nodes 1 and 5 gave 53.0 degrees at fast.
+     - blocks cmfb_phase_margin
+     - The margin is read at crossover, each loop broken alone with the other four closed, at codes 0, 31 and the trimmed code. The closed loop is shown stable by a common-mode step on every node. All of C1 and C5 is grounded, which gives nodes 1 and 5 their margin.
+     - ``signoff sim signoff/ladder.toml cmfb --corner fast``: 59.1 degrees worst (node 1, code 0). Typical, slow and slow_cold give 60.3, 60.8 and 61.6 degrees
+   * - C2
+     - PSRR was 32.2 to 33.6 dB over 10 samples and 32.8 dB with matched devices (typical, code 13). The Rdeg DAC put its switches at different distances from its two ends, and the switch gates move with vdda.
+     - blocks psrr
+     - The DAC is built as two mirrored halves from a and from b to a middle node. The same cell serves as Rb and as every Rdeg.
+     - ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``: 203.6 dB at code 15. The 10-sample row is taken by CI
+   * - C3
+     - The trimmed codes were 2 (fast), 13 (typical) and 24 (slow), with a span of 30.8 % and a largest step of 2.91 %.
+     - margin of cutoff, span, step
+     - The DAC's fixed part and unit length were changed to centre the range, and bit 4's switch was made smaller and moved to the DAC's ends.
+     - ``signoff sim signoff/ladder.toml trim --corner typical``: code 15, span 31.8 %, largest step 2.68 %. The other corners are taken by CI
+   * - C4
+     - The 32-code sweep repeated in every full-filter bench took most of CI's time.
+     - blocks the 30-minute CI
+     - Every bench but trim finds its code by a successive-approximation search from code 16 and measures the result's two neighbours.
+     - measurement tests (trim search), and CI's wall time
+   * - C5
+     - The input devices carry three core units, so their gm is about 3/Rb, not 1/Rb.
+     - documents
+     - The datasheet gives the design's own Gm relation.
+     - datasheet, section Transconductance and trim
+   * - D1
+     - A cascoded tail does not fit at slow, code 31, where about 0.6 V is left for tail and cascode against 0.7 to 1.1 V needed.
+     - would block every row at slow
+     - The coupling of C1 is not cut with a tail cascode. The margin is read at crossover with a stability proof instead.
+     - ``cmfb`` bench at slow: 60.8 degrees, every step settles
+   * - D2
+     - At slow, code 31, the CMFB's rppd level shift carried the code-following reference current and dropped 1.15 V. The reference pair sat at 0.17 V Vds, and the nodes settled 190 to 240 mV below VCM.
+     - blocks cmfb at slow
+     - The level shift is gone. The CMFB cascodes take vbpc, as the OTA cascodes do, so the reference branch is a scaled copy of the OTA load at every code. The input pairs were widened to the OTA's current density.
+     - ``signoff sim signoff/ladder.toml cmfb_op --corner slow``: smallest Vds - Vdsat 0.086 V over codes 0, 16 and 31. ``cmfb`` bench: largest node error 1.65 mV (fast)
+   * - D3
+     - A positive low-frequency loop gain rules out only an odd number of real right-half-plane poles, so a complex pair like the first cut's 9 MHz oscillation passes it.
+     - weakens the cmfb evidence
+     - A 5 uA common-mode step on every node at codes 0, 31 and the trimmed code. A node fails on residual ripple or on a swing-back after its peak that means a damping ratio under 0.4, and the bench then gives no margin.
+     - ``cmfb`` bench at every corner: largest swing-back ratio 0.136 (fast)
+   * - D4
+     - With trim bit 3 inverted, a plain successive-approximation search stops at code 15 (17.6 MHz at typical), while the sweep picks code 5 (20.1 MHz).
+     - wrong code in every bench but trim
+     - The search is trusted only if its points rise with the code and its cutoff lies within 1.5 % of 20 MHz. Otherwise the bench sweeps all 32 codes.
+     - measurement tests with a bit-3 table: the search gives code 15 and is refused, the sweep gives code 5

@@ -35,15 +35,27 @@ rst_n must be held low until both supplies are valid, because the register's sta
 | Cell | View | Design |
 |---|---|---|
 | ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Three tail units per side, so the current follows the core's. |
-| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb. Four tail units from vbn. |
-| trim_dac | xschem | rppd string with equal segment and bypass switches per bit, so the number of conducting switches never changes. Bits 0 to 3 form a linear string, and bit 4 switches a scaled parallel copy across it. The switches sit in the middle of the string. |
+| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn. |
+| trim_dac | xschem | Two mirrored halves of rppd units from each end to a middle node. Each bit chooses its segment or an equal bypass switch, bits 0 to 3 in a graded main string and bit 4 by switching in a parallel copy string at the ends. |
 | bias | xschem | K = 4 beta multiplier (16 um and 64 um devices) with Rb a trim_dac, start-up, vbn from a diode unit, replica-made vbnc and vbpc, and a 1:1 copy of the core current for the test bus. |
 | vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
 | level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. |
 | atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
-| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its capacitors, with a grounded share per side for the CMFB loop. |
+| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its capacitors. Nodes 1 and 5 are wholly grounded, nodes 2 to 4 have a grounded share per side for the CMFB loop. integrator1 is also drawn (layout/integrator1.tcl), with C1 in 10.5 um unit MIMs. |
 | ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim and 6 select level shifters, and 12 test gates. |
 | test_register | SystemVerilog | 8-bit shift register and shadow, one-hot decode, every output low while sle is high, asynchronous reset. |
+
+## Transconductance and trim
+
+Every OTA is a copy of one unit cell, and its transconductance is set by resistors. The bias core is a K = 4 beta multiplier whose 16 um device runs at gm1 = 1/(n Rb), with n about 1.25 for the body effect of the second device. Each input device of the OTA is three core units wide and carries three units of current, so its gm is about 3/(n Rb). The split degeneration Rdeg between the two tail sources then gives
+
+    Gm = gm_in / (1 + n gm_in Rdeg / 2) = 6 / (n (2 Rb + 3 Rdeg))
+
+Rb and every Rdeg are the same trim_dac cell on the same code, so Rdeg = Rb and Gm = 6/(5 n Rb), about 400 uS at the trimmed code. The cutoff therefore goes as 1/(Rb C), and the code corrects the spread of the rppd resistors, the MIM capacitors and the input devices together.
+
+The trim_dac is built as two mirrored halves from its ends to a middle node, so that supply ripple on its switch gates stays common mode. In each half, bits 0 to 3 choose a graded segment or an equal bypass switch in the main string, so the number of conducting switches never changes, and bit 4 switches in a parallel copy string at the ends. Code 0 gives the highest resistance and the lowest cutoff. At typical the code moves the cutoff from 14.5 to 27.9 MHz in steps of 1.1 to 2.7 % (``signoff sim signoff/ladder.toml trim --corner typical``, schematic).
+
+To trim the filter, sweep the code and keep the one whose -3 dB frequency lies nearest 20 MHz. A search that sets the bits from the top and then checks both neighbours of its result finds the same code, provided its points rise with the code.
 
 ## Test register
 
