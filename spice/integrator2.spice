@@ -13,13 +13,11 @@ xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C2, 5.15 pF per side: 0.3 pF of parasitics, 2 pF grounded and a 1.43 pF crossed floating pair
-* The grounded share sets the CMFB loop's dominant pole. With every capacitor floating the
-* five loops, coupled through the OTAs' input common mode, oscillated near 9 MHz.
-xgp outp vss cap_cmim w=36.5u l=36.5u m=1
-xgn outn vss cap_cmim w=36.5u l=36.5u m=1
-xcp outp outn cap_cmim w=21.8u l=21.8u m=1
-xcn outn outp cap_cmim w=21.8u l=21.8u m=1
+* C2, 5.16 pF per side: 0.3 pF of parasitics and 4.87 pF grounded
+* Every capacitor is grounded, because the whole of C2 then sets the CMFB loop's dominant pole.
+* With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
+xgp outp vss cap_cmim w=56.93u l=56.93u m=1
+xgn outn vss cap_cmim w=56.93u l=56.93u m=1
 
 * estimated wire load
 cwirep outp vss 30f

@@ -16,13 +16,11 @@ xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C4, 10.30 pF per side: 0.3 pF of parasitics, 3 pF grounded and a 3.5 pF crossed floating pair
-* The grounded share sets the CMFB loop's dominant pole. With every capacitor floating the
-* five loops, coupled through the OTAs' input common mode, oscillated near 9 MHz.
-xgp outp vss cap_cmim w=44.7u l=44.7u m=1
-xgn outn vss cap_cmim w=44.7u l=44.7u m=1
-xcp outp outn cap_cmim w=34.2u l=34.2u m=1
-xcn outn outp cap_cmim w=34.2u l=34.2u m=1
+* C4, 10.30 pF per side: 0.3 pF of parasitics and 10.04 pF grounded
+* Every capacitor is grounded, because the whole of C4 then sets the CMFB loop's dominant pole.
+* With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
+xgp outp vss cap_cmim w=81.78u l=81.78u m=1
+xgn outn vss cap_cmim w=81.78u l=81.78u m=1
 
 * estimated wire load
 cwirep outp vss 40f
