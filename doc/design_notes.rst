@@ -80,6 +80,9 @@ Margin of nodes 1 and 5 at fast
 Step criterion refused a well-damped loop
    A first stability check on the common-mode steps limited the overshoot to 25 % and refused nodes 1 and 5 at 52 degrees. A current step sees the loop's zero, so a 55-degree loop overshoots by about 23 % while it is well damped. The check now judges the swing back after the peak (damping ratio at least 0.4) and the ripple at the end of each node's window.
 
+Common-mode limit cycle in start-up
+   With the mirrored DAC and with C2 to C4 partly floating, the start-up bench never settled at typical, fast and the three crossings: the node common modes swung by about 0.5 V near 3.6 MHz, adjacent nodes in opposite phase, which is the mode that couples the loops through the neighbours' OTA tails (``signoff sim benches/records.toml startup --corner fast_wcs``, 4.0 us without settling). The small-signal steps of the cmfb bench had settled at the locked corners before the DAC changed. C2 to C4 are now wholly grounded at the same capacitance per side, as C1 and C5 are, and the same start-up settles in 1.08 us at fast_wcs.
+
 Supply ripple turned differential by the DAC
    The first DAC put its switches at different distances from its two ends, and their gates move with vdda through the level shifters, so PSRR was 32.8 dB even with matched devices. The DAC is now two mirrored halves from a and from b to a middle node, and matched devices give 203.6 dB (``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``).
 

@@ -41,7 +41,7 @@ rst_n must be held low until both supplies are valid, because the register's sta
 | vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
 | level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. |
 | atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
-| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its capacitors. Nodes 1 and 5 are wholly grounded, nodes 2 to 4 have a grounded share per side for the CMFB loop. integrator1 is also drawn (layout/integrator1.tcl), with C1 in 10.5 um unit MIMs. |
+| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its capacitors. Every node capacitance is grounded, because its whole value then sets the dominant pole of the node's CMFB loop. integrator1 is also drawn (layout/integrator1.tcl), with C1 in 10.5 um unit MIMs. |
 | ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim and 6 select level shifters, and 12 test gates. |
 | test_register | SystemVerilog | 8-bit shift register and shadow, one-hot decode, every output low while sle is high, asynchronous reset. |
 
