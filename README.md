@@ -17,37 +17,33 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-Every figure below is from schematic simulation (leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit, wire loads estimated). Nothing is drawn or extracted yet, and the model does not exist yet. The figures come from one run of `make test` on a clean clone, with an empty HOME (`build/signoff/ladder/spec/table.md` of that run).
+The figures below come from one run of `make test` on a clean clone with an empty HOME (`build/signoff/ladder/spec/table.md` and `build/signoff/integrator1/report.json` of that run). Every full-filter figure is from schematic simulation: leaf cells netlisted from xschem and levels above in hand-written SPICE, with junction areas from the kit and estimated wire loads on nodes 2 to 5. integrator1 is drawn, but no figure of the filter in this table was taken with its extracted netlist, because one point of the trim search takes about 2.5 minutes with it against about 10 s on the schematic. The filter benches run the schematic of integrator1 without wire loads. The model does not exist yet.
 
-| Row | Limit | typical | slow | fast | slow_cold | Run |
-|---|---|---|---|---|---|---|
-| cutoff after trim (MHz) | 18.4 to 21.6 | 20.09 (code 13) | 20.13 (code 24) | 19.99 (code 2) | 19.94 (code 21) | make test |
-| attenuation at 60 MHz (dB) | at least 40 | 47.7 | 47.6 | 48.3 | 47.9 | make test |
-| trim span (%) | at least 30 | 31.5 | 30.8 | 31.9 | 31.6 | make test |
-| largest trim step (%) | at most 3 | 2.70 | 2.58 | 2.91 | 2.61 | make test |
-| HD3, 400 mVpp at 2 MHz (dBc) | at most -40 (stretch -50) | -66.6 | -68.5 | -63.5 | -65.7 | make test |
-| start-up settling (us) | at most 2 | 0.92 | 1.01 | 0.90 | 1.06 | make test |
-| output noise, 1 kHz to 20 MHz (uVrms) | at most 300 | 248 | 262 | 241 | 223 | make test |
-| power (mW) | at most 20 | 15.9 | | | | make test |
-| PSRR at 10 MHz, 10 samples (dB) | at least 35 | 32.2 worst, 33.6 best | | | | make test |
-| CMFB phase margin (deg) | at least 55 | not given | not given | not given | not given | make test |
-| whole circuit, failed checks | 0 | 0 | 0 | 0 | 0 | make test |
+@TABLE@
 
-In the whole-circuit run each of the six selections is compared with the node it names at 18 MHz. The bus follows every node within 0.05 dB and 6 degrees at every corner, the bias copy reads within 1.5 % of the core's own current, and the bus is isolated by at least 64 dB when off.
+The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS (660 devices, 22 ports). Its area is @AREA@ um2. On its extracted netlist, fed by the bias cells and loaded by integrator2, the first node's gain at 100 kHz stays within 0.03 dB of 0 dB at every corner (`signoff/integrator1.toml`). That row is still open, because the blocks around integrator1 in its bench are not drawn.
 
-The CMFB margin is withheld because the loop-gain probes of nodes 2 to 4 read a negative gain at low frequency, where a Bode margin means nothing. Nodes 1 and 5 read 53.0 degrees (fast, code 0) to 95 degrees (slow, code 31) in the same run, so they miss 55 degrees at fast too. The PSRR misses its limit by about 3 dB. Both are listed in `signoff/pending` with the rest of the open items.
+With matched devices the supply run gives 203.6 dB at typical (`signoff sim signoff/ladder.toml psrr --corner typical --samples 0`), so the supply rejection is limited by mismatch alone. Under the row's 10 fixed-seed samples two samples miss 35 dB. Three samples with the extracted integrator1 gave 29.4, 32.7 and 38.5 dB (`signoff sim signoff/ladder.toml psrr --corner typical` with integrator1's layout listed, run once outside CI), and a fourth found no operating point within 19 minutes.
 
 ![Trimmed response](doc/response.png)
 
-The plot is the trimmed response at the typical corner (`make response`, schematic).
+The plot is the trimmed response at the typical corner (`make response`, schematic, first-cut cells).
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+The layout of integrator1 (`make layout`): three OTAs with their trim DACs on the left, C1 as a row of unit MIMs, and CMFB1 on the right.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Tcl 8.6 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Tcl 8.6 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 The filter's response at the typical corner, after the trim sweep, with a plot in `doc/response.png` (the plot needs gnuplot):
 
     make response
+
+The layout of integrator1, as a GDS in `build/layout/` and a picture in `doc/integrator1_layout.png`:
+
+    make layout
 
 The unit tests, the register testbench and the whole sign-off on every configuration in `signoff/`, followed by the list of open items:
 
@@ -61,8 +57,9 @@ The pins, operating conditions and the design of each block are in `doc/datashee
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, trim_dac, bias, vcm_ref, level_shifter, atb_switch |
 | spice/ | hand-written levels: integrator1 to integrator5 and the top level ladder_filter |
+| layout/ | Magic Tcl script that draws integrator1 |
 | rtl/ | test_register |
-| benches/ | ngspice testbenches and the shared filter surroundings |
+| benches/ | ngspice testbenches, the shared filter surroundings, and records.toml for the runs outside CI (crossings of the ranges, start-up with the register never reset, the supply run with the extracted integrator1) |
 | scripts/ | Tcl bench driver and measurement library |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | measurement tests, register testbenches, test cases and planted faults |
