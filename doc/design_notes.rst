@@ -83,6 +83,9 @@ Step criterion refused a well-damped loop
 Common-mode limit cycle in start-up
    With the mirrored DAC and with C2 to C4 partly floating, the start-up bench never settled at typical, fast and the three crossings: the node common modes swung by about 0.5 V near 3.6 MHz, adjacent nodes in opposite phase, which is the mode that couples the loops through the neighbours' OTA tails (``signoff sim benches/records.toml startup --corner fast_wcs``, 4.0 us without settling). The small-signal steps of the cmfb bench had settled at the locked corners before the DAC changed. C2 to C4 are now wholly grounded at the same capacitance per side, as C1 and C5 are, and the same start-up settles in 1.08 us at fast_wcs.
 
+Margin of nodes 1 and 5 at code 31
+   With every node capacitance grounded and the mirrored DAC, the loops of nodes 1 and 5 have 53.6 degrees at fast and 53.9 degrees at typical at code 31, against 55 (``signoff sim signoff/ladder.toml cmfb --corner fast``). At the trimmed code they have 60.9 and 60.3 degrees at fast. Before the DAC and C2 to C4 changed they had 67 degrees at code 31. This is the third recorded attempt on the row, which stays open with its best figure.
+
 Supply ripple turned differential by the DAC
    The first DAC put its switches at different distances from its two ends, and their gates move with vdda through the level shifters, so PSRR was 32.8 dB even with matched devices. The DAC is now two mirrored halves from a and from b to a middle node, and matched devices give 203.6 dB (``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``).
 

@@ -85,8 +85,8 @@ The first cut was read (netlists, benches, open items) and CI was run once on a 
    * - C1
      - With its CMFB broken, each of nodes 2 to 4 reads a loop gain of about -450 at 10 kHz, because the coupling through the neighbours' OTA tails outweighs the node's own output conductance. The broken loop has a slow right-half-plane pole, and the bench withheld every margin. Nodes 1 and 5 gave 53.0 degrees at fast.
      - blocks cmfb_phase_margin
-     - The margin is read at crossover, each loop broken alone with the other four closed, at codes 0, 31 and the trimmed code. The closed loop is shown stable by a common-mode step on every node. All of C1 and C5 is grounded, which gives nodes 1 and 5 their margin.
-     - ``signoff sim signoff/ladder.toml cmfb --corner fast``: 59.1 degrees worst (node 1, code 0). Typical, slow and slow_cold give 60.3, 60.8 and 61.6 degrees
+     - The margin is read at crossover, each loop broken alone with the other four closed, at codes 0, 31 and the trimmed code. The closed loop is shown stable by a common-mode step on every node. Every node capacitance is grounded. Nodes 1 and 5 still miss at code 31, and the row stays open after three attempts (design notes).
+     - ``signoff sim signoff/ladder.toml cmfb --corner fast``: 53.6 degrees worst (node 1, code 31), 60.3 to 76.3 degrees at the trimmed code; every step settles
    * - C2
      - PSRR was 32.2 to 33.6 dB over 10 samples and 32.8 dB with matched devices (typical, code 13). The Rdeg DAC put its switches at different distances from its two ends, and the switch gates move with vdda.
      - blocks psrr
