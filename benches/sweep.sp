@@ -5,8 +5,7 @@
 .options method=gear reltol=1e-4
 
 .control
-op
-wrnodev @hint_out@
+@operating_point@
 ac dec 40 1e5 1e8
 let gain = vdb(outp,outn) - vdb(inp,inn)
 wrdata @response_out@ gain

@@ -123,9 +123,8 @@ proc bench_reset_high {} {
     set idle [ladder::slurp [file join $ladder::root benches idle.inc]]
     set idle [string map [list "vsel2 sel_drive2 0 0" $select] $idle]
     set dir [ladder::run_dir]
-    set raw [file join $dir selected.ic]
     set text [ladder::compose sweep $code "" {} [ladder::hint $hints $code]]
-    set text [string map [list ".include [file join $ladder::root benches idle.inc]" $idle @hint_out@ $raw @response_out@ [file join $dir selected.data]] $text]
+    set text [string map [list ".include [file join $ladder::root benches idle.inc]" $idle @operating_point@ "" @response_out@ [file join $dir selected.data]] $text]
     if {[string first $select $text] < 0} {
         error "the sweep deck has no select source for node 3"
     }

@@ -4,6 +4,7 @@ namespace eval ladder {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable target_mhz 20.0
     variable codes 32
+    variable hint_reach 8
 
     # Core current probe and the bias copy's mirror ratio
     variable core_current "@n.xdut.xbias.xm1.nsg13_hv_nmos\[ids\]"
@@ -313,6 +314,9 @@ proc ladder::hint {raws from {code ""}} {
     if {$code eq ""} {
         set code $from
     }
+    if {![dict exists $raws $from]} {
+        set from [ladder::nearest_found $raws $from]
+    }
     set clean [file join [ladder::run_dir] hint${from}_$code.nodeset]
     return [ladder::hint_clean [dict get $raws $from] $clean $from $code $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDL)]
 }
@@ -441,24 +445,40 @@ proc ladder::flat_instances {} {
 }
 
 # Cutoff at one code, from a hint
-# Returns the cutoff, the stopband attenuation and the node voltages that were found.
-proc ladder::sweep_point {code hint} {
+# The operating point is solved and written separately only where keep is set, because the .ac
+# analysis solves its own and that costs as much as the rest of the run.
+# Returns the cutoff, the stopband attenuation and the node voltages that were found, if kept.
+proc ladder::sweep_point {code hint {keep 1}} {
     set dir [ladder::run_dir]
     set raw [file join $dir code$code.ic]
     set response [file join $dir response$code.data]
-    set text [string map [list @hint_out@ $raw @response_out@ $response] [ladder::compose sweep $code "" {} $hint]]
+    set solve [expr {$keep ? "op\nwrnodev $raw" : ""}]
+    set text [string map [list @operating_point@ $solve @response_out@ $response] [ladder::compose sweep $code "" {} $hint]]
     set values [ladder::values [ladder::run_spice [ladder::write_deck sweep$code $text]]]
     set f3db [ladder::need $values sweep_f3db " at code $code"]
     set atten [ladder::need $values sweep_atten60 " at code $code"]
     if {$f3db <= 0} {
         error "trim sweep gave a cutoff of $f3db at code $code"
     }
+    if {!$keep} {
+        set raw ""
+    }
     return [list $f3db $atten $raw]
 }
 
+# Whether a code's node voltages must be kept
+# A hint carries over eight codes at every corner, so a new one is written only that far from the others.
+proc ladder::keeps_hint {hints code} {
+    variable hint_reach
+    if {![dict size $hints]} {
+        return 1
+    }
+    return [expr {abs([ladder::nearest_found $hints $code] - $code) >= $hint_reach}]
+}
+
 # Run the trim sweep and pick the code
-# Codes are visited outwards from the middle, each starting from its neighbour's operating point.
-# Returns the code, the table of cutoff and attenuation, and a dict of node voltage files by code.
+# Codes are visited outwards from the middle, each starting from the nearest kept operating point.
+# Returns the code, the table of cutoff and attenuation, and a dict of node voltage files by the codes kept.
 proc ladder::trimmed_code {} {
     variable target_mhz
     variable codes
@@ -478,12 +498,14 @@ proc ladder::trimmed_code {} {
         if {$code == $middle} {
             set hint $start
         } else {
-            set neighbour [expr {$code > $middle ? $code - 1 : $code + 1}]
-            set hint [ladder::hint $hints $neighbour $code]
+            set hint [ladder::hint $hints [ladder::nearest_found $hints $code] $code]
         }
-        lassign [ladder::sweep_point $code $hint] f3db atten next
+        set keep [ladder::keeps_hint $hints $code]
+        lassign [ladder::sweep_point $code $hint $keep] f3db atten next
         dict set rows $code [list $f3db $atten]
-        dict set hints $code $next
+        if {$keep} {
+            dict set hints $code $next
+        }
         ladder::say [format "code %2d: cutoff %.3f MHz, %.1f dB at 60 MHz" $code [expr {$f3db / 1e6}] $atten]
     }
     set table {}
@@ -556,7 +578,7 @@ proc ladder::search_measure {measure code seenName} {
 }
 
 # One point of the search on the filter
-# Each code starts from the node voltages of the nearest code already found.
+# Each code starts from the node voltages of the nearest code kept so far.
 proc ladder::search_point {code} {
     variable search_rows
     variable search_hints
@@ -566,9 +588,12 @@ proc ladder::search_point {code} {
         set from [ladder::nearest_found $search_hints $code]
         set hint [ladder::hint $search_hints $from $code]
     }
-    lassign [ladder::sweep_point $code $hint] f3db atten raw
+    set keep [ladder::keeps_hint $search_hints $code]
+    lassign [ladder::sweep_point $code $hint $keep] f3db atten raw
     dict set search_rows $code [list $f3db $atten]
-    dict set search_hints $code $raw
+    if {$keep} {
+        dict set search_hints $code $raw
+    }
     ladder::say [format "code %2d: cutoff %.3f MHz, %.1f dB at 60 MHz" $code [expr {$f3db / 1e6}] $atten]
     return [expr {$f3db / 1e6}]
 }
@@ -588,7 +613,7 @@ proc ladder::nearest_found {hints code} {
 }
 
 # Trimmed code by search, or by the whole sweep where the search cannot be trusted
-# Returns the code, a dict of cutoff and attenuation by code, and a dict of node voltage files by code.
+# Returns the code, a dict of cutoff and attenuation by code, and a dict of node voltage files by the codes kept.
 proc ladder::search_code {} {
     variable target_mhz
     variable codes

@@ -154,6 +154,15 @@ set plain [ladder::slurp [ladder::hint_clean [file join $folder plain.ic] [file 
 check "trim path from the code where none was found" {regexp {v\(xdut.trim0\)=3.3 v\(xdut.trimb0\)=0} $plain} 1
 check "bit 1 of code 5 from the code is clear" {regexp {v\(xdut.xtrim_shift1.latch\)=0.0 v\(xdut.xtrim_shift1.latch_b\)=3.3} $plain} 1
 check "missing voltages fail" {ladder::hint_clean [file join $folder none.ic] [file join $folder none.nodeset] 5 5 3.3 1.2} error
+check "first code keeps its hint" {ladder::keeps_hint {} 16} 1
+check "code within reach reuses a hint" {ladder::keeps_hint {16 a} 23} 0
+check "code at reach keeps its hint" {ladder::keeps_hint {16 a} 8} 1
+check "nearest kept code decides, other order" {list [ladder::keeps_hint {24 b 16 a} 31] [ladder::keeps_hint {16 a 24 b} 4]} {0 1}
+set env(SIGNOFF_VDD) 3.3
+set env(SIGNOFF_VDDL) 1.2
+set reused [ladder::slurp [ladder::hint [dict create 4 [file join $folder plain.ic]] 6 7]]
+check "code without a hint starts from the nearest kept one" {regexp {v\(xdut.xtrim_shift1.latch\)=3.3} $reused} 1
+check "no kept hint fails" {ladder::hint {} 6 7} error
 set paths {}
 catch {set paths [ladder::ota_paths]}
 check "thirteen OTAs in the ladder" {llength $paths} 13
