@@ -53,6 +53,10 @@ xnext outp outn centre centre next_p next_n vcm vbn vbnc vbpc
 
 .options method=gear reltol=1e-4
 .control
+* Find the operating point by a short transient
+* Newton and gmin stepping take minutes on the extracted cell. The trim inputs are driven
+* throughout, so the level shifters' latches settle to their code.
+optran 0 0 0 20n 1u 0
 ac dec 40 100k 1g
 let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 meas ac gain_db find gain at=100k
