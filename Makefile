@@ -53,10 +53,15 @@ test: all unit register signoff
 unit:
 	tclsh tests/run.tcl
 
-register: build/rtl/test_register_tb.vvp
-	vvp -n $<
+register: build/rtl/logic_tb.vvp build/rtl/reset_tb.vvp
+	vvp -n build/rtl/logic_tb.vvp
+	vvp -n build/rtl/reset_tb.vvp
 
-build/rtl/test_register_tb.vvp: rtl/test_register.sv tests/rtl/test_register_tb.sv
+build/rtl/logic_tb.vvp: rtl/test_register.sv tests/rtl/logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/reset_tb.vvp: rtl/test_register.sv tests/rtl/reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

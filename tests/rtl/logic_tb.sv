@@ -1,10 +1,11 @@
-// Test register testbench
+// Register bench
 `timescale 1ns / 1ps
 
-module test_register_tb;
+module logic_tb;
 
     localparam time HALF_PERIOD = 50ns;
     localparam time LOAD_WIDTH = 60ns;
+    localparam time TIME_LIMIT = 1ms;
 
     logic       sclk;
     logic       sdi;
@@ -17,6 +18,7 @@ module test_register_tb;
     int failed = 0;
     int overlaps = 0;
     int early = 0;
+    int unknown_sel = 0;
     logic [7:0] model_shift;
     logic [5:0] held;
     realtime off_time = 0;
@@ -24,6 +26,7 @@ module test_register_tb;
 
     test_register dut (.*);
 
+    // Report one check
     task automatic check(input string what, input logic ok);
         if (ok === 1'b1) begin
             passed++;
@@ -40,8 +43,10 @@ module test_register_tb;
         return '0;
     endfunction
 
-    // Watch every change of sel for overlap and for gates on during a load
+    // Watch every change of sel for overlap, gates on during a load and short gaps
     always @(sel) begin
+        if (rst_n === 1'b1 && (^sel) === 1'bx)
+            unknown_sel++;
         if ($countones(sel) > 1)
             overlaps++;
         if (sle === 1'b1 && sel !== '0)
@@ -52,32 +57,40 @@ module test_register_tb;
             gap_min = $realtime - off_time;
     end
 
-    // Shift one word in, MSB first, checking sdo and the held outputs
+    // Stop a bench that hangs
+    initial begin
+        #TIME_LIMIT;
+        $display("  FAIL  bench did not finish within %0t", TIME_LIMIT);
+        $fatal(1, "time limit");
+    end
+
+    // Clock one bit in, checking sdo just after the edge and sel throughout
+    task automatic clock_bit(input logic bit_in, inout logic sdo_ok, inout logic held_ok);
+        sdi = bit_in;
+        #(HALF_PERIOD - 10ns);
+        sclk = 1'b1;
+        model_shift = {model_shift[6:0], bit_in};
+        #10ns;
+        if (sdo !== model_shift[7])
+            sdo_ok = 1'b0;
+        if (sel !== held)
+            held_ok = 1'b0;
+        #(HALF_PERIOD);
+        sclk = 1'b0;
+    endtask
+
+    // Shift one word in, MSB first
     task automatic shift_word(input logic [7:0] word);
         logic sdo_ok = 1'b1;
         logic held_ok = 1'b1;
-        for (int i = 7; i >= 0; i--) begin
-            sdi = word[i];
-            #(HALF_PERIOD - 10ns);
-            sclk = 1'b1;
-            model_shift = {model_shift[6:0], word[i]};
-            #10ns;
-            if (sdo !== model_shift[7])
-                sdo_ok = 1'b0;
-            if (sel !== held)
-                held_ok = 1'b0;
-            #(HALF_PERIOD);
-            sclk = 1'b0;
-        end
+        for (int i = 7; i >= 0; i--)
+            clock_bit(word[i], sdo_ok, held_ok);
         check($sformatf("sdo follows the shift register, word %b", word), sdo_ok);
         check("sel held while shifting", held_ok);
     endtask
 
-    // Strobe sle and check the gap and the new selection
-    task automatic load_word(input logic [7:0] word);
-        logic [5:0] want;
-        want = expected_sel(word);
-        shift_word(word);
+    // Pulse sle and check the gap and the selection that follows
+    task automatic strobe(input logic [5:0] want);
         #20ns;
         sle = 1'b1;
         #1ns;
@@ -88,11 +101,16 @@ module test_register_tb;
         #1ns;
         check($sformatf("sel = %b after sle falls", want), sel === want);
         held = want;
-        #50ns;
+        #49ns;
+    endtask
+
+    task automatic load_word(input logic [7:0] word);
+        shift_word(word);
+        strobe(expected_sel(word));
     endtask
 
     initial begin
-        $display("test_register testbench");
+        $display("register bench");
 
         // Reset with unknown inputs
         sclk = 1'bx;
@@ -100,7 +118,7 @@ module test_register_tb;
         sle = 1'bx;
         rst_n = 1'b0;
         #30ns;
-        $display("reset");
+        $display("reset with unknown inputs");
         check("no unknown output in reset", (^{sdo, sel}) !== 1'bx);
         check("every output low in reset", {sdo, sel} === 7'b0);
         sclk = 1'b0;
@@ -113,23 +131,21 @@ module test_register_tb;
         model_shift = '0;
         held = '0;
 
-        // Select each node, then the bias copy
-        for (int code = 1; code <= 6; code++) begin
-            logic [7:0] word;
-            word = {1'b1, 3'(code), 4'(code * 5)};
-            $display("select code %0d, word %b", code, word);
-            load_word(word);
+        // Shift every node field with the enable set and clear
+        // The low nibble changes from word to word, because it must not reach sel.
+        for (int enable = 1; enable >= 0; enable--) begin
+            for (int code = 0; code <= 7; code++) begin
+                logic [7:0] word;
+                word = {1'(enable), 3'(code), 4'((code * 5 + enable * 3) % 16)};
+                $display("word %b: enable %0d, node field %0d", word, enable, code);
+                load_word(word);
+            end
         end
 
-        // Turn the bus off
-        $display("off word, enable clear");
-        load_word(8'b0011_1111);
-        $display("enabled with code 0");
-        load_word(8'b1000_0110);
-        $display("select node 3 again");
-        load_word(8'b1011_0000);
-        $display("enabled with code 7");
-        load_word(8'b1111_1001);
+        // Select a node between words that turn the bus off
+        $display("node 2 after enable clear, then off again");
+        load_word(8'b1010_1111);
+        load_word(8'b0010_0000);
 
         // Clock once while sle is high
         $display("shift during the load strobe");
@@ -147,32 +163,56 @@ module test_register_tb;
         #1ns;
         check("shadow taken at the rising edge of sle", sel === 6'b000010);
         held = sel;
-        #50ns;
+        #49ns;
 
-        // Reset with a selection active
-        $display("reset with node 4 selected");
+        // Two loads with no clock between them
+        $display("two loads without a clock between them");
+        load_word(8'b1101_0101);
+        strobe(6'b010000);
+        check("sdo unchanged by the loads", sdo === model_shift[7]);
+        load_word(8'b1001_0000);
+        strobe(6'b000001);
+
+        // Reset part way through a shift
+        $display("reset during a shift, node 4 selected");
         load_word(8'b1100_0000);
+        begin
+            logic sdo_ok;
+            logic held_ok;
+            sdo_ok = 1'b1;
+            held_ok = 1'b1;
+            for (int i = 7; i >= 4; i--)
+                clock_bit(1'b1, sdo_ok, held_ok);
+            check("sdo and sel right before the reset", sdo_ok && held_ok);
+        end
+        sdi = 1'b1;
+        #(HALF_PERIOD - 10ns);
+        sclk = 1'b1;
+        #5ns;
         rst_n = 1'b0;
         #1ns;
         check("reset clears sel at once", sel === '0);
-        check("reset clears sdo", sdo === 1'b0);
+        check("reset clears sdo at once", sdo === 1'b0);
+        #(HALF_PERIOD - 6ns);
+        sclk = 1'b0;
         #20ns;
         rst_n = 1'b1;
         model_shift = '0;
         held = '0;
-        sle = 1'b1;
-        #LOAD_WIDTH;
-        sle = 1'b0;
-        #1ns;
-        check("shadow cleared by reset", sel === '0);
+        strobe(6'b000000);
+        check("nothing of the broken word is left", sdo === 1'b0);
+        $display("shift again after the reset");
+        load_word(8'b1011_0110);
 
         // Break-before-make over the whole run
         $display("break-before-make");
         check("never two sel high together", overlaps == 0);
         check("no sel high while sle is high", early == 0);
+        check("no unknown sel out of reset", unknown_sel == 0);
         check($sformatf("off gap before every turn-on %0.1f ns", gap_min), gap_min >= LOAD_WIDTH - 1ns);
 
         $display("%0d passed, %0d failed", passed, failed);
+        $display("failures = %0d", failed);
         $finish;
     end
 
