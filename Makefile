@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test unit register signoff response clean
+.PHONY: all netlist rtl layout test unit register flow signoff response clean
 
 all: netlist rtl build/layout/integrator1.gds
 
@@ -64,6 +64,10 @@ build/rtl/logic_tb.vvp: rtl/test_register.sv tests/rtl/logic_tb.sv
 build/rtl/reset_tb.vvp: rtl/test_register.sv tests/rtl/reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Register through the stock OpenROAD flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Each configuration is run whole, and the open items are printed whatever the verdict.
 signoff: all

@@ -2,6 +2,7 @@
 # Measurement tests
 
 source [file join [file dirname [info script]] .. scripts ladder.tcl]
+source [file join [file dirname [info script]] .. scripts flow_read.tcl]
 
 set passed 0
 set failed 0
@@ -369,6 +370,29 @@ set swapped [ladder::serial_pwl {0x0B} {1e-6} 100e-9 1.2]
 check "nibbles are not swapped" {lindex [ladder::serial_words $swapped 1.2] 0 0} 11
 check "overlapping words fail" {ladder::serial_pwl {0x80 0x90} {1e-6 1.5e-6} 100e-9 1.2} error
 check "a word over a byte fails" {ladder::serial_pwl {256} {1e-6} 100e-9 1.2} error
+
+puts "register flow reports"
+set session "flow: timing\nsetup_slack_slow_ns = 29.4606\nhold_slack_slow_ns = -0.0120\n"
+check "reads a slack" {flow::figure $session setup_slack_slow_ns} 29.4606 1e-9
+check "keeps the sign of a slack" {flow::figure $session hold_slack_slow_ns} -0.012 1e-9
+check "missing slack fails" {flow::figure $session setup_slack_fast_ns} error
+check "garbled slack fails" {flow::figure "hold_slack_fast_ns = INF?\n" hold_slack_fast_ns} error
+check "route count" {flow::route_errors "\{\"detailedroute__route__wirelength\": 912, \"detailedroute__route__drc_errors\": 3, \"x\": 1\}"} 3
+check "route count at the end" {flow::route_errors "\{\"detailedroute__route__drc_errors\": 0\}"} 0
+check "route report without the count fails" {flow::route_errors "\{\"globalroute__antenna_diodes_count\": 0\}"} error
+check "garbled route count fails" {flow::route_errors "\{\"detailedroute__route__drc_errors\": 3x\}"} error
+set arrivals "(sle ^) r 50.24:50.27 f ---:---\n(sle v) r ---:--- f 100.24:100.27\n"
+check "rising edge of the clock, late" {lindex [flow::arrivals $arrivals sle ^] 1} 50.27 1e-9
+check "falling edge of the clock, early" {lindex [flow::arrivals $arrivals sle v] 0} 100.24 1e-9
+set both "(sle ^) r 50.89:50.98 f 50.43:50.91\n"
+check "earliest of both output edges" {lindex [flow::arrivals $both sle ^] 0} 50.43 1e-9
+check "latest of both output edges" {lindex [flow::arrivals $both sle ^] 1} 50.98 1e-9
+set both "(sle ^) r 50.43:50.91 f 50.89:50.98\n"
+check "earliest of both output edges, other order" {lindex [flow::arrivals $both sle ^] 0} 50.43 1e-9
+check "latest of both output edges, other order" {lindex [flow::arrivals $both sle ^] 1} 50.98 1e-9
+check "other clock is not read" {flow::arrivals "(sclk ^) r 0.24:0.27 f ---:---\n" sle ^} error
+check "edge with no arrival fails" {flow::arrivals "(sle ^) r ---:--- f ---:---\n" sle ^} error
+check "garbled arrival fails" {flow::arrivals "(sle ^) r 50.2:abc f ---:---\n" sle ^} error
 
 puts ""
 puts "$passed passed, $failed failed"
