@@ -1,0 +1,170 @@
+// Ladder real-number model
+`timescale 1ns / 1ps
+
+module ladder_model #(
+    parameter real gm = 400e-6,          // unit OTA transconductance, half circuit (S)
+    parameter real go = 1e-6,            // unit OTA output conductance per side (S)
+    parameter real c1 = 1.97e-12,        // node capacitance per side (F)
+    parameter real c2 = 5.16e-12,
+    parameter real c3 = 6.36e-12,
+    parameter real c4 = 10.30e-12,
+    parameter real c5 = 0.97e-12,        // node 5 without the output load
+    parameter real r_source = 200.0,     // driving stage, per side (Ohm)
+    parameter real c_input = 50e-15,     // input pin capacitance per side (F)
+    parameter real c_load = 1e-12,       // next stage per side (F)
+    parameter real vcm = 1.7,            // common mode of every node (V)
+    parameter real step = 0.5e-9,        // integration step (s)
+    parameter real bias_copy = 50e-6     // bias copy current on the test bus (A)
+) (
+    input real inp,
+    input real inn,
+    input logic [5:0] sel,
+    output real outp,
+    output real outn,
+    output real atb_p,
+    output real atb_n,
+    output real atb_current
+);
+
+    // Test bus levels that no node can take
+    // Nodes sit near VCM, so an open bus reads -1 V and a bus with several or unknown selects -2 V.
+    localparam real open_level = -1.0;
+    localparam real clash_level = -2.0;
+
+    // Node capacitances
+    real cap [1:5];
+
+    // Pin and node voltages per side
+    real pin_p, pin_n;
+    real vp [1:5], vn [1:5];
+
+    // Stage values of the integration
+    real sp [1:5], sn [1:5];
+    real kp [1:4][1:5], kn [1:4][1:5];
+
+    // Unit OTAs whose outputs land on a node
+    function automatic real count(input integer node);
+        count = (node == 2 || node == 3) ? 2.0 : 3.0;
+    endfunction
+
+    // Half the differential voltage at a stage
+    function automatic real half(input integer node);
+        half = (sp[node] - sn[node]) / 2.0;
+    endfunction
+
+    // Transconductor drive into a node, in units of Gm
+    // Node k sums its OTAs with the signs and counts of the hand-written levels.
+    function automatic real drive(input integer node);
+        case (node)
+            1: drive = (pin_p - pin_n) / 2.0 - half(1) - half(2);
+            2: drive = half(1) - half(3);
+            3: drive = half(2) - half(4);
+            4: drive = 2.0 * half(3) - half(5);
+            default: drive = 2.0 * half(4) - half(5);
+        endcase
+    endfunction
+
+    // Slopes of both sides at the stage values
+    task automatic slopes(input integer stage);
+        real current;
+        for (int node = 1; node <= 5; node++) begin
+            current = gm * drive(node);
+            kp[stage][node] = (current - count(node) * go * (sp[node] - vcm)) / cap[node];
+            kn[stage][node] = (-current - count(node) * go * (sn[node] - vcm)) / cap[node];
+        end
+    endtask
+
+    // Load the stage values from the nodes plus a fraction of one stage's slopes
+    task automatic advance(input integer stage, input real fraction);
+        for (int node = 1; node <= 5; node++) begin
+            sp[node] = vp[node] + fraction * step * kp[stage][node];
+            sn[node] = vn[node] + fraction * step * kn[stage][node];
+        end
+    endtask
+
+    // Start every node at VCM
+    initial begin
+        cap[1] = c1;
+        cap[2] = c2;
+        cap[3] = c3;
+        cap[4] = c4;
+        cap[5] = c5 + c_load;
+        pin_p = vcm;
+        pin_n = vcm;
+        for (int node = 1; node <= 5; node++) begin
+            vp[node] = vcm;
+            vn[node] = vcm;
+        end
+        update();
+    end
+
+    // Integrate one step
+    // The input pole of the source resistance and pin capacitance is far faster than the step, so
+    // the pins are updated exactly for a held source and the ladder by fourth-order Runge-Kutta.
+    always #(step * 1e9) begin
+        real settle;
+        settle = 1.0 - $exp(-step / (r_source * c_input));
+        pin_p = pin_p + settle * (inp - pin_p);
+        pin_n = pin_n + settle * (inn - pin_n);
+
+        advance(1, 0.0);
+        slopes(1);
+        advance(1, 0.5);
+        slopes(2);
+        advance(2, 0.5);
+        slopes(3);
+        advance(3, 1.0);
+        slopes(4);
+        for (int node = 1; node <= 5; node++) begin
+            vp[node] = vp[node] + step / 6.0 * (kp[1][node] + 2.0 * kp[2][node] + 2.0 * kp[3][node] + kp[4][node]);
+            vn[node] = vn[node] + step / 6.0 * (kn[1][node] + 2.0 * kn[2][node] + 2.0 * kn[3][node] + kn[4][node]);
+        end
+        update();
+    end
+
+    // Drive the outputs and the test bus
+    // The bias copy drives atb_p as a current, with atb_n on vss, so neither wire carries a node.
+    task automatic update;
+        outp = vp[5];
+        outn = vn[5];
+        atb_current = 0.0;
+        case (sel)
+            6'b000000: begin
+                atb_p = open_level;
+                atb_n = open_level;
+            end
+            6'b000001: begin
+                atb_p = vp[1];
+                atb_n = vn[1];
+            end
+            6'b000010: begin
+                atb_p = vp[2];
+                atb_n = vn[2];
+            end
+            6'b000100: begin
+                atb_p = vp[3];
+                atb_n = vn[3];
+            end
+            6'b001000: begin
+                atb_p = vp[4];
+                atb_n = vn[4];
+            end
+            6'b010000: begin
+                atb_p = vp[5];
+                atb_n = vn[5];
+            end
+            6'b100000: begin
+                atb_p = open_level;
+                atb_n = 0.0;
+                atb_current = bias_copy;
+            end
+            default: begin
+                atb_p = clash_level;
+                atb_n = clash_level;
+            end
+        endcase
+    endtask
+
+    always @(sel) update();
+
+endmodule
