@@ -57,7 +57,7 @@ register: build/rtl/logic_tb.vvp build/rtl/reset_tb.vvp
 	vvp -n build/rtl/logic_tb.vvp
 	vvp -n build/rtl/reset_tb.vvp
 
-build/rtl/logic_tb.vvp: rtl/test_register.sv tests/rtl/logic_tb.sv
+build/rtl/logic_tb.vvp: rtl/test_register.sv model/ladder_model.sv tests/rtl/logic_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

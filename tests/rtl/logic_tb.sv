@@ -13,6 +13,13 @@ module logic_tb;
     logic       rst_n;
     logic       sdo;
     logic [5:0] sel;
+    real        inp;
+    real        inn;
+    real        outp;
+    real        outn;
+    real        atb_p;
+    real        atb_n;
+    real        atb_current;
 
     int passed = 0;
     int failed = 0;
@@ -25,6 +32,41 @@ module logic_tb;
     realtime gap_min = 1.0e9;
 
     test_register dut (.*);
+    ladder_model ladder (.*);
+
+    // Drive a 15 MHz tone at 100 mV per side
+    // Updates fall between the model's steps, so the source is held through each step.
+    localparam real TONE_FREQUENCY = 15.0e6;
+    localparam real TONE_AMPLITUDE = 0.1;
+    localparam real PI = 3.141592653589793;
+
+    initial begin
+        inp = ladder.vcm;
+        inn = ladder.vcm;
+        #0.1ns;
+        forever begin
+            inp = ladder.vcm + TONE_AMPLITUDE * $sin(2.0 * PI * TONE_FREQUENCY * $realtime * 1e-9);
+            inn = 2.0 * ladder.vcm - inp;
+            #0.25ns;
+        end
+    end
+
+    // Differential voltage of one model node
+    function automatic real node_voltage(input int node);
+        return ladder.vp[node] - ladder.vn[node];
+    endfunction
+
+    // Open bus: no node on either wire and no current
+    function automatic logic bus_open();
+        for (int node = 1; node <= 5; node++)
+            if (abs_real(atb_p - ladder.vp[node]) < 0.1 || abs_real(atb_n - ladder.vn[node]) < 0.1)
+                return 1'b0;
+        return atb_current == 0.0;
+    endfunction
+
+    function automatic real abs_real(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
 
     // Report one check
     task automatic check(input string what, input logic ok);
@@ -97,6 +139,7 @@ module logic_tb;
         check("every sel low just after sle rises", sel === '0);
         #(LOAD_WIDTH - 1ns);
         check("every sel low while sle is high", sel === '0);
+        check("bus open while sle is high", bus_open());
         sle = 1'b0;
         #1ns;
         check($sformatf("sel = %b after sle falls", want), sel === want);
@@ -104,9 +147,88 @@ module logic_tb;
         #49ns;
     endtask
 
+    // Shift a word and load it
     task automatic load_word(input logic [7:0] word);
         shift_word(word);
         strobe(expected_sel(word));
+    endtask
+
+    // Compare the bus with every node over seven periods of the tone
+    // Samples fall 0.3 ns after whole nanoseconds, between the model's steps, and each task
+    // ends on a whole nanosecond again.
+    task automatic check_node(input int node);
+        real error [1:5];
+        real bus_peak = 0.0;
+        real node_peak = 0.0;
+        real product = 0.0;
+        real common = 0.0;
+        real current_peak = 0.0;
+        int nearest = 1;
+        real second = 1.0e9;
+        for (int k = 1; k <= 5; k++)
+            error[k] = 0.0;
+        #0.3ns;
+        for (int i = 0; i < 100; i++) begin
+            real bus;
+            bus = atb_p - atb_n;
+            for (int k = 1; k <= 5; k++)
+                if (abs_real(bus - node_voltage(k)) > error[k])
+                    error[k] = abs_real(bus - node_voltage(k));
+            if (abs_real(bus) > bus_peak)
+                bus_peak = abs_real(bus);
+            if (abs_real(node_voltage(node)) > node_peak)
+                node_peak = abs_real(node_voltage(node));
+            if (abs_real(atb_current) > current_peak)
+                current_peak = abs_real(atb_current);
+            product += bus * node_voltage(node);
+            common += (atb_p + atb_n) / 2.0 / 100.0;
+            #5ns;
+        end
+        for (int k = 2; k <= 5; k++)
+            if (error[k] < error[nearest])
+                nearest = k;
+        for (int k = 1; k <= 5; k++)
+            if (k != nearest && error[k] < second)
+                second = error[k];
+        check($sformatf("node %0d swings %0.1f mV on the model", node, 1e3 * node_peak), node_peak > 0.02);
+        check($sformatf("bus amplitude %0.1f mV against node %0d", 1e3 * bus_peak, node),
+            node_peak > 0.0 && abs_real(bus_peak / node_peak - 1.0) < 0.01);
+        check($sformatf("bus in phase with node %0d", node), product > 0.0);
+        check($sformatf("bus follows node %0d within %0.3f mV", node, 1e3 * error[node]), error[node] < 0.01 * node_peak);
+        check($sformatf("node %0d is the nearest of the five, next %0.1f mV away", nearest, 1e3 * second),
+            nearest == node && second > 0.1 * node_peak);
+        check($sformatf("bus common mode %0.3f V at VCM", common), abs_real(common - ladder.vcm) < 0.05);
+        check("no current on the bus", current_peak == 0.0);
+        #0.7ns;
+    endtask
+
+    // Bias copy on the bus, with no node on either wire
+    task automatic check_bias_copy();
+        logic clear = 1'b1;
+        #0.3ns;
+        for (int i = 0; i < 100; i++) begin
+            for (int node = 1; node <= 5; node++)
+                if (abs_real(atb_p - ladder.vp[node]) < 0.1 || abs_real(atb_n - ladder.vn[node]) < 0.1)
+                    clear = 1'b0;
+            #5ns;
+        end
+        check($sformatf("bias copy on the bus, %0.1f uA", 1e6 * atb_current),
+            atb_current > 0.0 && atb_current == ladder.bias_copy);
+        check("no node on the bus with the bias copy", clear);
+        #0.7ns;
+    endtask
+
+    // Bus open over seven periods of the tone
+    task automatic check_open(input string why);
+        logic open = 1'b1;
+        #0.3ns;
+        for (int i = 0; i < 100; i++) begin
+            if (!bus_open())
+                open = 1'b0;
+            #5ns;
+        end
+        check($sformatf("bus open, %s", why), open);
+        #0.7ns;
     endtask
 
     initial begin
@@ -203,6 +325,22 @@ module logic_tb;
         check("nothing of the broken word is left", sdo === 1'b0);
         $display("shift again after the reset");
         load_word(8'b1011_0110);
+
+        // Select each node and the bias copy, then turn the bus off
+        $display("test bus against the model");
+        for (int code = 1; code <= 6; code++) begin
+            load_word({1'b1, 3'(code), 4'(code)});
+            if (code <= 5)
+                check_node(code);
+            else
+                check_bias_copy();
+        end
+        load_word(8'b0011_0000);
+        check_open("enable clear");
+        load_word(8'b1000_0000);
+        check_open("node field 0");
+        load_word(8'b1111_0000);
+        check_open("node field 7");
 
         // Break-before-make over the whole run
         $display("break-before-make");
