@@ -25,6 +25,15 @@ set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# Refuse unclocked registers, unconstrained endpoints and loops
+sta::redirect_string_begin
+check_setup -verbose
+set problems [string trim [sta::redirect_string_end]]
+if {$problems ne ""} {
+    puts stderr "flow_timing: constraints incomplete at $corner\n$problems"
+    exit 1
+}
+
 # Refuse a design with nothing timed
 set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
 set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
