@@ -378,6 +378,7 @@ check "keeps the sign of a slack" {flow::figure $session hold_slack_slow_ns} -0.
 check "missing slack fails" {flow::figure $session setup_slack_fast_ns} error
 check "garbled slack fails" {flow::figure "hold_slack_fast_ns = INF?\n" hold_slack_fast_ns} error
 check "route count" {flow::route_errors "\{\"detailedroute__route__wirelength\": 912, \"detailedroute__route__drc_errors\": 3, \"x\": 1\}"} 3
+check "final route count, not an iteration's" {flow::route_errors "\{\"detailedroute__route__drc_errors__iter:0\": 22,\n\"detailedroute__route__drc_errors\": 0,\n\"x\": 1\}"} 0
 check "route count at the end" {flow::route_errors "\{\"detailedroute__route__drc_errors\": 0\}"} 0
 check "route report without the count fails" {flow::route_errors "\{\"globalroute__antenna_diodes_count\": 0\}"} error
 check "garbled route count fails" {flow::route_errors "\{\"detailedroute__route__drc_errors\": 3x\}"} error
