@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test unit register signoff response clean
+.PHONY: all netlist rtl layout test unit register flow signoff response clean
 
 all: netlist rtl build/layout/integrator1.gds
 
@@ -53,12 +53,21 @@ test: all unit register signoff
 unit:
 	tclsh tests/run.tcl
 
-register: build/rtl/test_register_tb.vvp
-	vvp -n $<
+register: build/rtl/logic_tb.vvp build/rtl/reset_tb.vvp
+	vvp -n build/rtl/logic_tb.vvp
+	vvp -n build/rtl/reset_tb.vvp
 
-build/rtl/test_register_tb.vvp: rtl/test_register.sv tests/rtl/test_register_tb.sv
+build/rtl/logic_tb.vvp: rtl/test_register.sv model/ladder_model.sv tests/rtl/logic_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+build/rtl/reset_tb.vvp: rtl/test_register.sv tests/rtl/reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Register through the stock OpenROAD flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Each configuration is run whole, and the open items are printed whatever the verdict.
 signoff: all
