@@ -89,6 +89,9 @@ Margin of nodes 1 and 5 at code 31
 Supply ripple turned differential by the DAC
    The first DAC put its switches at different distances from its two ends, and their gates move with vdda through the level shifters, so PSRR was 32.8 dB even with matched devices. The DAC is now two mirrored halves from a and from b to a middle node, and matched devices give 203.6 dB (``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``).
 
+Supply ripple on the tail bias
+   With the mirrored DAC, the 10 samples still gave 31.8 to 45.6 dB of PSRR at typical against 35. In the worst sample's supply run, 1 V of ripple on vdda at 10 MHz moved vbn by 0.25 V, vbnc by 0.81 V and vbpc by 1.47 V, because no bias line was decoupled, and the tails turned the vbn ripple into common-mode current that mismatch made differential. Capacitors added to that sample's deck for diagnosis showed vbn to be the path: 10 pF from vbn to vss gave 39.3 dB, 10 pF from vbpc to vdda 33.1 dB, and 20 and 40 pF on vbn 43.0 and 46.7 dB. The bias cell now holds vbn with 20 pF of MIM to vss, and the 10 samples give 45.0 to 67.0 dB (``signoff sim signoff/ladder.toml psrr --corner typical``). The added device changes every sample's mismatch draw, so the samples are not the same ones as before. This was the third attempt on the row.
+
 Idle copy string loading Rdeg
    With bit 4's switch at the middle of the mirrored DAC, the idle copy string hung from a and b as an RC line, and the OTA's Gm rose 6.7 % by 25 MHz (OTA testbench, typical). Moving that switch to the DAC's ends hangs the idle copy from the middle node, and Gm stays flat to 100 MHz.
 
@@ -97,6 +100,12 @@ Cutoff falling from code 15 to 16
 
 Trim bench too slow with every rppd unit
    With each of the 160 rppd units of a DAC as its own instance, a code took about 45 s and the trim bench ran out of its 20 minutes. Each group of parallel units is one rppd with m set to the group's count, which gives the same cutoff in 11 s. Such a group shares one mismatch draw, so DAC mismatch figures err on the pessimistic side. The layout draws every unit.
+
+Each trim point solved twice
+   Every point of the trim sweep and of the search ran an operating point to keep its node voltages, and then the .ac analysis solved the same point again, so about 6 s of each 15 s point went to a second solution (typical). Node voltages from code 16 start every other code at every corner in the same 14 Newton iterations, so only codes eight or more from a kept one now write theirs, and the others run the .ac alone. The trim bench at fast fell from 528 s to 371 s with the same figures (``signoff sim signoff/ladder.toml trim --corner fast``).
+
+Operating point of the extracted integrator1
+   The integrator1 bench found its operating point by dynamic gmin stepping, about 500 s per corner on the extracted cell, whose 1,700 devices come from one per gate finger. A 1 us transient to the operating point gives the same gain and pole, to 0.03 %, in 33 s (typical). The level shifters' inputs are driven throughout that transient, so their latches settle to the code.
 
 Dummies that LVS would not drop
    Dummy fingers that shared diffusion with an active device had source and drain on a signal net and the gate on the body, which LVS does not drop. Every dummy is now its own device with all terminals on vss or vdda.

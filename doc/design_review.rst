@@ -90,8 +90,8 @@ The first cut was read (netlists, benches, open items) and CI was run once on a 
    * - C2
      - PSRR was 32.2 to 33.6 dB over 10 samples and 32.8 dB with matched devices (typical, code 13). The Rdeg DAC put its switches at different distances from its two ends, and the switch gates move with vdda.
      - blocks psrr
-     - The DAC is built as two mirrored halves from a and from b to a middle node. The same cell serves as Rb and as every Rdeg.
-     - ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``: 203.6 dB at code 15. The 10-sample row is taken by CI
+     - The DAC is built as two mirrored halves from a and from b to a middle node. The same cell serves as Rb and as every Rdeg. Mismatch then still left 31.8 dB, through supply ripple on vbn, which the bias cell now holds with 20 pF to vss.
+     - ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``: 203.6 dB at code 15 before the vbn capacitor. ``signoff sim signoff/ladder.toml psrr --corner typical``: 45.0 to 67.0 dB over the 10 samples
    * - C3
      - The trimmed codes were 2 (fast), 13 (typical) and 24 (slow), with a span of 30.8 % and a largest step of 2.91 %.
      - margin of cutoff, span, step

@@ -140,3 +140,7 @@ C {lab_pin.sym} 1280 -450 0 0 {name=l83 lab=pcas}
 C {lab_pin.sym} 1320 -420 0 1 {name=l84 lab=itest}
 C {lab_pin.sym} 1320 -450 0 1 {name=l85 lab=vdda}
 T {1:1 copy to the test bus} 1360 -460 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1500 -280 0 1 {name=l86 lab=vbn}
+C {lab_pin.sym} 1500 -220 0 1 {name=l87 lab=vss}
+T {20 pF on vbn: the tail gates' ripple from the supply sets PSRR at 10 MHz} 1540 -260 0 0 0.20 0.20 {}
