@@ -92,6 +92,9 @@ Supply ripple turned differential by the DAC
 Supply ripple on the tail bias
    With the mirrored DAC, the 10 samples still gave 31.8 to 45.6 dB of PSRR at typical against 35. In the worst sample's supply run, 1 V of ripple on vdda at 10 MHz moved vbn by 0.25 V, vbnc by 0.81 V and vbpc by 1.47 V, because no bias line was decoupled, and the tails turned the vbn ripple into common-mode current that mismatch made differential. Capacitors added to that sample's deck for diagnosis showed vbn to be the path: 10 pF from vbn to vss gave 39.3 dB, 10 pF from vbpc to vdda 33.1 dB, and 20 and 40 pF on vbn 43.0 and 46.7 dB. The bias cell now holds vbn with 20 pF of MIM to vss, and the 10 samples give 45.0 to 67.0 dB (``signoff sim signoff/ladder.toml psrr --corner typical``). The added device changes every sample's mismatch draw, so the samples are not the same ones as before. This was the third attempt on the row.
 
+CMFB loops coupled through vbn
+   The same capacitor closed the CMFB margin, which three attempts on the loops themselves had left at 53.6 degrees (nodes 1 and 5, code 31, fast). Every tail gate of the ladder hangs on vbn, whose only hold was the 1/gm of one diode unit, so a common-mode swing at one node moved the tail currents of all thirteen OTAs and coupled the five loops. With vbn held by 20 pF, the worst loop has 67.1 degrees at fast, 68.2 at typical, 69.0 at slow and 69.9 at slow_cold, and at code 31 nodes 1 and 5 have 69.0 to 73.5 degrees (``signoff sim signoff/ladder.toml cmfb``, one corner at a time). The start-up at slow_cold takes 1.58 us against 1.14 us before, because the core charges the capacitor (``signoff sim signoff/ladder.toml startup --corner slow_cold``).
+
 Idle copy string loading Rdeg
    With bit 4's switch at the middle of the mirrored DAC, the idle copy string hung from a and b as an RC line, and the OTA's Gm rose 6.7 % by 25 MHz (OTA testbench, typical). Moving that switch to the DAC's ends hangs the idle copy from the middle node, and Gm stays flat to 100 MHz.
 

@@ -85,8 +85,8 @@ The first cut was read (netlists, benches, open items) and CI was run once on a 
    * - C1
      - With its CMFB broken, each of nodes 2 to 4 reads a loop gain of about -450 at 10 kHz, because the coupling through the neighbours' OTA tails outweighs the node's own output conductance. The broken loop has a slow right-half-plane pole, and the bench withheld every margin. Nodes 1 and 5 gave 53.0 degrees at fast.
      - blocks cmfb_phase_margin
-     - The margin is read at crossover, each loop broken alone with the other four closed, at codes 0, 31 and the trimmed code. The closed loop is shown stable by a common-mode step on every node. Every node capacitance is grounded. Nodes 1 and 5 still miss at code 31, and the row stays open after three attempts (design notes).
-     - ``signoff sim signoff/ladder.toml cmfb --corner fast``: 53.6 degrees worst (node 1, code 31), 60.3 to 76.3 degrees at the trimmed code; every step settles
+     - The margin is read at crossover, each loop broken alone with the other four closed, at codes 0, 31 and the trimmed code. The closed loop is shown stable by a common-mode step on every node. Every node capacitance is grounded. The loops were also coupled through vbn, the gate line of every tail, which the bias cell now holds with 20 pF.
+     - ``signoff sim signoff/ladder.toml cmfb``, one corner at a time: 67.1 degrees worst (fast, node 1, code 0), 69.0 degrees or more at code 31; every step settles
    * - C2
      - PSRR was 32.2 to 33.6 dB over 10 samples and 32.8 dB with matched devices (typical, code 13). The Rdeg DAC put its switches at different distances from its two ends, and the switch gates move with vdda.
      - blocks psrr
