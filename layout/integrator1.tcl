@@ -297,8 +297,11 @@ proc channel {base nets} {
 
 # OTA
 puts "drawing ota"
-set ota_ports {inp inn outp outn vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
-    trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss}
+# Port spines in mirror order about vcmfb
+# Each output spine runs the cell's height beside its neighbours, so outp and outn must see
+# mirrored nets, or supply-borne nets turn ripple into a differential signal.
+set ota_ports {vss inp outp vcmfb outn inn vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
+    trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -23.5
 
 # Tails interdigitated, 4 fingers each
@@ -334,6 +337,7 @@ set loads [list [list ml sg13_hv_pmos 1 6 0 \
     [concat off [lrepeat 16 vcmfb] off]]]
 
 # Stack the rows with a channel between each two
+# Supply-borne nets run beside both outputs or beside neither.
 set y [tracks 0 {vbn}]
 set top [row $tails $y]
 route $::down; set ::down {}
@@ -346,15 +350,15 @@ route $::down; set ::down {}
 set y [channel $top {vss drain_p drain_n outp outn vbpc}]
 set top [row $cascodes_p $y]
 route $::down; set ::down {}
-set y [channel $top {vdda outp outn outp_load outn_load vcmfb}]
+set y [channel $top {outp outn outp_load outn_load vcmfb vdda}]
 set top [row $loads $y]
 route $::down; set ::down {}
-set cell_top(ota) [channel $top {vdda outp_load outn_load}]
+set cell_top(ota) [channel $top {outp_load vdda outn_load}]
 suspend ota
 
 # CMFB
 puts "drawing cmfb"
-set cmfb_ports {senp senn vcm vcmfb vbn vbpc vdda vss}
+set cmfb_ports {vss senp vcm senn vbn vcmfb vbpc vdda}
 begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -15.5
 
 # Tails interdigitated with the source resistors beside them
@@ -643,7 +647,8 @@ set cell_bottom(ota) $ota_bottom
 
 # Integrator
 puts "drawing integrator1"
-set buses {vss outp outn inp inn fbp fbn vcm vcmfb vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
+# Buses in mirror order about vcm, with quiet nets beside the outer ones
+set buses {vss fbp inp outp vcm outn inn fbn vbn vcmfb vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 begin integrator1 {} 0
 
@@ -671,7 +676,7 @@ set block_base [expr {$y + 3.0}]
 set blocks [list \
     xin ota 50 {} \
     xterm ota 147 {inp outn inn outp} \
-    xfeedback ota 244 {inp fbn inn fbp} \
+    xfeedback ota 245 {inp fbn inn fbp} \
     xcmfb cmfb 325 {senp outp senn outn}]
 set block_top 0
 foreach {name cell x map} $blocks {
