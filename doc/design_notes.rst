@@ -116,6 +116,9 @@ Dummies that LVS would not drop
 Supply ring through the CMFB
    The ring's right side was placed from the bus ends and cut through the CMFB's metal4 risers, shorting outp, outn and vcm to vss. The ring is now placed from the cell's bounding box, and the script stops when two nets' drops would touch.
 
+Outputs beside supply-borne wires in integrator1
+   With vbn held, the schematic gave 45.0 dB of PSRR or more, but two samples with the extracted integrator1 gave 34.9 and 34.0 dB (``signoff sim benches/records.toml psrr_extracted --corner typical --samples 3``). The extracted netlist gave outn 96 fF to vcmfb against 0.1 fF for outp, and outp 13.5 fF to vdda against 2.1 fF for outn. In each OTA the outn spine ran the cell's height beside the vcmfb spine, and the outp track lay beside the vdda track in the load channel. Both nets move with vdda, so the coupling turned supply ripple into a differential signal. The port spines, the load channels and integrator1's buses are now in mirror order, which leaves no coupling to vcmfb, vdda or vbpc above 5 fF that differs between the two sides. The channel below the PMOS cascodes still puts vbpc beside outn alone, because the vbpc drops must reach its gates past the outn track.
+
 Extracted integrator1 too slow for every bench
    With the extracted integrator1 in the whole filter, one point of the trim search took about 2.5 minutes at typical (56 s for the operating point, 92 s for the 121-point .ac) against about 10 s on the schematic. Thirty-two codes per corner in the trim bench, and the search in every other bench, would not fit CI. The supply run with the extracted integrator1 is therefore a record outside CI (``signoff sim benches/records.toml psrr_extracted``), and the filter benches in CI run the schematic of integrator1 without its estimated wire loads.
 
