@@ -4,6 +4,7 @@
 module ladder_model #(
     parameter real gm = 400e-6,          // unit OTA transconductance, half circuit (S)
     parameter real go = 1e-6,            // unit OTA output conductance per side (S)
+    parameter real gm_delay = 0.0,       // unit OTA excess phase over angular frequency (s)
     parameter real c1 = 1.97e-12,        // node capacitance per side (F)
     parameter real c2 = 5.16e-12,
     parameter real c3 = 6.36e-12,
@@ -47,28 +48,37 @@ module ladder_model #(
         count = (node == 2 || node == 3) ? 2.0 : 3.0;
     endfunction
 
-    // Half the differential voltage at a stage
-    function automatic real half(input integer node);
-        half = (sp[node] - sn[node]) / 2.0;
+    // Half the differential voltage of every node at a stage and its rate, pins at index 0
+    real level [0:5], trend [0:5];
+
+    function automatic real pick(input integer node, input bit rate);
+        pick = rate ? trend[node] : level[node];
     endfunction
 
     // Transconductor drive into a node, in units of Gm
     // Node k sums its OTAs with the signs and counts of the hand-written levels.
-    function automatic real drive(input integer node);
+    function automatic real drive(input integer node, input bit rate);
         case (node)
-            1: drive = (pin_p - pin_n) / 2.0 - half(1) - half(2);
-            2: drive = half(1) - half(3);
-            3: drive = half(2) - half(4);
-            4: drive = 2.0 * half(3) - half(5);
-            default: drive = 2.0 * half(4) - half(5);
+            1: drive = pick(0, rate) - pick(1, rate) - pick(2, rate);
+            2: drive = pick(1, rate) - pick(3, rate);
+            3: drive = pick(2, rate) - pick(4, rate);
+            4: drive = 2.0 * pick(3, rate) - pick(5, rate);
+            default: drive = 2.0 * pick(4, rate) - pick(5, rate);
         endcase
     endfunction
 
     // Slopes of both sides at the stage values
+    // The OTAs' excess phase enters as a delay to first order, Gm (v - delay dv/dt), with the
+    // rates taken from the node equations without it.
     task automatic slopes(input integer stage);
         real current;
+        level[0] = (pin_p - pin_n) / 2.0;
+        trend[0] = ((inp - inn) / 2.0 - level[0]) / (r_source * c_input);
+        for (int node = 1; node <= 5; node++) level[node] = (sp[node] - sn[node]) / 2.0;
+        for (int node = 1; node <= 5; node++)
+            trend[node] = (gm * drive(node, 0) - count(node) * go * level[node]) / cap[node];
         for (int node = 1; node <= 5; node++) begin
-            current = gm * drive(node);
+            current = gm * (drive(node, 0) - gm_delay * drive(node, 1));
             kp[stage][node] = (current - count(node) * go * (sp[node] - vcm)) / cap[node];
             kn[stage][node] = (-current - count(node) * go * (sn[node] - vcm)) / cap[node];
         end

@@ -336,10 +336,37 @@ proc bench_system {} {
     figure failures $failures
 }
 
+# Model cutoff against the transistors
+# The model takes its Gm, go and node capacitances from block simulations at the trimmed code.
+proc bench_model {} {
+    lassign [ladder::search_code] code rows hints
+    set transistors [expr {[lindex [dict get $rows $code] 0] / 1e6}]
+    ladder::say "block measurements at code $code"
+    set params [ladder::model_blocks $code]
+    ladder::say [format "unit OTA Gm %.2f uS, go %.3f uS, delay %.1f ps" [expr {[dict get $params gm] * 1e6}] [expr {[dict get $params go] * 1e6}] [expr {[dict get $params gm_delay] * 1e12}]]
+    ladder::say "model tones"
+    set model [expr {[ladder::model_cutoff $params] / 1e6}]
+    ladder::say [format "model cutoff %.3f MHz, transistors %.3f MHz" $model $transistors]
+    figure code $code
+    figure gm_us [expr {[dict get $params gm] * 1e6}]
+    figure go_us [expr {[dict get $params go] * 1e6}]
+    figure gm_delay_ps [expr {[dict get $params gm_delay] * 1e12}]
+    figure c_input_ff [expr {[dict get $params c_input] * 1e15}]
+    for {set node 1} {$node <= 5} {incr node} {
+        figure c${node}_pf [expr {[dict get $params c$node] * 1e12}]
+    }
+    for {set node 1} {$node <= 5} {incr node} {
+        figure g${node}_us [expr {[dict get $params g$node] * 1e6}]
+    }
+    figure f3db_model_mhz $model
+    figure f3db_transistor_mhz $transistors
+    figure f3db_error_pct [ladder::model_error_pct $model $transistors]
+}
+
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands bench_$bench] eq ""} {
-    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system|reset_high"
+    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system|model|reset_high"
     exit 2
 }
 if {[catch {bench_$bench} message]} {

@@ -1187,3 +1187,112 @@ proc ladder::worst_abs {figures} {
     }
     return $worst
 }
+
+# Control lines for the model's block measurements
+# Each source pair in model_blocks is driven alone with 1 V differential at the probe frequency,
+# and the current it returns is echoed as real and imaginary parts. Gm is the short-circuit
+# current of the OTA with its outputs held, and the others are the admittances of the held
+# outputs, the input pins and each node.
+proc ladder::block_control {probe_hz} {
+    set lines {}
+    foreach {name parameter plus minus sign} {
+        gm gm_ac vota_outp vota_outn 1
+        go go_ac vota_outp vota_outn -1
+        input in_ac vinp vinn -1
+        node1 node1_ac vnode1p vnode1n -1
+        node2 node2_ac vnode2p vnode2n -1
+        node3 node3_ac vnode3p vnode3n -1
+        node4 node4_ac vnode4p vnode4n -1
+        node5 node5_ac vnode5p vnode5n -1
+    } {
+        lappend lines "alterparam $parameter = 1" "reset" "ac lin 1 $probe_hz $probe_hz"
+        lappend lines "let admittance = $sign * (i($plus) - i($minus))"
+        lappend lines "let part = real(admittance)" "echo \"${name}_re = \$&part\""
+        lappend lines "let part = imag(admittance)" "echo \"${name}_im = \$&part\""
+        lappend lines "alterparam $parameter = 0"
+    }
+    return [join $lines \n]
+}
+
+# Model parameters from the block measurements
+# Gm and go are real parts, and Gm's phase lag over the angular frequency is its delay. Each
+# capacitance is an imaginary part over the angular frequency, less the share of Gm where a
+# terminating OTA reads its own node (nodes 1 and 5), because the model adds that OTA's Gm with
+# its delay. Returns SI values by name, with each node's conductance as g1 to g5.
+proc ladder::block_params {values probe_hz} {
+    if {![string is double -strict $probe_hz] || $probe_hz <= 0} {
+        error "probe frequency '$probe_hz' is not a positive number"
+    }
+    set omega [expr {2 * acos(-1) * $probe_hz}]
+    set gm [ladder::need $values gm_re]
+    set gm_im [ladder::need $values gm_im]
+    set params [dict create gm $gm go [ladder::need $values go_re]]
+    if {$gm <= 0} {
+        error "block measurement gives Gm = $gm, not a positive value"
+    }
+    dict set params gm_delay [expr {-atan2($gm_im, $gm) / $omega}]
+    dict set params c_input [expr {[ladder::need $values input_im] / $omega}]
+    foreach node {1 2 3 4 5} terminated {1 0 0 0 1} {
+        set imag [expr {[ladder::need $values node${node}_im] - $terminated * $gm_im}]
+        dict set params c$node [expr {$imag / $omega}]
+        dict set params g$node [ladder::need $values node${node}_re]
+    }
+    foreach name {c_input c1 c2 c3 c4 c5} {
+        if {[dict get $params $name] <= 0} {
+            error "block measurement gives $name = [dict get $params $name], not a positive value"
+        }
+    }
+    if {[dict get $params go] < 0} {
+        error "block measurement gives a negative output conductance [dict get $params go]"
+    }
+    return $params
+}
+
+# Measure the model's parameters at a code
+proc ladder::model_blocks {code} {
+    set probe_hz 20e6
+    set text [ladder::compose model_blocks $code]
+    set text [string map [list "* measurements" [ladder::block_control $probe_hz]] $text]
+    set values [ladder::values [ladder::run_spice [ladder::write_deck model_blocks $text]]]
+    set params [ladder::block_params $values $probe_hz]
+    dict set params vcm [ladder::need $values vcm_block]
+    return $params
+}
+
+# Cutoff of the model from tones
+# The model and its tone bench are compiled once into the run folder with the parameters set,
+# and the bench bisects for the -3 dB point against 100 kHz. Returns the cutoff in Hz.
+proc ladder::model_cutoff {params {step 0.5e-9}} {
+    variable root
+    set dir [ladder::run_dir]
+    set image [file join $dir model_tones.vvp]
+    set command [list iverilog -g2012 -o $image]
+    foreach name {gm go gm_delay c1 c2 c3 c4 c5 c_input vcm} {
+        set value [ladder::need $params $name " among the model parameters"]
+        if {![string is double -strict $value]} {
+            error "model parameter $name is '$value', not a number"
+        }
+        lappend command [format "-Pmodel_tones.%s=%.9g" $name $value]
+    }
+    lappend command [format "-Pmodel_tones.step=%.9g" $step]
+    lappend command [file join $root model ladder_model.sv] [file join $root benches model_tones.sv]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "the model does not compile: $message"
+    }
+    set status [catch {exec vvp -n $image 2>@1} output]
+    set values [ladder::values $output]
+    if {$status || [string match "*error:*" $output]} {
+        error "the model's tone bench failed: [string trim $output]"
+    }
+    return [ladder::need $values model_f3db " from the model's tone bench"]
+}
+
+# Model cutoff error against the transistors, percent of the latter
+proc ladder::model_error_pct {model transistors} {
+    foreach value [list $model $transistors] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "cutoff '$value' is not a positive number"
+        }
+    }
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
+}
