@@ -347,6 +347,8 @@ proc bench_model {} {
     ladder::say "model tones"
     set model [expr {[ladder::model_cutoff $params] / 1e6}]
     ladder::say [format "model cutoff %.3f MHz, transistors %.3f MHz" $model $transistors]
+    ladder::say "group delay at code $code"
+    lassign [ladder::group_delay $code [ladder::hint $hints $code] [expr {$transistors * 1e6}]] delay delay_max
     figure code $code
     figure gm_us [expr {[dict get $params gm] * 1e6}]
     figure go_us [expr {[dict get $params go] * 1e6}]
@@ -361,6 +363,8 @@ proc bench_model {} {
     figure f3db_model_mhz $model
     figure f3db_transistor_mhz $transistors
     figure f3db_error_pct [ladder::model_error_pct $model $transistors]
+    figure group_delay_ns [expr {$delay * 1e9}]
+    figure group_delay_max_ns [expr {$delay_max * 1e9}]
 }
 
 # Run the bench named on the command line

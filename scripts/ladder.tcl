@@ -1296,3 +1296,30 @@ proc ladder::model_error_pct {model transistors} {
     }
     return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
+
+# Control lines for the group delay from inp, inn to outp, outn
+proc ladder::delay_control {f3db} {
+    return [join [list \
+        "let response = (v(outp) - v(outn)) / (v(inp) - v(inn))" \
+        "let delay = group_delay(response)" \
+        "meas ac delay_low find delay at=1e5" \
+        "meas ac delay_max max delay from=1e5 to=$f3db" \
+        "echo \"delay_low = \$&delay_low\"" \
+        "echo \"delay_max = \$&delay_max\""] \n]
+}
+
+# In-band group delay of the filter at a code
+# Returns the delay at 100 kHz and the largest delay from there to the cutoff, in seconds.
+proc ladder::group_delay {code hint f3db} {
+    if {![string is double -strict $f3db] || $f3db <= 1e5} {
+        error "cutoff '$f3db' does not bound a passband above 100 kHz"
+    }
+    set text [string map [list "* delay measurement" [ladder::delay_control $f3db]] [ladder::compose model_delay $code "" {} $hint]]
+    set values [ladder::values [ladder::run_spice [ladder::write_deck model_delay $text]]]
+    set low [ladder::need $values delay_low]
+    set high [ladder::need $values delay_max]
+    if {$low <= 0 || $high < $low} {
+        error "group delay of $low s at 100 kHz and $high s at most is not a delay"
+    }
+    return [list $low $high]
+}

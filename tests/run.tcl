@@ -370,6 +370,63 @@ check "nibbles are not swapped" {lindex [ladder::serial_words $swapped 1.2] 0 0}
 check "overlapping words fail" {ladder::serial_pwl {0x80 0x90} {1e-6 1.5e-6} 100e-9 1.2} error
 check "a word over a byte fails" {ladder::serial_pwl {256} {1e-6} 100e-9 1.2} error
 
+puts "model"
+set omega [expr {2 * acos(-1) * 20e6}]
+set blocks [dict create gm_re 400e-6 gm_im -4e-6 go_re 1e-6 go_im 0 input_im [expr {$omega * 50e-15}] \
+    node1_re 403e-6 node1_im [expr {$omega * 2e-12 - 4e-6}] node2_re 2e-6 node2_im [expr {$omega * 5e-12}] \
+    node3_re 2e-6 node3_im [expr {$omega * 6e-12}] node4_re 3e-6 node4_im [expr {$omega * 10e-12}] \
+    node5_re 403e-6 node5_im [expr {$omega * 1e-12 - 4e-6}]]
+set params [ladder::block_params $blocks 20e6]
+check "Gm is the real part" {dict get $params gm} 400e-6 1e-12
+check "go is the real part" {dict get $params go} 1e-6 1e-12
+check "Gm lag as a delay" {expr {[dict get $params gm_delay] * 1e12}} 79.577 0.01
+check "node 2 capacitance from its admittance" {expr {[dict get $params c2] * 1e12}} 5.0 1e-6
+check "node 4 capacitance from its admittance" {expr {[dict get $params c4] * 1e12}} 10.0 1e-6
+check "node 1 capacitance without its terminating Gm" {expr {[dict get $params c1] * 1e12}} 2.0 1e-6
+check "node 5 capacitance without its terminating Gm" {expr {[dict get $params c5] * 1e12}} 1.0 1e-6
+check "input capacitance" {expr {[dict get $params c_input] * 1e15}} 50.0 1e-6
+check "probe frequency scales the capacitance" {expr {[dict get [ladder::block_params $blocks 10e6] c3] * 1e12}} 12.0 1e-6
+check "missing node admittance fails" {ladder::block_params [dict remove $blocks node3_im] 20e6} error
+check "garbled admittance fails" {ladder::block_params [dict replace $blocks node2_im nan?] 20e6} error
+check "negative capacitance fails" {ladder::block_params [dict replace $blocks node4_im -1e-3] 20e6} error
+check "negative Gm fails" {ladder::block_params [dict replace $blocks gm_re -400e-6] 20e6} error
+check "negative go fails" {ladder::block_params [dict replace $blocks go_re -1e-6] 20e6} error
+check "zero probe frequency fails" {ladder::block_params $blocks 0} error
+set control [ladder::block_control 20e6]
+check "eight block measurements" {llength [regexp -all -inline {ac lin 1 20e6 20e6} $control]} 8
+check "Gm from the held outputs" {regexp {alterparam gm_ac = 1\nreset\nac lin 1 20e6 20e6\nlet admittance = 1 \* \(i\(vota_outp\) - i\(vota_outn\)\)} $control} 1
+check "node current drawn from its source" {regexp {let admittance = -1 \* \(i\(vnode3p\) - i\(vnode3n\)\)} $control} 1
+check "model error" {ladder::model_error_pct 19.0 20.0} 5.0 1e-9
+check "model error, other order" {ladder::model_error_pct 20.0 19.0} 5.26316 1e-4
+check "garbled cutoff fails the error" {ladder::model_error_pct 19.0 nan?} error
+check "zero cutoff fails the error" {ladder::model_error_pct 19.0 0} error
+
+# Run the model on the ideal ladder of the architecture
+set env(SIGNOFF_DIR) [file join $ladder::root build tests model]
+set ideal [dict create gm 400e-6 go 0 gm_delay 0 c1 1.97e-12 c2 5.15e-12 c3 6.37e-12 c4 10.30e-12 c5 0.97e-12 c_input 1e-15 vcm 1.7]
+check "ideal ladder has a 20 MHz cutoff" {expr {[ladder::model_cutoff $ideal 1e-9] / 1e6}} 20.0 0.05
+set doubled $ideal
+foreach name {c1 c2 c3 c4} {
+    dict set doubled $name [expr {2 * [dict get $ideal $name]}]
+}
+dict set doubled c5 [expr {2 * 1.97e-12 - 1e-12}]
+check "doubled capacitance halves the cutoff" {expr {[ladder::model_cutoff $doubled 1e-9] / 1e6}} 10.0 0.05
+check "Gm delay raises the cutoff" {expr {[ladder::model_cutoff [dict replace $ideal gm_delay 100e-12] 1e-9] > 20.2e6}} 1
+check "inverted Gm fails the tone bench" {ladder::model_cutoff [dict replace $ideal gm -400e-6] 1e-9} error
+check "missing model parameter fails" {ladder::model_cutoff [dict remove $ideal c3] 1e-9} error
+
+# Measure the delay of two 1 ns RC sections
+set deck [ladder::write_deck delay_rc [join [list "* RC delay" \
+    "vinp inp 0 dc 0 ac 0.5" "vinn inn 0 dc 0 ac 0.5 180" \
+    "rp inp outp 1k" "cp outp 0 1p" "rn inn outn 1k" "cn outn 0 1p" \
+    ".control" "ac dec 40 1e5 1e8" [ladder::delay_control 2e7] ".endc" ".end"] \n]]
+set delays [ladder::values [ladder::run_spice $deck]]
+check "RC delay at 100 kHz" {expr {[dict get $delays delay_low] * 1e9}} 1.0 0.01
+check "RC delay is largest at 100 kHz" {expr {[dict get $delays delay_max] * 1e9}} 1.0 0.01
+check "garbled cutoff fails the group delay" {ladder::group_delay 16 "" nan?} error
+check "cutoff below 100 kHz fails the group delay" {ladder::group_delay 16 "" 5e4} error
+unset env(SIGNOFF_DIR)
+
 puts ""
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
