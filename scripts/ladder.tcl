@@ -1262,7 +1262,7 @@ proc ladder::model_blocks {code} {
 # Cutoff of the model from tones
 # The model and its tone bench are compiled once into the run folder with the parameters set,
 # and the bench bisects for the -3 dB point against 100 kHz. Returns the cutoff in Hz.
-proc ladder::model_cutoff {params {step 0.5e-9}} {
+proc ladder::model_cutoff {params {step 1e-9}} {
     variable root
     set dir [ladder::run_dir]
     set image [file join $dir model_tones.vvp]
