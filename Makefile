@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test unit register signoff response clean
+.PHONY: all netlist rtl layout test unit register signoff response model-records clean
 
 all: netlist rtl build/layout/integrator1.gds
 
@@ -73,6 +73,18 @@ signoff: all
 response: all
 	signoff sim signoff/ladder.toml trim --corner typical
 	tclsh scripts/plot_response.tcl
+
+# Trimmed code, cutoff and model over temperature at each process corner, too long for CI
+# A row missed at some temperature is still recorded, so only a missing figure stops the table.
+RECORD_TEMPS := -20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
+RECORD_CORNERS := records_tt records_ss records_ff
+
+model-records: netlist
+	-signoff sim signoff/ladder.toml model --corner typical --out build/records/typical
+	-for corner in $(RECORD_CORNERS); do \
+	  signoff sim benches/model_records.toml model --corner $$corner --at temp=$(RECORD_TEMPS) -j 2 --out build/records/$$corner; \
+	done
+	echo 'source scripts/ladder.tcl; ladder::records_table [ladder::records_rows build/records {typical $(RECORD_CORNERS)} {typical 27}] doc/model_records.md "make model-records"' | tclsh
 
 clean:
 	rm -rf build

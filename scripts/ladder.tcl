@@ -1323,3 +1323,52 @@ proc ladder::group_delay {code hint f3db} {
     }
     return [list $low $high]
 }
+
+# Model records from the runs of one folder
+# Each corner's runs lie in FOLDER/CORNER/spec/model/RUN, where a run swept in temperature is
+# named RUN_temp_T and any other is at the corner's own temperature. Returns rows of corner,
+# temperature and the model bench's figures, sorted by corner and temperature.
+proc ladder::records_rows {folder corners temperatures} {
+    set names {code f3db_transistor_mhz f3db_model_mhz f3db_error_pct group_delay_ns group_delay_max_ns}
+    set rows {}
+    foreach corner $corners {
+        set logs [glob -nocomplain [file join $folder $corner spec model * command.log]]
+        if {![llength $logs]} {
+            error "no model runs for $corner under $folder"
+        }
+        set found {}
+        foreach log $logs {
+            set run [file tail [file dirname $log]]
+            if {![regexp {_temp_(-?[0-9.]+)$} $run -> temp]} {
+                if {![dict exists $temperatures $run]} {
+                    error "run $run of $corner has no temperature"
+                }
+                set temp [dict get $temperatures $run]
+            }
+            set values [ladder::values [ladder::slurp $log]]
+            set row [list $corner $temp]
+            foreach name $names {
+                lappend row [ladder::need $values $name " in $log"]
+            }
+            lappend found $row
+        }
+        lappend rows {*}[lsort -real -index 1 $found]
+    }
+    return $rows
+}
+
+# Write the model records as a table
+proc ladder::records_table {rows path command} {
+    set lines [list "# Model and trim records" ""]
+    lappend lines "These records were made by \`$command\` on the schematic. Each row is one run of the model bench: the trimmed code found by the search, the filter's cutoff there, the model's cutoff from block simulations at the same corner, temperature and code, and the filter's group delay at 100 kHz and its largest value up to the cutoff." ""
+    lappend lines "| Corner | Temperature (C) | Code | Cutoff (MHz) | Model cutoff (MHz) | Model error (%) | Group delay at 100 kHz (ns) | Largest in-band group delay (ns) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        lassign $row corner temp code cutoff model error delay largest
+        lappend lines [format "| %s | %g | %d | %.3f | %.3f | %.2f | %.2f | %.2f |" $corner $temp [expr {int($code)}] $cutoff $model $error $delay $largest]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return [llength $rows]
+}

@@ -427,6 +427,32 @@ check "garbled cutoff fails the group delay" {ladder::group_delay 16 "" nan?} er
 check "cutoff below 100 kHz fails the group delay" {ladder::group_delay 16 "" 5e4} error
 unset env(SIGNOFF_DIR)
 
+puts "records"
+set records [file join $ladder::root build tests records]
+file delete -force $records
+proc record_run {folder corner run text} {
+    set dir [file join $folder $corner spec model $run]
+    file mkdir $dir
+    set handle [open [file join $dir command.log] w]
+    puts $handle $text
+    close $handle
+}
+set figures "f3db_transistor_mhz = 20.1\nf3db_model_mhz = 20.2\nf3db_error_pct = 0.5\ngroup_delay_ns = 26.1\ngroup_delay_max_ns = 42.3"
+record_run $records records_tt records_tt_temp_10.0 "code = 15\n$figures"
+record_run $records records_tt records_tt_temp_-5.0 "code = 13\n$figures"
+record_run $records typical typical "\[16:00:00\] progress\ncode = 16\n$figures"
+set rows [ladder::records_rows $records {typical records_tt} {typical 27}]
+check "records in corner order" {lmap row $rows {lindex $row 0}} {typical records_tt records_tt}
+check "records sorted by temperature" {lmap row $rows {lindex $row 1}} {27 -5.0 10.0}
+check "code read per run" {lmap row $rows {lindex $row 2}} {16 13 15}
+check "corner without runs fails" {ladder::records_rows $records {records_ss} {}} error
+check "run without a temperature fails" {ladder::records_rows $records {typical} {}} error
+record_run $records records_ff records_ff_temp_0.0 "code = 4\nf3db_transistor_mhz = 20.1"
+check "run missing a figure fails" {ladder::records_rows $records {records_ff} {}} error
+set table [file join $records table.md]
+ladder::records_table $rows $table "make model-records"
+check "record table row" {lindex [split [ladder::slurp $table] \n] 7} "| records_tt | -5 | 13 | 20.100 | 20.200 | 0.50 | 26.10 | 42.30 |"
+
 puts ""
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
