@@ -2,18 +2,19 @@
 `timescale 1ns / 1ps
 
 module ladder_model #(
-    parameter real gm = 400e-6,          // unit OTA transconductance, half circuit (S)
-    parameter real go = 1e-6,            // unit OTA output conductance per side (S)
-    parameter real gm_delay = 0.0,       // unit OTA excess phase over angular frequency (s)
-    parameter real c1 = 1.97e-12,        // node capacitance per side (F)
-    parameter real c2 = 5.16e-12,
-    parameter real c3 = 6.36e-12,
-    parameter real c4 = 10.30e-12,
-    parameter real c5 = 0.97e-12,        // node 5 without the output load
+    // Defaults from the model bench at the typical corner, trimmed code 16
+    parameter real gm = 401e-6,          // unit OTA transconductance, half circuit (S)
+    parameter real go = 0.28e-6,         // unit OTA output conductance per side (S)
+    parameter real gm_delay = 85.6e-12,  // unit OTA excess phase over angular frequency (s)
+    parameter real c1 = 1.99e-12,        // node capacitance per side (F)
+    parameter real c2 = 5.19e-12,
+    parameter real c3 = 6.49e-12,
+    parameter real c4 = 10.50e-12,
+    parameter real c5 = 1.03e-12,        // node 5 without the output load
     parameter real r_source = 200.0,     // driving stage, per side (Ohm)
-    parameter real c_input = 50e-15,     // input pin capacitance per side (F)
+    parameter real c_input = 99e-15,     // input pin capacitance per side (F)
     parameter real c_load = 1e-12,       // next stage per side (F)
-    parameter real vcm = 1.7,            // common mode of every node (V)
+    parameter real vcm = 1.645,          // common mode of every node (V)
     parameter real step = 0.5e-9,        // integration step (s)
     parameter real bias_copy = 50e-6     // bias copy current on the test bus (A)
 ) (
