@@ -1190,11 +1190,13 @@ proc ladder::worst_abs {figures} {
 
 # Control lines for the model's block measurements
 # Each source pair in model_blocks is driven alone with 1 V differential at the probe frequency,
-# and the current it returns is echoed as real and imaginary parts. Gm is the short-circuit
+# and the current it returns is kept as real and imaginary parts. Gm is the short-circuit
 # current of the OTA with its outputs held, and the others are the admittances of the held
-# outputs, the input pins and each node.
+# outputs, the input pins and each node. Every value is echoed after the last analysis, because
+# ngspice's notes on stderr can split a line of stdout written between analyses.
 proc ladder::block_control {probe_hz} {
     set lines {}
+    set echoes {}
     foreach {name parameter plus minus sign} {
         gm gm_ac vota_outp vota_outn 1
         go go_ac vota_outp vota_outn -1
@@ -1207,11 +1209,12 @@ proc ladder::block_control {probe_hz} {
     } {
         lappend lines "alterparam $parameter = 1" "reset" "ac lin 1 $probe_hz $probe_hz"
         lappend lines "let admittance = $sign * (i($plus) - i($minus))"
-        lappend lines "let part = real(admittance)" "echo \"${name}_re = \$&part\""
-        lappend lines "let part = imag(admittance)" "echo \"${name}_im = \$&part\""
+        lappend lines "let part = real(admittance)" "set ${name}_re = \$&part"
+        lappend lines "let part = imag(admittance)" "set ${name}_im = \$&part"
         lappend lines "alterparam $parameter = 0"
+        lappend echoes "echo \"${name}_re = \$${name}_re\"" "echo \"${name}_im = \$${name}_im\""
     }
-    return [join $lines \n]
+    return [join [concat $lines $echoes] \n]
 }
 
 # Model parameters from the block measurements

@@ -396,6 +396,22 @@ set control [ladder::block_control 20e6]
 check "eight block measurements" {llength [regexp -all -inline {ac lin 1 20e6 20e6} $control]} 8
 check "Gm from the held outputs" {regexp {alterparam gm_ac = 1\nreset\nac lin 1 20e6 20e6\nlet admittance = 1 \* \(i\(vota_outp\) - i\(vota_outn\)\)} $control} 1
 check "node current drawn from its source" {regexp {let admittance = -1 \* \(i\(vnode3p\) - i\(vnode3n\)\)} $control} 1
+
+# Run the block measurements on resistors and capacitors of known value
+set env(SIGNOFF_DIR) [file join $ladder::root build tests blocks]
+set deck [ladder::write_deck block_control [join [list "* block control" \
+    ".param gm_ac=0 go_ac=0 in_ac=0 node1_ac=0 node2_ac=0 node3_ac=0 node4_ac=0 node5_ac=0" \
+    "vota_outp a 0 dc 0 ac {go_ac/2}" "vota_outn b 0 dc 0 ac {go_ac/2} 180" "ra a 0 1k" "rb b 0 1k" \
+    "vinp c 0 dc 0 ac {in_ac/2}" "vinn d 0 dc 0 ac {in_ac/2} 180" "cc c 0 1p" "cd d 0 1p" \
+    "vnode1p e 0 dc 0 ac {node1_ac/2}" "vnode1n f 0 dc 0 ac {node1_ac/2} 180" "re e 0 2k" "rf f 0 2k" \
+    "vnode2p g 0 0" "vnode2n h 0 0" "vnode3p i 0 0" "vnode3n j 0 0" "vnode4p k 0 0" "vnode4n l 0 0" \
+    "vnode5p m 0 0" "vnode5n n 0 0" ".control" [ladder::block_control 20e6] ".endc" ".end"] \n]]
+set measured [ladder::values [ladder::run_spice $deck]]
+check "output conductance of 1 kOhm per side" {dict get $measured go_re} 1e-3 1e-9
+check "input admittance of 1 pF per side" {expr {[dict get $measured input_im] / $omega * 1e12}} 1.0 1e-4
+check "node conductance of 2 kOhm per side" {dict get $measured node1_re} 0.5e-3 1e-9
+check "every block value is echoed" {dict size $measured} 16
+unset env(SIGNOFF_DIR)
 check "model error" {ladder::model_error_pct 19.0 20.0} 5.0 1e-9
 check "model error, other order" {ladder::model_error_pct 20.0 19.0} 5.26316 1e-4
 check "garbled cutoff fails the error" {ladder::model_error_pct 19.0 nan?} error
