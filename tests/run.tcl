@@ -395,6 +395,105 @@ check "other clock is not read" {flow::arrivals "(sclk ^) r 0.24:0.27 f ---:---\
 check "edge with no arrival fails" {flow::arrivals "(sle ^) r ---:--- f ---:---\n" sle ^} error
 check "garbled arrival fails" {flow::arrivals "(sle ^) r 50.2:abc f ---:---\n" sle ^} error
 
+puts "model"
+set omega [expr {2 * acos(-1) * 20e6}]
+set blocks [dict create gm_re 400e-6 gm_im -4e-6 go_re 1e-6 go_im 0 input_im [expr {$omega * 50e-15}] \
+    node1_re 403e-6 node1_im [expr {$omega * 2e-12 - 4e-6}] node2_re 2e-6 node2_im [expr {$omega * 5e-12}] \
+    node3_re 2e-6 node3_im [expr {$omega * 6e-12}] node4_re 3e-6 node4_im [expr {$omega * 10e-12}] \
+    node5_re 403e-6 node5_im [expr {$omega * 1e-12 - 4e-6}]]
+set params [ladder::block_params $blocks 20e6]
+check "Gm is the real part" {dict get $params gm} 400e-6 1e-12
+check "go is the real part" {dict get $params go} 1e-6 1e-12
+check "Gm lag as a delay" {expr {[dict get $params gm_delay] * 1e12}} 79.577 0.01
+check "node 2 capacitance from its admittance" {expr {[dict get $params c2] * 1e12}} 5.0 1e-6
+check "node 4 capacitance from its admittance" {expr {[dict get $params c4] * 1e12}} 10.0 1e-6
+check "node 1 capacitance without its terminating Gm" {expr {[dict get $params c1] * 1e12}} 2.0 1e-6
+check "node 5 capacitance without its terminating Gm" {expr {[dict get $params c5] * 1e12}} 1.0 1e-6
+check "input capacitance" {expr {[dict get $params c_input] * 1e15}} 50.0 1e-6
+check "probe frequency scales the capacitance" {expr {[dict get [ladder::block_params $blocks 10e6] c3] * 1e12}} 12.0 1e-6
+check "missing node admittance fails" {ladder::block_params [dict remove $blocks node3_im] 20e6} error
+check "garbled admittance fails" {ladder::block_params [dict replace $blocks node2_im nan?] 20e6} error
+check "negative capacitance fails" {ladder::block_params [dict replace $blocks node4_im -1e-3] 20e6} error
+check "negative Gm fails" {ladder::block_params [dict replace $blocks gm_re -400e-6] 20e6} error
+check "negative go fails" {ladder::block_params [dict replace $blocks go_re -1e-6] 20e6} error
+check "zero probe frequency fails" {ladder::block_params $blocks 0} error
+set control [ladder::block_control 20e6]
+check "eight block measurements" {llength [regexp -all -inline {ac lin 1 20e6 20e6} $control]} 8
+check "Gm from the held outputs" {regexp {alterparam gm_ac = 1\nreset\nac lin 1 20e6 20e6\nlet admittance = 1 \* \(i\(vota_outp\) - i\(vota_outn\)\)} $control} 1
+check "node current drawn from its source" {regexp {let admittance = -1 \* \(i\(vnode3p\) - i\(vnode3n\)\)} $control} 1
+
+# Run the block measurements on resistors and capacitors of known value
+set env(SIGNOFF_DIR) [file join $ladder::root build tests blocks]
+set deck [ladder::write_deck block_control [join [list "* block control" \
+    ".param gm_ac=0 go_ac=0 in_ac=0 node1_ac=0 node2_ac=0 node3_ac=0 node4_ac=0 node5_ac=0" \
+    "vota_outp a 0 dc 0 ac {go_ac/2}" "vota_outn b 0 dc 0 ac {go_ac/2} 180" "ra a 0 1k" "rb b 0 1k" \
+    "vinp c 0 dc 0 ac {in_ac/2}" "vinn d 0 dc 0 ac {in_ac/2} 180" "cc c 0 1p" "cd d 0 1p" \
+    "vnode1p e 0 dc 0 ac {node1_ac/2}" "vnode1n f 0 dc 0 ac {node1_ac/2} 180" "re e 0 2k" "rf f 0 2k" \
+    "vnode2p g 0 0" "vnode2n h 0 0" "vnode3p i 0 0" "vnode3n j 0 0" "vnode4p k 0 0" "vnode4n l 0 0" \
+    "vnode5p m 0 0" "vnode5n n 0 0" ".control" [ladder::block_control 20e6] ".endc" ".end"] \n]]
+set measured [ladder::values [ladder::run_spice $deck]]
+check "output conductance of 1 kOhm per side" {dict get $measured go_re} 1e-3 1e-9
+check "input admittance of 1 pF per side" {expr {[dict get $measured input_im] / $omega * 1e12}} 1.0 1e-4
+check "node conductance of 2 kOhm per side" {dict get $measured node1_re} 0.5e-3 1e-9
+check "every block value is echoed" {dict size $measured} 16
+unset env(SIGNOFF_DIR)
+check "model error" {ladder::model_error_pct 19.0 20.0} 5.0 1e-9
+check "model error, other order" {ladder::model_error_pct 20.0 19.0} 5.26316 1e-4
+check "garbled cutoff fails the error" {ladder::model_error_pct 19.0 nan?} error
+check "zero cutoff fails the error" {ladder::model_error_pct 19.0 0} error
+
+# Run the model on the ideal ladder of the architecture
+set env(SIGNOFF_DIR) [file join $ladder::root build tests model]
+set ideal [dict create gm 400e-6 go 0 gm_delay 0 c1 1.97e-12 c2 5.15e-12 c3 6.37e-12 c4 10.30e-12 c5 0.97e-12 c_input 1e-15 vcm 1.7]
+check "ideal ladder has a 20 MHz cutoff" {expr {[ladder::model_cutoff $ideal 1e-9] / 1e6}} 20.0 0.05
+set doubled $ideal
+foreach name {c1 c2 c3 c4} {
+    dict set doubled $name [expr {2 * [dict get $ideal $name]}]
+}
+dict set doubled c5 [expr {2 * 1.97e-12 - 1e-12}]
+check "doubled capacitance halves the cutoff" {expr {[ladder::model_cutoff $doubled 1e-9] / 1e6}} 10.0 0.05
+check "Gm delay raises the cutoff" {expr {[ladder::model_cutoff [dict replace $ideal gm_delay 100e-12] 1e-9] > 20.2e6}} 1
+check "inverted Gm fails the tone bench" {ladder::model_cutoff [dict replace $ideal gm -400e-6] 1e-9} error
+check "missing model parameter fails" {ladder::model_cutoff [dict remove $ideal c3] 1e-9} error
+
+# Measure the delay of two 1 ns RC sections
+set deck [ladder::write_deck delay_rc [join [list "* RC delay" \
+    "vinp inp 0 dc 0 ac 0.5" "vinn inn 0 dc 0 ac 0.5 180" \
+    "rp inp outp 1k" "cp outp 0 1p" "rn inn outn 1k" "cn outn 0 1p" \
+    ".control" "ac dec 40 1e5 1e8" [ladder::delay_control 2e7] ".endc" ".end"] \n]]
+set delays [ladder::values [ladder::run_spice $deck]]
+check "RC delay at 100 kHz" {expr {[dict get $delays delay_low] * 1e9}} 1.0 0.01
+check "RC delay is largest at 100 kHz" {expr {[dict get $delays delay_max] * 1e9}} 1.0 0.01
+check "garbled cutoff fails the group delay" {ladder::group_delay 16 "" nan?} error
+check "cutoff below 100 kHz fails the group delay" {ladder::group_delay 16 "" 5e4} error
+unset env(SIGNOFF_DIR)
+
+puts "records"
+set records [file join $ladder::root build tests records]
+file delete -force $records
+proc record_run {folder corner run text} {
+    set dir [file join $folder $corner spec model $run]
+    file mkdir $dir
+    set handle [open [file join $dir command.log] w]
+    puts $handle $text
+    close $handle
+}
+set figures "f3db_transistor_mhz = 20.1\nf3db_model_mhz = 20.2\nf3db_error_pct = 0.5\ngroup_delay_ns = 26.1\ngroup_delay_max_ns = 42.3"
+record_run $records records_tt records_tt_temp_10.0 "code = 15\n$figures"
+record_run $records records_tt records_tt_temp_-5.0 "code = 13\n$figures"
+record_run $records typical typical "\[16:00:00\] progress\ncode = 16\n$figures"
+set rows [ladder::records_rows $records {typical records_tt} {typical 27}]
+check "records in corner order" {lmap row $rows {lindex $row 0}} {typical records_tt records_tt}
+check "records sorted by temperature" {lmap row $rows {lindex $row 1}} {27 -5.0 10.0}
+check "code read per run" {lmap row $rows {lindex $row 2}} {16 13 15}
+check "corner without runs fails" {ladder::records_rows $records {records_ss} {}} error
+check "run without a temperature fails" {ladder::records_rows $records {typical} {}} error
+record_run $records records_ff records_ff_temp_0.0 "code = 4\nf3db_transistor_mhz = 20.1"
+check "run missing a figure fails" {ladder::records_rows $records {records_ff} {}} error
+set table [file join $records table.md]
+ladder::records_table $rows $table "make model-records"
+check "record table row" {lindex [split [ladder::slurp $table] \n] 7} "| records_tt | -5 | 13 | 20.100 | 20.200 | 0.50 | 26.10 | 42.30 |"
+
 puts ""
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
