@@ -2,6 +2,7 @@
 # Filter benches
 
 source [file join [file dirname [info script]] ladder.tcl]
+source [file join [file dirname [info script]] plot_data.tcl]
 
 # Print one figure
 proc figure {name value} {
@@ -19,6 +20,7 @@ proc bench_trim {} {
         ladder::say "cutoff is not monotonic in code: $cutoffs"
     }
     file copy -force [file join [ladder::run_dir] response$code.data] [file join [ladder::run_dir] response.data]
+    plot::write_table [file join [ladder::run_dir] cutoff.data] [plot::cutoff_rows $table] "code, cutoff (MHz), attenuation at 60 MHz (dB)"
     figure code $code
     figure f3db_mhz [lindex $cutoffs $code]
     figure atten60_db [lindex $table $code 1]
@@ -56,7 +58,15 @@ proc bench_psrr {} {
 proc bench_noise {} {
     lassign [ladder::search_code] code table hints
     ladder::say "noise at code $code"
-    set deck [ladder::write_deck noise [ladder::compose noise $code "" {} [ladder::hint $hints $code]]]
+    set text [ladder::compose noise $code "" {} [ladder::hint $hints $code]]
+
+    # Keep the output density for plots
+    if {[string first "setplot noise2" $text] < 0} {
+        error "the noise deck has no 'setplot noise2' line to write its density before"
+    }
+    set density [file join [ladder::run_dir] noise_density.data]
+    set text [string map [list "setplot noise2" "setplot noise1\nwrdata $density onoise_spectrum\nsetplot noise2"] $text]
+    set deck [ladder::write_deck noise $text]
     set values [ladder::values [ladder::run_spice $deck]]
 
     # Refuse a figure from silent resistors
@@ -178,6 +188,9 @@ proc bench_cmfb {} {
         set control {}
         for {set node 1} {$node <= 5} {incr node} {
             lappend control [ladder::tian_control $node xdut.xnode$node.vcmfb_drive xdut.xnode$node.vcmfb v.xdut.xnode$node.vtian node${node}_$label]
+            if {$label eq "trimmed"} {
+                lappend control "wrdata [file join [ladder::run_dir] loop_node$node.data] loop_mag loop_phase"
+            }
         }
         set text [ladder::compose cmfb $setting ".param [join $params { }]" $swaps [ladder::hint $hints $code $setting]]
         set text [string map [list \

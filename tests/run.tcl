@@ -2,6 +2,7 @@
 # Measurement tests
 
 source [file join [file dirname [info script]] .. scripts ladder.tcl]
+source [file join [file dirname [info script]] .. scripts plot_data.tcl]
 
 set passed 0
 set failed 0
@@ -369,6 +370,52 @@ set swapped [ladder::serial_pwl {0x0B} {1e-6} 100e-9 1.2]
 check "nibbles are not swapped" {lindex [ladder::serial_words $swapped 1.2] 0 0} 11
 check "overlapping words fail" {ladder::serial_pwl {0x80 0x90} {1e-6 1.5e-6} 100e-9 1.2} error
 check "a word over a byte fails" {ladder::serial_pwl {256} {1e-6} 100e-9 1.2} error
+
+puts "plot data"
+set scratch [file join [ladder::run_dir] plot_tests]
+file mkdir $scratch
+
+# Write a file of lines as given
+proc scratch_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+set rows [plot::cutoff_rows {{16.2e6 41.0} {16.6e6 42.5} {17.0e6 44.0}}]
+check "cutoff of code 1 in MHz" {lindex $rows 1 1} 16.6 1e-9
+check "codes count from 0" {lmap row $rows {lindex $row 0}} {0 1 2}
+check "attenuation kept" {lindex $rows 2 2} 44.0 1e-9
+check "zero cutoff fails" {plot::cutoff_rows {{16.2e6 41.0} {0 40.0}}} error
+check "garbled cutoff fails" {plot::cutoff_rows {{16.2e6 41.0} {nan? 40.0}}} error
+set table [plot::write_table [file join $scratch cutoff.data] $rows "code, cutoff, attenuation"]
+check "table reads back" {lindex [plot::read_table $table 3] 2 1} 17.0 1e-9
+check "table skips its header" {llength [plot::read_table $table 3]} 3
+check "table of the wrong width fails" {plot::read_table $table 2} error
+check "ragged rows fail" {plot::write_table [file join $scratch ragged.data] {{1 2} {3}}} error
+check "garbled row fails" {plot::write_table [file join $scratch garbled.data] {{1 2} {3 x}}} error
+check "no rows fail" {plot::write_table [file join $scratch empty.data] {}} error
+check "missing table fails" {plot::read_table [file join $scratch absent.data] 2} error
+
+set loop [scratch_file loop.data "1e4 100 1e4 -178\n1e6 10 1e6 -95\n1e7 0.1 1e7 -150"]
+set rows [plot::loop_rows $loop]
+check "loop gain of 100 is 40 dB" {lindex $rows 0 1} 40.0 1e-9
+check "loop gain of 0.1 is -20 dB" {lindex $rows 2 1} -20.0 1e-9
+check "loop phase kept with its sign" {lindex $rows 1 2} -95.0 1e-9
+check "loop frequency kept" {lindex $rows 1 0} 1e6 1e-3
+check "loop lines out of step fail" {plot::loop_rows [scratch_file skew.data "1e4 100 1e4 -178\n1e6 10 2e6 -95"]} error
+check "zero loop gain fails" {plot::loop_rows [scratch_file zero.data "1e4 100 1e4 -178\n1e6 0 1e6 -95"]} error
+check "loop of the wrong width fails" {plot::loop_rows [scratch_file narrow.data "1e4 100\n1e6 10"]} error
+
+set rows [plot::density_rows [scratch_file density.data "1e3 2.5e-8\n1e6 4e-9"]]
+check "density in nV per root hertz" {lindex $rows 1 1} 4.0 1e-9
+check "density of the first point" {lindex $rows 0 1} 25.0 1e-9
+check "negative density fails" {plot::density_rows [scratch_file negative.data "1e3 2.5e-8\n1e6 -4e-9"]} error
+check "garbled density fails" {plot::density_rows [scratch_file bad.data "1e3 2.5e-8\n1e6 nan?"]} error
+check "one row of density fails" {plot::density_rows [scratch_file short.data "1e3 2.5e-8"]} error
+check "missing run folder fails" {plot::corner_dir $scratch trim typical} error
 
 puts ""
 puts "$passed passed, $failed failed"
