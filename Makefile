@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test unit register signoff response clean
+.PHONY: all netlist rtl layout test unit register signoff response plots records clean
+.PHONY: record-hd3 record-trim record-crossings record-headroom
 
 all: netlist rtl build/layout/integrator1.gds
 
@@ -73,6 +74,66 @@ signoff: all
 response: all
 	signoff sim signoff/ladder.toml trim --corner typical
 	tclsh scripts/plot_response.tcl
+
+# Datasheet plots from schematic runs under build/plots
+# Each run is made once, and its stamp keeps it from being made again.
+# A figure outside its row still leaves its data, so the stamp follows the data files, not the verdict.
+PLOTS := build/plots
+CORNERS := typical slow fast slow_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+plots: doc/response_corners.png doc/cutoff_code.png doc/noise_density.png doc/cmfb_loops.png
+
+$(PLOTS)/trim.done: | all
+	-signoff sim signoff/ladder.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out $(PLOTS)/trim
+	for corner in $(CORNERS); do test -s $(PLOTS)/trim/spec/trim/$$corner/cutoff.data || exit 1; done
+	touch $@
+
+$(PLOTS)/noise.done: | all
+	-signoff sim signoff/ladder.toml noise --corner typical --samples 0 --out $(PLOTS)/noise
+	test -s $(PLOTS)/noise/spec/noise/typical/noise_density.data
+	touch $@
+
+$(PLOTS)/cmfb.done: | all
+	-signoff sim signoff/ladder.toml cmfb --corner typical --samples 0 --out $(PLOTS)/cmfb
+	for node in 1 2 3 4 5; do test -s $(PLOTS)/cmfb/spec/cmfb/typical/loop_node$$node.data || exit 1; done
+	touch $@
+
+doc/response_corners.png: $(PLOTS)/trim.done scripts/plot_responses.tcl scripts/plot_data.tcl
+	tclsh scripts/plot_responses.tcl $(PLOTS)/trim $@ $(CORNERS)
+
+doc/cutoff_code.png: $(PLOTS)/trim.done scripts/plot_cutoff.tcl scripts/plot_data.tcl
+	tclsh scripts/plot_cutoff.tcl $(PLOTS)/trim $@ $(CORNERS)
+
+doc/noise_density.png: $(PLOTS)/noise.done scripts/plot_noise.tcl scripts/plot_data.tcl
+	tclsh scripts/plot_noise.tcl $(PLOTS)/noise $@ typical
+
+doc/cmfb_loops.png: $(PLOTS)/cmfb.done scripts/plot_loops.tcl scripts/plot_data.tcl
+	tclsh scripts/plot_loops.tcl $(PLOTS)/cmfb $@ typical
+
+# Records outside CI, each run once into its own folder under build/records
+# They are not part of the sign-off, because they take hours between them.
+RECORDS := benches/records.toml
+CROSSINGS := fast_hot_low,fast_wcs,slow_bcs
+
+records: record-hd3 record-trim record-crossings record-headroom
+
+record-hd3: all
+	signoff sim $(RECORDS) hd3 --corner fast --samples 10 -j 2 --out build/records/hd3_mismatch
+
+record-trim: all
+	signoff sim $(RECORDS) trim --corner typical --samples 10 -j 2 --out build/records/trim_mismatch
+
+# Run one bench at a time over the crossings
+record-crossings: all
+	for bench in trim startup cmfb; do \
+	  signoff sim $(RECORDS) $$bench --corner $(CROSSINGS) --samples 0 -j 2 --out build/records/crossings_$$bench || exit 1; \
+	done
+
+record-headroom: all
+	signoff sim $(RECORDS) ladder_op --corner slow --samples 0 --out build/records/headroom
 
 clean:
 	rm -rf build
