@@ -117,23 +117,22 @@ doc/cmfb_loops.png: $(PLOTS)/cmfb.done scripts/plot_loops.tcl scripts/plot_data.
 # They are not part of the sign-off, because they take hours between them.
 RECORDS := benches/records.toml
 CROSSINGS := fast_hot_low,fast_wcs,slow_bcs
+RECORD_JOBS ?= 2
 
 records: record-hd3 record-trim record-crossings record-headroom
 
 record-hd3: all
-	signoff sim $(RECORDS) hd3 --corner fast --samples 10 -j 2 --out build/records/hd3_mismatch
+	signoff sim $(RECORDS) hd3 --corner fast --samples 10 -j $(RECORD_JOBS) --out build/records/hd3_mismatch
 
 record-trim: all
-	signoff sim $(RECORDS) trim --corner typical --samples 10 -j 2 --out build/records/trim_mismatch
+	signoff sim $(RECORDS) trim --corner typical --samples 10 -j $(RECORD_JOBS) --out build/records/trim_mismatch
 
-# Run one bench at a time over the crossings
+# Run the short benches of every block over the crossings in one batch
 record-crossings: all
-	for bench in trim startup cmfb; do \
-	  signoff sim $(RECORDS) $$bench --corner $(CROSSINGS) --samples 0 -j 2 --out build/records/crossings_$$bench || exit 1; \
-	done
+	signoff sim $(RECORDS) trim startup cmfb cmfb_op ladder_op --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) --out build/records/crossings
 
 record-headroom: all
-	signoff sim $(RECORDS) ladder_op --corner slow --samples 0 --out build/records/headroom
+	signoff sim $(RECORDS) ladder_op --corner slow --samples 0 --schematic --out build/records/headroom
 
 clean:
 	rm -rf build
