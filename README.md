@@ -17,66 +17,49 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone with an empty HOME (`build/signoff/ladder/spec/table.md` and `build/signoff/integrator1/report.json` of that run). Every full-filter figure is from schematic simulation: leaf cells netlisted from xschem and levels above in hand-written SPICE, with junction areas from the kit and estimated wire loads on nodes 2 to 5. integrator1 is drawn, but no figure of the filter in this table was taken with its extracted netlist, because one point of the trim search takes about 2.5 minutes with it against about 10 s on the schematic. The filter benches run the schematic of integrator1 without wire loads. The model does not exist yet.
+RESULTS
 
-Worst case over the corners typical, slow, fast and slow_cold, as `signoff run signoff/ladder.toml` printed it (schematic):
+## Setting up
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim, 20 MHz within 8 % | at least 18.4, at most 21.6 | 20.193 | MHz | slow_cold | 20.015 | 20.193 | met on the schematic |
-| attenuation at 60 MHz after trim | at least 40 | 47.083 | dB | slow_cold | 47.083 | 49.45 | met on the schematic |
-| trim span over the 32 codes, as plus and minus of its centre | at least 30 | 31.533 | % | slow | 31.533 | 31.898 | met on the schematic |
-| largest cutoff step between adjacent trim codes | at most 3 | 2.685 | % | fast | 2.6291 | 2.685 | met on the schematic |
-| HD3, 400 mVpp differential input at 2 MHz, after trim | at most -40 | -63.402 | dBc | fast | -69.475 | -63.402 | met on the schematic |
-| HD3 stretch goal, same condition | at most -50 | -63.402 | dBc | fast | -69.475 | -63.402 | met on the schematic (stretch) |
-| PSRR at 10 MHz from the analog supply, under mismatch, extracted first integrator in place | at least 35 | 32.834 | dB | typical sample 4 | 32.834 | 46.64 | missed on the schematic |
-| phase margin of the worst of the five CMFB loops | at least 55 | 53.57 | deg | fast | 53.57 | 54.501 | missed on the schematic |
-| bias and node common modes settled, from the start of a 1 us supply ramp | at most 2 | 1.1384 | us | slow_cold | 1.0725 | 1.1384 | met on the schematic |
-| differential output noise from 1 kHz to 20 MHz, estimated from .noise | at most 300 | 259.4 | uVrms | slow | 218.56 | 259.4 | met on the schematic |
-| power from both supplies, with bias, CMFB, level shifters and test path | at most 20 | 15.915 | mW | typical | 15.915 | 15.915 | met on the schematic |
-| whole circuit with its register in the loop: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| whole circuit with its register in the loop: failed checks at every corner | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| model cutoff against the transistors at the same corner and code | at most 3 |  | % |  |  |  | not measured |
-| self-checking register bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| register outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| register layout: routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| register setup slack at the slow Liberty corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| register hold slack at the slow Liberty corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| register setup slack at the fast Liberty corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| register hold slack at the fast Liberty corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| area of the drawn first integrator, reported and not binding | no limit |  | um2 |  |  |  | not measured (stretch) |
-| largest node common-mode error from VCM at codes 0, 31 and the trimmed code | at most 20 | 1.6068 | mV | fast | 0.55075 | 1.6068 | met on the schematic |
-| smallest Vds - Vdsat of any CMFB device, node 1's OTAs and CMFB at codes 0, 16 and 31 | at least 0 | 0.067024 | V | slow_cold | 0.067024 | 0.10394 | met on the schematic |
+You need a Linux machine with these tools, which come with the machine image rather than from a package registry:
 
-The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS (660 devices, 22 ports). Its area is 135,722 um2 (bounding box, same run). On its extracted netlist, fed by the bias cells and loaded by integrator2, the first node's gain at 100 kHz stays within 0.03 dB of 0 dB at every corner (`signoff/integrator1.toml`). That row is still open, because the blocks around integrator1 in its bench are not drawn.
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | models, xschem symbols, Magic technology, standard cells |
+| ngspice 45 with the kit's OSDI models | every analog bench |
+| xschem | leaf-cell netlists |
+| Magic and KLayout | integrator1 layout and its picture |
+| Icarus Verilog | register benches and the ladder model |
+| OpenROAD, Yosys and the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the register's stock flow |
+| `signoff` | the project's sign-off |
 
-With matched devices the supply run gives 203.6 dB at typical (`signoff sim signoff/ladder.toml psrr --corner typical --samples 0`), so the supply rejection is limited by mismatch alone. Under the row's 10 fixed-seed samples two samples miss 35 dB. Three samples with the extracted integrator1 gave 29.4, 32.7 and 38.5 dB (`signoff sim signoff/ladder.toml psrr --corner typical` with integrator1's layout listed, run once outside CI), and a fourth found no operating point within 19 minutes.
+Install the rest from the distribution's packages:
 
-![Trimmed response](doc/response.png)
+    apt-get install -y tcl8.6 make coreutils gnuplot-nox
 
-The plot is the trimmed response at the typical corner (`make response`, schematic, first-cut cells).
-
-![integrator1 layout](doc/integrator1_layout.png)
-
-The layout of integrator1 (`make layout`): three OTAs with their trim DACs on the left, C1 as a row of unit MIMs, and CMFB1 on the right.
+gnuplot is needed only for the plots (`make response`, `make plots`). Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, xschem, Magic, KLayout, Icarus Verilog, Tcl 8.6 and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
-
-The filter's response at the typical corner, after the trim sweep, with a plot in `doc/response.png` (the plot needs gnuplot):
-
-    make response
-
-The layout of integrator1, as a GDS in `build/layout/` and a picture in `doc/integrator1_layout.png`:
-
-    make layout
-
-The unit tests, the register testbench and the whole sign-off on every configuration in `signoff/`, followed by the list of open items:
+The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 35 minutes on 8 cores):
 
     make test
 
-The pins, operating conditions and the design of each block are in `doc/datasheet.md`.
+The filter's response at the typical corner after the trim sweep, with a plot in `doc/response.png`:
+
+    make response
+
+The layout of integrator1, as a GDS in `build/` and a picture in `doc/integrator1_layout.png`:
+
+    make layout
+
+The plots of the datasheet, from schematic runs under `build/plots`:
+
+    make plots
+
+Runs too long for CI, each recorded in `doc/design_notes.rst` or the datasheet: `make model-records` (trimmed code and cutoff over temperature through the model, written to `doc/model_records.md`), `make record-hd3`, `make record-trim`, `make record-crossings` and `make record-headroom`. The register flow alone runs with `make flow`.
+
+The pins, operating conditions, trim, register map and results are in `doc/datasheet.md`.
 
 ## Layout of the project
 
@@ -86,8 +69,10 @@ The pins, operating conditions and the design of each block are in `doc/datashee
 | spice/ | hand-written levels: integrator1 to integrator5 and the top level ladder_filter |
 | layout/ | Magic Tcl script that draws integrator1 |
 | rtl/ | test_register |
+| model/ | real-number model of the ladder |
+| flow/ | the register's OpenROAD flow configuration and constraints |
 | benches/ | ngspice testbenches, the shared filter surroundings, and records.toml for the runs outside CI (crossings of the ranges, start-up with the register never reset, the supply run with the extracted integrator1) |
-| scripts/ | Tcl bench driver and measurement library |
+| scripts/ | Tcl bench driver, measurement library, flow script and plot scripts |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | measurement tests, register testbenches, test cases and planted faults |
 | doc/ | design review, design notes and plots |
