@@ -2,7 +2,7 @@
 
 These records were made by `make model-records` on the schematic. Each row is one run of the model bench: the trimmed code found by the search, the filter's cutoff there, the model's cutoff from block simulations at the same corner, temperature and code, and the filter's group delay at 100 kHz and its largest value up to the cutoff. The corners are typical (tt, 3.3 V, 27 C) and, swept in temperature, records_tt (tt, 3.3 V), records_ss (ss with wcs passives, 3.0 V) and records_ff (ff with bcs passives, 3.6 V).
 
-This table is from a partial run of those commands: records_tt lacks -5 C, where the block deck's output was split by an ngspice note before the fix that echoes every value at the end, and records_ff holds only the temperatures listed.
+This table is from a partial run of those commands: records_tt lacks -5 C, where the block deck's output was split by an ngspice note before the fix that echoes every value at the end, and records_ff holds only the temperatures listed. The runs were made before the bias cell's 20 pF on vbn was added, which moves no operating point.
 
 | Corner | Temperature (C) | Code | Cutoff (MHz) | Model cutoff (MHz) | Model error (%) | Group delay at 100 kHz (ns) | Largest in-band group delay (ns) |
 |---|---|---|---|---|---|---|---|
