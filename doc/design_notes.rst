@@ -140,7 +140,7 @@ Headroom at slow, code 31
    Every one of the 130 OTA and 60 CMFB devices of the ladder is in saturation (``make record-headroom``, benches/blocks/ladder_op.sp). The smallest Vds - Vdsat is 0.084 V in the NMOS cascodes of every OTA and 0.150 V in the CMFB, and every node sits within 0.4 mV of VCM.
 
 Crossings of the ranges
-   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs), fast_wcs (ff, 3.6 V, -20 C, wcs) and slow_bcs (ss, 3.0 V, 85 C, bcs) at codes 8, 22 and 9, with spans of 31.21, 31.86 and 31.05 % and largest steps of 2.55, 2.70 and 2.59 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``).
+   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs), fast_wcs (ff, 3.6 V, -20 C, wcs) and slow_bcs (ss, 3.0 V, 85 C, bcs) at codes 8, 22 and 9, with spans of 31.21, 31.86 and 31.05 % and largest steps of 2.55, 2.70 and 2.59 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop, and the start-up there settles in 1.32 us (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``). The cmfb and startup benches were not run at fast_wcs and slow_bcs with vbn decoupled.
 
 Model over temperature
    The model bench over -20 to 85 C in 5 C steps (``make model-records``) gives a model error of at most 0.17 % and trimmed codes 15 to 17 at tt, 25 to 27 at ss with wcs passives, and 5 to 7 at ff with bcs passives (doc/model_records.md). The ff sweep holds only -20 and 85 C, and tt lacks -5 C, because the run was cut short.
