@@ -17,7 +17,47 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-RESULTS
+The figures below come from one run of `make test` on a clean clone with an empty HOME (commit 8c4dd4b; `build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/report.json` of that run). The run took 41 minutes 56 s on 8 cores, of which the ladder's rows took 25.4 minutes and its three planted faults 13.4 minutes. Two records outside CI ran beside it for its first eleven minutes. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending`.
+
+Every full-filter figure is from schematic simulation: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit, estimated wire loads on nodes 2 to 5 and none on node 1. No figure of the filter in this table was taken with the extracted integrator1, because it has about 1,700 devices and one point of the trim search takes several minutes with it. model_cutoff compares the real-number model, fed by block simulations of the schematic at the same corner and code, with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow.
+
+| Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
+|---|---|---|---|---|---|---|---|
+| cutoff | MHz | 18.4 to 21.6 | 20.10 | 20.18 | 20.02 | 20.19 | schematic |
+| stopband | dB | at least 40 | 47.97 | 47.23 | 49.45 | 47.08 | schematic |
+| trim_span | % | at least 30 | 31.77 | 31.53 | 31.83 | 31.90 | schematic |
+| trim_step | % | at most 3 | 2.658 | 2.638 | 2.685 | 2.629 | schematic |
+| hd3 | dBc | at most -40 | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
+| hd3_stretch | dBc | at most -50 (stretch) | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
+| psrr | dB | at least 35 | 45.05 to 67.03 (10 samples) |  |  |  | schematic |
+| cmfb_phase_margin | deg | at least 55 | 68.20 | 68.99 | 67.06 | 69.90 | schematic |
+| startup | us | at most 2 | 1.419 | 1.379 | 1.481 | 1.579 | schematic |
+| noise | uVrms | at most 300 | 248.9 | 259.4 | 247.3 | 218.6 | schematic |
+| power | mW | at most 20 | 15.91 |  |  |  | schematic |
+| function_typical |  | 0 | 0 |  |  |  | schematic |
+| function |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| model_cutoff | % | at most 3 | 0.085 | 0.162 | 0.078 | 0.117 | model against schematic |
+| logic_bench |  | 0 | 0 |  |  |  | RTL and model |
+| logic_reset |  | 0 | 0 |  |  |  | RTL |
+| logic_routed |  | 0 | 0 |  |  |  | routed register |
+| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  | routed register |
+| logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
+| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
+| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
+| cmfb_common_mode | mV | at most 20 | 1.142 | 0.7211 | 1.607 | 0.546 | schematic |
+| cmfb_saturation | V | at least 0 | 0.09048 | 0.07969 | 0.1039 | 0.06702 | schematic |
+
+The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 135,722 um2 (same run). On its extracted netlist, fed by the bias cells and loaded by integrator2, the first node's gain at 100 kHz stays within 0.03 dB of 0 dB at every corner. That row stays open, because the blocks around integrator1 in its bench are not drawn.
+
+The supply rejection with the extracted integrator1 was run outside CI (`signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`): 36.8 and 36.9 dB for the first two samples, and 39.3 dB with matched devices.
+
+The planted faults were each caught in the same run: trim bit 3 inverted by trim_step (42.5 %), node 3's test-bus enables swapped by model_cutoff (21.1 %), the register's node field one bit low by logic_bench (65 failed checks), and an input gate drawn on the wrong net in integrator1 by LVS.
+
+![Trimmed response at every corner](doc/response_corners.png)
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+The layout of integrator1 (`make layout`): three OTAs with their trim DACs, C1 as a row of unit MIMs, and CMFB1.
 
 ## Setting up
 

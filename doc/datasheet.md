@@ -93,7 +93,48 @@ model/ladder_model.sv integrates the node equations per side with fourth-order R
 
 ## Results
 
-RESULTS
+Each figure below is from one clean-clone run of `make test` (commit 8c4dd4b), by corner. Full-filter figures come from schematic simulation of the whole filter with the kit's models. model_cutoff compares the model with the schematic at the same corner and code, and the register rows come from its RTL, the model and the routed register. No row here was taken with the extracted integrator1. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
+
+| Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
+|---|---|---|---|---|---|---|---|
+| cutoff | MHz | 18.4 to 21.6 | 20.10 | 20.18 | 20.02 | 20.19 | schematic |
+| stopband | dB | at least 40 | 47.97 | 47.23 | 49.45 | 47.08 | schematic |
+| trim_span | % | at least 30 | 31.77 | 31.53 | 31.83 | 31.90 | schematic |
+| trim_step | % | at most 3 | 2.658 | 2.638 | 2.685 | 2.629 | schematic |
+| hd3 | dBc | at most -40 | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
+| hd3_stretch | dBc | at most -50 (stretch) | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
+| psrr | dB | at least 35 | 45.05 to 67.03 (10 samples) |  |  |  | schematic |
+| cmfb_phase_margin | deg | at least 55 | 68.20 | 68.99 | 67.06 | 69.90 | schematic |
+| startup | us | at most 2 | 1.419 | 1.379 | 1.481 | 1.579 | schematic |
+| noise | uVrms | at most 300 | 248.9 | 259.4 | 247.3 | 218.6 | schematic |
+| power | mW | at most 20 | 15.91 |  |  |  | schematic |
+| function_typical |  | 0 | 0 |  |  |  | schematic |
+| function |  | 0 | 0 | 0 | 0 | 0 | schematic |
+| model_cutoff | % | at most 3 | 0.085 | 0.162 | 0.078 | 0.117 | model against schematic |
+| logic_bench |  | 0 | 0 |  |  |  | RTL and model |
+| logic_reset |  | 0 | 0 |  |  |  | RTL |
+| logic_routed |  | 0 | 0 |  |  |  | routed register |
+| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  | routed register |
+| logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
+| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
+| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
+| cmfb_common_mode | mV | at most 20 | 1.142 | 0.7211 | 1.607 | 0.546 | schematic |
+| cmfb_saturation | V | at least 0 | 0.09048 | 0.07969 | 0.1039 | 0.06702 | schematic |
+
+The extracted integrator1 was run outside CI for the psrr row, at 36.8 and 36.9 dB over two samples (`signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`). On its own bench, integrator1's extracted node gain is within 0.03 dB of 0 dB at every corner.
+
+The model's parameters in the same run, from block simulations of the schematic at the trimmed code:
+
+| Corner | Code | Gm (uS) | go (uS) | Model cutoff (MHz) | Transistor cutoff (MHz) |
+|---|---|---|---|---|---|
+| typical | 16 | 401.0 | 0.281 | 20.119 | 20.102 |
+| slow | 27 | 442.5 | 0.648 | 20.208 | 20.175 |
+| fast | 5 | 354.0 | 0.198 | 20.031 | 20.015 |
+| slow_cold | 25 | 442.6 | 0.331 | 20.217 | 20.193 |
+
+Over temperature, the trimmed code moves from 15 to 17 at tt, 25 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives, and the model stays within 0.17 % of the transistors (`make model-records`, schematic, a partial run listed in full in the model records beside this datasheet). The in-band group delay at typical is 26.1 ns at 100 kHz and at most 42.3 ns up to the cutoff.
+
+The register's routed layout has no route violation, and its worst sel-mask race leaves 0.31 ns at the slow Liberty corner and 0.14 ns at the fast one between the mask and the shadow at the rising edge of sle.
 
 ## Figures
 
