@@ -138,6 +138,8 @@ The register's routed layout has no route violation, and its worst sel-mask race
 
 ## Figures
 
+The plots come from schematic runs made by `make plots`, and each title names its run. The trim and noise runs were made before vbn got its capacitor, and the clean-clone run gives the same trimmed cutoffs and the same noise (20.102 MHz and 248.9 uVrms at typical).
+
 ![Trimmed response at every corner](response_corners.png)
 
 ![Cutoff against code at every corner](cutoff_code.png)
