@@ -16,6 +16,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 | trim_in[4:0] | vddl | cutoff trim, code 0 gives the lowest cutoff |
 | sclk, sdi, sle, rst_n | vddl | register shift clock (10 MHz maximum), data, load strobe, asynchronous reset |
 | sdo | vddl | register serial out |
+| sel[5:0] | vddl | register outputs into the analog top level (node 1 to 5, bias copy), joined to the register inside the IP |
 | atb_p, atb_n | analog | test bus, left open in use and probed at wafer sort |
 
 ## Operating conditions
