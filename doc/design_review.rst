@@ -100,8 +100,8 @@ The first cut was read (netlists, benches, open items) and CI was run once on a 
    * - C4
      - The 32-code sweep repeated in every full-filter bench took most of CI's time.
      - blocks the 30-minute CI
-     - Every bench but trim finds its code by a successive-approximation search from code 16 and measures the result's two neighbours.
-     - measurement tests (trim search), and CI's wall time
+     - Every bench but trim finds its code by a successive-approximation search from code 16 and measures the result's two neighbours. Trim points solve their operating point once, and the integrator1 bench finds it by a short transient.
+     - measurement tests (trim search). CI's wall time is still 41.9 minutes against 30 (clean-clone run of commit 8c4dd4b), with the model bench, the flow and three faults added, and stays listed as open
    * - C5
      - The input devices carry three core units, so their gm is about 3/Rb, not 1/Rb.
      - documents
