@@ -81,7 +81,7 @@ gnuplot is needed only for the plots (`make response`, `make plots`). Only a sig
 
 ## Running it
 
-The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 35 minutes on 8 cores):
+The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 42 minutes on 8 cores):
 
     make test
 
