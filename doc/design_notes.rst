@@ -128,19 +128,19 @@ Register never reset at power-up
 Records outside CI
 ------------------
 
-These runs are too long for CI and were made once through the make targets named. They are on the schematic unless the entry names the extracted integrator1. The hd3, trim, headroom and crossing trim runs were made before vbn was decoupled, which moves no operating point but changes every sample's mismatch draw.
+These runs are too long for CI and were made once through the make targets named. They are on the schematic unless the entry names the extracted integrator1. The hd3, headroom and crossing trim runs were made before vbn was decoupled, which moves no operating point but changes every sample's mismatch draw.
 
 HD3 under mismatch
    At fast, the 10 samples give -64.3 to -62.4 dBc at codes 5 and 6, against -63.4 dBc with matched devices (``make record-hd3``). The tail offsets of R10 do not remove the margin to -40 dBc or to the -50 dBc stretch row.
 
 Trim under mismatch
-   Five of the 10 samples at typical were run (``make record-trim``), and each meets both rows: span 31.70 to 31.91 % and largest step 2.58 to 2.67 %, at codes 15 to 17. The other five samples were not run.
+   The 10 samples at typical meet both rows, with vbn decoupled: span 31.62 to 31.90 % and largest step 2.56 to 2.68 %, at codes 15 to 17 (``signoff sim benches/records.toml trim --corner typical --samples 10 --schematic``).
 
 Headroom at slow, code 31
    Every one of the 130 OTA and 60 CMFB devices of the ladder is in saturation (``make record-headroom``, benches/blocks/ladder_op.sp). The smallest Vds - Vdsat is 0.084 V in the NMOS cascodes of every OTA and 0.150 V in the CMFB, and every node sits within 0.4 mV of VCM.
 
 Crossings of the ranges
-   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs), fast_wcs (ff, 3.6 V, -20 C, wcs) and slow_bcs (ss, 3.0 V, 85 C, bcs) at codes 8, 22 and 9, with spans of 31.21, 31.86 and 31.05 % and largest steps of 2.55, 2.70 and 2.59 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop, and the start-up there settles in 1.32 us (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``). The cmfb and startup benches were not run at fast_wcs and slow_bcs with vbn decoupled.
+   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs), fast_wcs (ff, 3.6 V, -20 C, wcs) and slow_bcs (ss, 3.0 V, 85 C, bcs) at codes 8, 22 and 9, with spans of 31.21, 31.86 and 31.05 % and largest steps of 2.55, 2.70 and 2.59 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop, and the start-up there settles in 1.32 us (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``). At fast_wcs and slow_bcs the worst loop has 71.2 and 64.9 degrees and the start-up settles in 1.42 and 1.43 us (``signoff sim benches/records.toml cmfb startup --corner fast_wcs,slow_bcs --schematic``). The Vds - Vdsat listings were not run at the crossings.
 
 Model over temperature
    The model bench over -20 to 85 C in 5 C steps (``make model-records``) gives a model error of at most 0.17 % and trimmed codes 15 to 17 at tt, 25 to 27 at ss with wcs passives, and 5 to 7 at ff with bcs passives (doc/model_records.md). The ff sweep holds only -20 and 85 C, and tt lacks -5 C, because the run was cut short.
