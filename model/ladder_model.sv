@@ -136,44 +136,30 @@ module ladder_model #(
     // Drive the outputs and the test bus
     // The bias copy drives atb_p as a current, with atb_n on vss, so neither wire carries a node.
     task automatic update;
+        real bus_p, bus_n, bus_current;
+        bus_p = clash_level;
+        bus_n = clash_level;
+        bus_current = 0.0;
+        if (sel === 6'b000000) begin
+            bus_p = open_level;
+            bus_n = open_level;
+        end else if (sel === 6'b100000) begin
+            bus_p = open_level;
+            bus_n = 0.0;
+            bus_current = bias_copy;
+        end else begin
+            for (int node = 1; node <= 5; node++) begin
+                if (sel === 6'b000001 << (node - 1)) begin
+                    bus_p = vp[node];
+                    bus_n = vn[node];
+                end
+            end
+        end
         outp = vp[5];
         outn = vn[5];
-        atb_current = 0.0;
-        case (sel)
-            6'b000000: begin
-                atb_p = open_level;
-                atb_n = open_level;
-            end
-            6'b000001: begin
-                atb_p = vp[1];
-                atb_n = vn[1];
-            end
-            6'b000010: begin
-                atb_p = vp[2];
-                atb_n = vn[2];
-            end
-            6'b000100: begin
-                atb_p = vp[3];
-                atb_n = vn[3];
-            end
-            6'b001000: begin
-                atb_p = vp[4];
-                atb_n = vn[4];
-            end
-            6'b010000: begin
-                atb_p = vp[5];
-                atb_n = vn[5];
-            end
-            6'b100000: begin
-                atb_p = open_level;
-                atb_n = 0.0;
-                atb_current = bias_copy;
-            end
-            default: begin
-                atb_p = clash_level;
-                atb_n = clash_level;
-            end
-        endcase
+        atb_p = bus_p;
+        atb_n = bus_n;
+        atb_current = bus_current;
     endtask
 
     always @(sel) update();
