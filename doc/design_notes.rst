@@ -125,6 +125,12 @@ Extracted integrator1 too slow for every bench
 Register never reset at power-up
    With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.
 
+Model cutoff 2.2 % low
+   The first model, with Gm and go from the OTA block deck and each node's capacitance from its admittance, gave 19.663 MHz against 20.102 MHz on the transistors (typical, code 16). The unit OTA lags 0.62 degrees at 20 MHz (85.6 ps), which raises the filter's cutoff, and the admittances of nodes 1 and 5 counted their terminating OTA's lag as negative capacitance. The model now takes the OTA's excess phase as a delay in Gm, and the terminating OTA's imaginary part is taken out of C1 and C5, which gives 0.10 % (``signoff sim signoff/ladder.toml model --corner typical``).
+
+Block values split by ngspice notes
+   A model record at -5 C lost one node's admittance, because a gmin-stepping note on standard error split a line that was echoed between two analyses. Every block value is now echoed after the last analysis, and a test on known resistors and capacitors checks that all sixteen values come back.
+
 Records outside CI
 ------------------
 
