@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlist rtl layout test unit register flow signoff response plots records model-records clean
 .PHONY: record-hd3 record-trim record-crossings record-headroom
 
-all: netlist rtl build/layout/integrator1.gds
+all: netlist rtl build/layout/integrator1.gds build/extracted/integrator1_reduced.spice
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,13 @@ build/layout/integrator1.gds: layout/integrator1.tcl
 	  $(CURDIR)/layout/integrator1.tcl </dev/null >magic.log 2>&1; \
 	  grep -E '^(drawing|writing) ' magic.log
 	@test -s $@ || { grep -i error $(@D)/magic.log; echo "no GDS from layout/integrator1.tcl"; exit 1; }
+
+# integrator1 as the whole-filter benches simulate it
+# Magic's extraction through signoff's extract command (flat, with the schematic's port order), then
+# its gate fingers and parallel resistor units merged and its floating metal taken out.
+build/extracted/integrator1_reduced.spice: build/layout/integrator1.gds scripts/reduce_extracted.tcl $(NETLISTS) spice/integrator1.spice
+	signoff extract signoff/integrator1.toml integrator1
+	tclsh scripts/reduce_extracted.tcl build/extracted/integrator1.spice $@
 
 doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] .. scripts ladder.tcl]
 source [file join [file dirname [info script]] .. scripts flow_read.tcl]
 
 source [file join [file dirname [info script]] .. scripts plot_data.tcl]
+source [file join [file dirname [info script]] .. scripts reduce_extracted.tcl]
 
 set passed 0
 set failed 0
@@ -541,6 +542,57 @@ check "negative density fails" {plot::density_rows [scratch_file negative.data "
 check "garbled density fails" {plot::density_rows [scratch_file bad.data "1e3 2.5e-8\n1e6 nan?"]} error
 check "one row of density fails" {plot::density_rows [scratch_file short.data "1e3 2.5e-8"]} error
 check "missing run folder fails" {plot::corner_dir $scratch trim typical} error
+
+puts "reducing an extraction"
+# A device line of the reduced text by its first field
+proc reduced_line {text name} {
+    foreach line [split $text \n] {
+        if {[lindex [regexp -all -inline {\S+} $line] 0] eq $name} {
+            return $line
+        }
+    }
+    error "no line $name"
+}
+# A parameter of a line as a number
+proc param_of {line key} {
+    if {![regexp "\\s$key=(\\S+)" $line -> value]} {
+        error "no $key in '$line'"
+    }
+    return [merge::number $value]
+}
+check "number with a scale letter" {merge::number 0.95p} 0.95e-12 1e-18
+check "number with meg" {merge::number 2meg} 2e6 1e-6
+check "garbled number fails" {merge::number 1.2x} error
+set fingers ".subckt c a b g vss\nX1 a g b vss sg13_hv_nmos ad=1p pd=1u as=2p ps=2u w=5u l=0.45u pre_layout=0\nX2 b g a vss sg13_hv_nmos ad=10p pd=10u as=20p ps=20u w=5u l=0.45u pre_layout=0\nX3 a b a vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=5u l=0.45u pre_layout=0\nX4 vss vss vss vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=5u l=0.45u pre_layout=0\n.ends c"
+set merged [merge::netlist $fingers test]
+check "two fingers become one device" {merge::count [split $merged \n]} 2
+check "merged width is the sum" {param_of [reduced_line $merged X1] w} 10e-6 1e-12
+check "merged fingers count in ng" {param_of [reduced_line $merged X1] ng} 2 1e-9
+check "drain area follows a swapped finger" {param_of [reduced_line $merged X1] ad} 21e-12 1e-18
+check "source area follows a swapped finger" {param_of [reduced_line $merged X1] as} 12e-12 1e-18
+check "drain perimeter follows a swapped finger" {param_of [reduced_line $merged X1] pd} 21e-6 1e-12
+check "another gate is another device" {param_of [reduced_line $merged X3] w} 5e-6 1e-12
+check "shorted dummy dropped" {reduced_line $merged X4} error
+set reversed [merge::netlist ".subckt c a b g vss\nX2 b g a vss sg13_hv_nmos ad=10p pd=10u as=20p ps=20u w=5u l=0.45u\nX1 a g b vss sg13_hv_nmos ad=1p pd=1u as=2p ps=2u w=5u l=0.45u\n.ends c" test]
+check "areas follow in the other order" {list [param_of [reduced_line $reversed X2] ad] [param_of [reduced_line $reversed X2] as]} {2.1e-11 1.2e-11}
+check "another length is another device" {merge::count [split [merge::netlist ".subckt c a b g vss\nX1 a g b vss sg13_hv_nmos w=5u l=0.45u\nX2 a g b vss sg13_hv_nmos w=5u l=1u\n.ends c" test] \n]} 2
+set units [merge::netlist ".subckt c a b vss\nX1 a b vss rppd l=1.8u w=2u\nX2 b a vss rppd l=1.8u w=2u\nX3 a b vss rppd l=1.8u w=2u m=2\nX4 a b vss rppd l=3.6u w=2u\nX5 a b a vss sg13_hv_nmos w=1u l=1u\n.ends c" test]
+check "parallel resistor units counted in m" {param_of [reduced_line $units X1] m} 4 1e-9
+check "a longer resistor stays apart" {param_of [reduced_line $units X4] m} 1 1e-9
+check "a garbled parameter fails" {merge::netlist ".subckt c a b vss\nX1 a b a vss sg13_hv_nmos w=1u l\n.ends c" test} error
+check "a fractional m fails" {merge::netlist ".subckt c a b vss\nX1 a b vss rppd w=1u l=1u m=1.5\n.ends c" test} error
+check "a netlist with no MOSFET fails" {merge::netlist ".subckt c a b\nC1 a b 1f\n.ends c" test} error
+check "a missing .ends fails" {merge::netlist "X1 a g b vss sg13_hv_nmos w=1u l=1u" test} error
+# Star-mesh: 1 fF to a and 3 fF to b leave 0.75 fF between a and b.
+set star [merge::floating "* a\n* b\n* c\n.subckt c a b\nC1 f a 1f\nC2 b f 3f\nRfloat0 f 0 1e15\n.ends c"]
+check "floating net leaves a series capacitor" {lindex [regexp -all -inline {\S+} [lsearch -inline [split $star \n] Cstar*]] 3} 0.75e-15 1e-21
+check "floating net and its resistor go" {regexp {\mf\M|Rfloat} [lrange [split $star \n] 4 end]} 0
+set star [merge::floating "* a\n* b\n* c\n.subckt c a b\nC1 f a 3f\nC2 b f 1f\nRfloat0 f 0 1e15\n.ends c"]
+check "series capacitor in the other order" {lindex [regexp -all -inline {\S+} [lsearch -inline [split $star \n] Cstar*]] 3} 0.75e-15 1e-21
+set chain [merge::floating "* a\n* b\n* c\n.subckt c a b\nC1 a f1 1f\nC2 f1 f2 1f\nC3 f2 b 1f\nRfloat0 f1 0 1e15\nRfloat1 f2 0 1e15\n.ends c"]
+check "two floating nets in a chain" {lindex [regexp -all -inline {\S+} [lsearch -inline [split $chain \n] Cstar*]] 3} [expr {1e-15 / 3}] 1e-21
+set kept [merge::floating "* a\n* b\n* c\n.subckt c a b\nC1 f a 1f\nX1 f a b vss sg13_hv_nmos w=1u l=1u\nRfloat0 f 0 1e15\n.ends c"]
+check "a net that a device touches stays" {llength [lsearch -all [split $kept \n] {C1 f a 1f}]} 1
 
 puts ""
 puts "$passed passed, $failed failed"
