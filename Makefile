@@ -77,12 +77,16 @@ build/rtl/reset_tb.vvp: rtl/test_register.sv tests/rtl/reset_tb.sv
 flow:
 	tclsh scripts/flow.tcl
 
-# Each configuration is run whole, and the open items are printed whatever the verdict.
+# Each configuration is run whole, all at once, and each one's output is printed when all are done;
+# the open items are printed whatever the verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	@status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -120,7 +120,8 @@ Outputs beside supply-borne wires in integrator1
    With vbn held, the schematic gave 45.0 dB of PSRR or more, but two samples with the extracted integrator1 gave 34.9 and 34.0 dB (``signoff sim benches/records.toml psrr_extracted --corner typical --samples 3``). The extracted netlist gave outn 96 fF to vcmfb against 0.1 fF for outp, and outp 13.5 fF to vdda against 2.1 fF for outn. In each OTA the outn spine ran the cell's height beside the vcmfb spine, and the outp track lay beside the vdda track in the load channel. Both nets move with vdda, so the coupling turned supply ripple into a differential signal. The port spines, the load channels and integrator1's buses are now in mirror order, which leaves no coupling to vcmfb, vdda or vbpc above 5 fF that differs between the two sides. The channel below the PMOS cascodes still puts vbpc beside outn alone, because the vbpc drops must reach its gates past the outn track.
 
 Extracted integrator1 too slow for every bench
-   With the extracted integrator1 in the whole filter, one point of the trim search took about 2.5 minutes at typical (56 s for the operating point, 92 s for the 121-point .ac) against about 10 s on the schematic. Thirty-two codes per corner in the trim bench, and the search in every other bench, would not fit CI. The supply run with the extracted integrator1 is therefore a record outside CI (``signoff sim benches/records.toml psrr_extracted``), and the filter benches in CI run the schematic of integrator1 without its estimated wire loads.
+   With the extracted integrator1 in the whole filter, one point of the trim search took about 2.5 minutes at typical (56 s for the operating point, 92 s for the 121-point .ac) against about 10 s on the schematic. Thirty-two codes per corner in the trim bench, and the search in every other bench, would not fit CI. For a time the supply run with the extracted integrator1 was a record outside CI, and the filter benches in CI ran the schematic of integrator1.
+   Magic writes one MOSFET per gate finger (1,738 in integrator1) and one rppd per unit (554), and it gives 554 floating pieces of metal each a 1e15 ohm resistor to ground. ``scripts/reduce_extracted.tcl`` now merges the fingers that share all four nets and size into one device with ng set (144 devices), the parallel resistor units into one instance with m (183), and takes each floating net out by the star-mesh transform, which is exact for a net with nothing but capacitors on it. Measured on one deck, the first point of the trim search at typical, code 16 (the psrr bench's ``sweep16.sp``, run alone with ``ngspice -b``): Magic's netlist with merged devices took 84.5 s, the reduced one 40.3 s and the schematic 42.8 s. The first two gave the same cutoff, 20.107 MHz, against 20.102 MHz on the schematic. Taking out the floating metal alone halved the time, so the badly scaled 1e15 ohm resistors, not the 7,923 capacitors, cost the time. Every full-filter bench now simulates the reduced extraction, which ``make`` builds from the GDS.
 
 Register never reset at power-up
    With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.

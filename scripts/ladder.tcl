@@ -93,24 +93,44 @@ proc ladder::spice_init {dir} {
 
 # Run one deck and return its log
 proc ladder::run_spice {deck} {
-    set dir [file dirname $deck]
-    set log [file rootname $deck].log
-    ladder::spice_init $dir
+    return [lindex [ladder::run_spice_all [list $deck]] 0]
+}
+
+# Run decks side by side, one ngspice process each, and return their logs in order
+# Every process is started before the first is waited for; a failure of any deck is an error
+# once all have ended.
+proc ladder::run_spice_all {decks} {
     set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set bad [ladder::spice_errors $text]
-    if {$status && ![llength $bad]} {
-        lappend bad "ngspice exited with an error: [lindex [split $message \n] 0]"
+    set pipes {}
+    foreach deck $decks {
+        set dir [file dirname $deck]
+        ladder::spice_init $dir
+        cd $dir
+        # Its output goes to the log, so the pipe is opened for writing and only waited on.
+        lappend pipes [open |[list ngspice -b [file tail $deck] >& [file rootname $deck].log] w]
+        cd $here
     }
-    if {[llength $bad]} {
-        error "ngspice failed on [file tail $deck]: [join [lrange $bad 0 2] {; }] (log $log)"
+    set texts {}
+    set problems {}
+    foreach deck $decks pipe $pipes {
+        set log [file rootname $deck].log
+        set status [catch {close $pipe} message]
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set bad [ladder::spice_errors $text]
+        if {$status && ![llength $bad]} {
+            lappend bad "ngspice exited with an error: [lindex [split $message \n] 0]"
+        }
+        if {[llength $bad]} {
+            lappend problems "ngspice failed on [file tail $deck]: [join [lrange $bad 0 2] {; }] (log $log)"
+        }
+        lappend texts $text
     }
-    return $text
+    if {[llength $problems]} {
+        error [join $problems "\n"]
+    }
+    return $texts
 }
 
 # Read a file whole
@@ -449,12 +469,24 @@ proc ladder::flat_instances {} {
 # analysis solves its own and that costs as much as the rest of the run.
 # Returns the cutoff, the stopband attenuation and the node voltages that were found, if kept.
 proc ladder::sweep_point {code hint {keep 1}} {
+    set deck [ladder::sweep_deck $code $hint $keep]
+    return [ladder::sweep_result $code [ladder::run_spice $deck] $keep]
+}
+
+# Deck of one sweep point
+proc ladder::sweep_deck {code hint keep} {
     set dir [ladder::run_dir]
     set raw [file join $dir code$code.ic]
     set response [file join $dir response$code.data]
     set solve [expr {$keep ? "op\nwrnodev $raw" : ""}]
     set text [string map [list @operating_point@ $solve @response_out@ $response] [ladder::compose sweep $code "" {} $hint]]
-    set values [ladder::values [ladder::run_spice [ladder::write_deck sweep$code $text]]]
+    return [ladder::write_deck sweep$code $text]
+}
+
+# Cutoff, attenuation and kept node voltages from the log of one sweep point
+proc ladder::sweep_result {code log keep} {
+    set raw [file join [ladder::run_dir] code$code.ic]
+    set values [ladder::values $log]
     set f3db [ladder::need $values sweep_f3db " at code $code"]
     set atten [ladder::need $values sweep_atten60 " at code $code"]
     if {$f3db <= 0} {
@@ -476,8 +508,29 @@ proc ladder::keeps_hint {hints code} {
     return [expr {abs([ladder::nearest_found $hints $code] - $code) >= $hint_reach}]
 }
 
+# Order of the trim sweep
+# The middle code comes first, then one code upwards and one downwards side by side at each step,
+# so the two halves of the sweep run at once. Returns a list of steps, each a list of codes.
+proc ladder::sweep_steps {middle codes} {
+    if {$middle < 0 || $middle >= $codes} {
+        error "middle code $middle is not among $codes codes"
+    }
+    set steps [list [list $middle]]
+    for {set offset 1} {$middle + $offset < $codes || $middle - $offset >= 0} {incr offset} {
+        set step {}
+        foreach code [list [expr {$middle + $offset}] [expr {$middle - $offset}]] {
+            if {$code >= 0 && $code < $codes} {
+                lappend step $code
+            }
+        }
+        lappend steps $step
+    }
+    return $steps
+}
+
 # Run the trim sweep and pick the code
-# Codes are visited outwards from the middle, each starting from the nearest kept operating point.
+# Codes are visited outwards from the middle, upwards and downwards at once, each starting from the
+# nearest kept operating point.
 # Returns the code, the table of cutoff and attenuation, and a dict of node voltage files by the codes kept.
 proc ladder::trimmed_code {} {
     variable target_mhz
@@ -487,26 +540,27 @@ proc ladder::trimmed_code {} {
     set hints [dict create]
     set rows [dict create]
     set start [ladder::first_hint $middle]
-    set order [list $middle]
-    for {set code [expr {$middle + 1}]} {$code < $codes} {incr code} {
-        lappend order $code
-    }
-    for {set code [expr {$middle - 1}]} {$code >= 0} {incr code -1} {
-        lappend order $code
-    }
-    foreach code $order {
-        if {$code == $middle} {
-            set hint $start
-        } else {
-            set hint [ladder::hint $hints [ladder::nearest_found $hints $code] $code]
+    foreach step [ladder::sweep_steps $middle $codes] {
+        set decks {}
+        set keeps {}
+        foreach code $step {
+            if {$code == $middle} {
+                set hint $start
+            } else {
+                set hint [ladder::hint $hints [ladder::nearest_found $hints $code] $code]
+            }
+            set keep [ladder::keeps_hint $hints $code]
+            lappend keeps $keep
+            lappend decks [ladder::sweep_deck $code $hint $keep]
         }
-        set keep [ladder::keeps_hint $hints $code]
-        lassign [ladder::sweep_point $code $hint $keep] f3db atten next
-        dict set rows $code [list $f3db $atten]
-        if {$keep} {
-            dict set hints $code $next
+        foreach code $step keep $keeps log [ladder::run_spice_all $decks] {
+            lassign [ladder::sweep_result $code $log $keep] f3db atten next
+            dict set rows $code [list $f3db $atten]
+            if {$keep} {
+                dict set hints $code $next
+            }
+            ladder::say [format "code %2d: cutoff %.3f MHz, %.1f dB at 60 MHz" $code [expr {$f3db / 1e6}] $atten]
         }
-        ladder::say [format "code %2d: cutoff %.3f MHz, %.1f dB at 60 MHz" $code [expr {$f3db / 1e6}] $atten]
     }
     set table {}
     set cutoffs {}

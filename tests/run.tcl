@@ -543,6 +543,33 @@ check "garbled density fails" {plot::density_rows [scratch_file bad.data "1e3 2.
 check "one row of density fails" {plot::density_rows [scratch_file short.data "1e3 2.5e-8"]} error
 check "missing run folder fails" {plot::corner_dir $scratch trim typical} error
 
+puts "sweep order and side-by-side runs"
+set steps [ladder::sweep_steps 16 32]
+check "sweep starts at the middle code" {lindex $steps 0} 16
+check "upwards and downwards side by side" {lindex $steps 1} {17 15}
+check "last step is code 0 alone" {lindex $steps end} 0
+check "every code once" {lsort -integer [concat {*}$steps]} [lsort -integer [lsearch -all [lrepeat 32 x] x]]
+check "middle out of range fails" {ladder::sweep_steps 32 32} error
+set divider "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 @R@\n.control\nop\nlet vb = v(b)\necho \"vb = \$&vb\"\n.endc\n.end\n"
+set decks {}
+foreach ohms {3k 1k} name {quarter half} {
+    set deck [file join $scratch $name.sp]
+    set handle [open $deck w]
+    puts $handle [string map [list @R@ $ohms] $divider]
+    close $handle
+    lappend decks $deck
+}
+set logs {}
+catch {set logs [ladder::run_spice_all $decks]}
+check "first of two decks side by side" {ladder::need [ladder::values [lindex $logs 0]] vb} 0.75 1e-6
+check "second of two decks side by side" {ladder::need [ladder::values [lindex $logs 1]] vb} 0.5 1e-6
+set broken [file join $scratch broken.sp]
+set handle [open $broken w]
+puts $handle "* broken\nv1 a 0 1\nr1 a b 1k\n.control\nop\nlet vb = v(nowhere)\necho \"vb = \$&vb\"\n.endc\n.end"
+close $handle
+check "a failing deck beside a good one fails" {ladder::run_spice_all [list [lindex $decks 0] $broken]} error
+check "a missing deck fails" {ladder::run_spice_all [list [file join $scratch absent.sp]]} error
+
 puts "reducing an extraction"
 # A device line of the reduced text by its first field
 proc reduced_line {text name} {
