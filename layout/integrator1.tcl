@@ -302,7 +302,10 @@ puts "drawing ota"
 # mirrored nets, or supply-borne nets turn ripple into a differential signal.
 set ota_ports {vss inp outp vcmfb outn inn vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
-begin ota [concat $ota_ports {source_p source_n drain_p drain_n outp_load outn_load}] -23.5
+# The inner nets sit in the same mirror, so that neither source node runs beside vdda.
+set ota_spines {vss inp outp source_p drain_p outp_load vcmfb outn_load drain_n source_n outn inn
+    vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
+begin ota $ota_spines -23.5
 
 # Tails interdigitated, 4 fingers each
 set s vss; set a source_p; set b source_n
