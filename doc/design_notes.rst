@@ -123,6 +123,9 @@ Extracted integrator1 too slow for every bench
    With the extracted integrator1 in the whole filter, one point of the trim search took about 2.5 minutes at typical (56 s for the operating point, 92 s for the 121-point .ac) against about 10 s on the schematic. Thirty-two codes per corner in the trim bench, and the search in every other bench, would not fit CI. For a time the supply run with the extracted integrator1 was a record outside CI, and the filter benches in CI ran the schematic of integrator1.
    Magic writes one MOSFET per gate finger (1,738 in integrator1) and one rppd per unit (554), and it gives 554 floating pieces of metal each a 1e15 ohm resistor to ground. ``scripts/reduce_extracted.tcl`` now merges the fingers that share all four nets and size into one device with ng set (144 devices), the parallel resistor units into one instance with m (183), and takes each floating net out by the star-mesh transform, which is exact for a net with nothing but capacitors on it. Measured on one deck, the first point of the trim search at typical, code 16 (the psrr bench's ``sweep16.sp``, run alone with ``ngspice -b``): Magic's netlist with merged devices took 84.5 s, the reduced one 40.3 s and the schematic 42.8 s. The first two gave the same cutoff, 20.107 MHz, against 20.102 MHz on the schematic. Taking out the floating metal alone halved the time, so the badly scaled 1e15 ohm resistors, not the 7,923 capacitors, cost the time. Every full-filter bench now simulates the reduced extraction, which ``make`` builds from the GDS.
 
+Source node beside vdda in the OTA
+   With the reduced extraction in the supply bench, the first five of ten samples gave 36.1 to 41.0 dB (typical), against 45.0 dB or more on the schematic. In the extracted netlist each OTA's source_p had 27.9 fF to vdda and source_n 0.14 fF: the OTA's inner spines followed its port spines, so source_p ran the height of the OTA and its DAC beside the vdda spine, and supply ripple reached one side of the degeneration only. The inner spines (source, drain and load nets) now sit inside the ports' mirror about vcmfb, and no capacitance of a source node to a supply-borne net differs between the sides by more than 0.3 fF. The nominal supply rejection went from 39.3 dB (code 16) to 45.8 dB (code 15, ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``). DRC and LVS pass (``signoff run signoff/integrator1.toml``). What remains: outp sees 7.5 fF of vbpc and outn 13.9 fF, and vbpc follows vdda.
+
 Register never reset at power-up
    With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.
 
@@ -153,4 +156,4 @@ Model over temperature
    The model bench over -20 to 85 C in 5 C steps (``make model-records``) gives a model error of at most 0.17 % and trimmed codes 15 to 17 at tt, 25 to 27 at ss with wcs passives, and 5 to 7 at ff with bcs passives (doc/model_records.md). The ff sweep holds only -20 and 85 C, and tt lacks -5 C, because the run was cut short.
 
 Supply rejection with the extracted integrator1
-   With the mirrored layout and vbn decoupled, two samples give 36.8 and 36.9 dB and matched devices 39.3 dB (``signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`` and ``--samples 0``). The schematic gives 45.0 dB or more, so a smaller layout asymmetry remains. Before the layout change the same two samples gave 34.9 and 34.0 dB.
+   This record bench (``psrr_extracted``) has since been removed: the psrr row in CI now runs with the reduced extraction of integrator1. With the mirrored layout and vbn decoupled, two samples give 36.8 and 36.9 dB and matched devices 39.3 dB (``signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`` and ``--samples 0``). The schematic gives 45.0 dB or more, so a smaller layout asymmetry remains. Before the layout change the same two samples gave 34.9 and 34.0 dB.

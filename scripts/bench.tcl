@@ -172,7 +172,10 @@ proc bench_cmfb {} {
     set margins {}
     set errors {}
     set faults {}
-    foreach setting [list $code 0 31] label {trimmed code0 code31} {
+    set decks {}
+    set settings [list $code 0 31]
+    set labels {trimmed code0 code31}
+    foreach setting $settings label $labels {
         set data [file join [ladder::run_dir] step_$label.data]
         set error_lines {}
         set step_lines {}
@@ -199,8 +202,13 @@ proc bench_cmfb {} {
             "* step data" [join $step_lines \n] \
             "* tian control" [join $control \n] \
             @stop@ $stop] $text]
-        ladder::say "common modes, steps and five CMFB loops at code $setting"
-        set log [ladder::run_spice [ladder::write_deck cmfb_$label $text]]
+        lappend decks [ladder::write_deck cmfb_$label $text]
+    }
+
+    # The three codes run side by side
+    ladder::say "common modes, steps and five CMFB loops at codes [join $settings {, }]"
+    foreach setting $settings label $labels log [ladder::run_spice_all $decks] {
+        set data [file join [ladder::run_dir] step_$label.data]
         set values [ladder::values $log]
         foreach line [ladder::op_fallbacks $log] {
             ladder::say "operating point at code $setting not found directly from the hint: $line"
