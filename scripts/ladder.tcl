@@ -268,6 +268,9 @@ proc ladder::monotonic {cutoffs} {
 # The voltages were found at code from, and the hint is for code. Where a trim bit differs, the
 # two nets of each pair in its path swap their values, so the level shifter's latch starts in its
 # new state whichever way the pair is wired. Voltages with no trim path get it from the code.
+# The thermal nodes of resistors and the nets inside the trim DACs' strings are left out: ngspice
+# spends time on every nodeset at every iteration while nodesets hold, and Newton finds those nets
+# at once from the rest.
 proc ladder::hint_clean {raw clean from code vdd vddl} {
     if {![file exists $raw]} {
         error "no node voltages were written to $raw"
@@ -285,7 +288,7 @@ proc ladder::hint_clean {raw clean from code vdd vddl} {
     set kept {}
     set trim_found 0
     dict for {node value} $values {
-        if {[regexp {^(trim_in|trim_drive)[0-9]$} $node]} {
+        if {[regexp {^(trim_in|trim_drive)[0-9]$} $node] || [ladder::needs_no_hint $node]} {
             continue
         }
         set partner [ladder::trim_partner $node]
@@ -308,6 +311,12 @@ proc ladder::hint_clean {raw clean from code vdd vddl} {
     puts $handle [join $kept \n]
     close $handle
     return $clean
+}
+
+# Whether a net is left out of a hint: a resistor's thermal node or a net inside a trim DAC
+# (xrdeg in every OTA, xrb in the bias core), by hierarchical or flattened name
+proc ladder::needs_no_hint {node} {
+    return [expr {[regexp {(^|[._])dt$} $node] || [regexp {(^|[._])xr(deg|b)[._]} $node]}]
 }
 
 # The other net of a trim path pair, and its bit
@@ -1072,7 +1081,8 @@ proc ladder::level_otas {text} {
 
 # Break one CMFB loop in an extracted level
 # The flat netlist has no CMFB instance, so the OTA loads are found by their drains: a MOS gated by
-# vcmfb whose drain lies inside one of the OTAs keeps vcmfb, and every other terminal on vcmfb
+# vcmfb whose drain lies inside one of the OTAs, or a PMOS from vdda whose drain the extraction left
+# unnamed, keeps vcmfb, and every other terminal on vcmfb
 # (the CMFB's own output and diode, and the wiring capacitance) moves to vcmfb_drive.
 proc ladder::tian_probe_flat {text subckt tag otas} {
     set out {}
@@ -1102,6 +1112,13 @@ proc ladder::tian_probe_flat {text subckt tag otas} {
                     if {[string first ${ota}_ [lindex $words 1]] == 0} {
                         set load 1
                     }
+                }
+                # Magic leaves a load's drain unnamed where the match cannot tell the two sides
+                # apart; such a PMOS from vdda, gated by vcmfb, is a load too.
+                set ends [lsort [list [lindex $words 1] [lindex $words 3]]]
+                if {[string match -nocase {*pmos*} [join $words]] && [lindex $ends 1] eq "vdda"
+                        && [regexp {^net_[0-9_]+$} [lindex $ends 0]]} {
+                    set load 1
                 }
             }
             if {$load} {

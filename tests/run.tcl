@@ -139,6 +139,8 @@ puts $handle ".ic v(xdut.trim0) = 3.3\n.ic v(xdut.trimb0) = 0\n.ic v(xdut.trim2)
 puts $handle ".ic v(xdut.xtrim_shift0.latch) = 3.3\n.ic v(xdut.xtrim_shift0.latch_b) = 0"
 puts $handle ".ic v(xdut.trim_low0) = 1.2\n.ic v(xdut.trim_low_b0) = 0\n.ic v(trim_in0) = 1.2"
 puts $handle ".ic v(xdut.en3) = 0"
+puts $handle ".ic v(xdut.xnode2.xforward.xrdeg.a_main_bit1) = 0.6\n.ic v(xdut.xbias.xrb.xrmain_fixed_a_1\[3\].dt) = 0"
+puts $handle ".ic v(xdut.xnode1.xin_xrdeg_a_main_bit1) = 0.6\n.ic v(xdut.xnode1.xin_source_p) = 0.8\n.ic v(xdut.xnode2.xforward.source_p) = 0.8"
 close $handle
 set hint [ladder::slurp [ladder::hint_clean [file join $folder nodes.ic] [file join $folder nodes.nodeset] 5 4 3.3 1.2]]
 check "node voltages become nodesets" {lindex [split $hint \n] 3} ".nodeset v(xdut.n3p)=1.73"
@@ -149,6 +151,11 @@ check "an unchanged bit keeps its pair" {regexp {v\(xdut.trim2\)=3.3\n.*v\(xdut.
 check "pin drives are left out" {regexp {trim_in0} $hint} 0
 check "select nets are kept" {regexp {v\(xdut.en3\)=0} $hint} 1
 check "every node is kept" {llength [regexp -all -inline {n[0-9]+p\)} $hint]} 12
+check "DAC string nets are left out" {regexp {xrdeg} $hint} 0
+check "thermal nodes are left out" {regexp {dt\)} $hint} 0
+check "OTA source nodes are kept, flat and hierarchical" {llength [regexp -all -inline {source_p\)} $hint]} 2
+check "bias core nodes are kept" {ladder::needs_no_hint xdut.xbias.n1} 0
+check "a name merely holding dt is kept" {ladder::needs_no_hint xdut.width} 0
 set handle [open [file join $folder plain.ic] w]
 for {set index 0} {$index < 12} {incr index} {
     puts $handle ".ic v(xdut.n${index}p) = 1.7"
@@ -274,6 +281,11 @@ check "CMFB output moves to the drive side" {regexp {X5 vcmfb_drive vcm} $flat} 
 check "wiring capacitance moves to the drive side" {regexp {C0 vcmfb_drive vss} $flat} 1
 check "probe closes the extracted level" {regexp {itian 0 vcmfb dc 0 ac \{tian_i_1\}\n\.ends} $flat} 1
 check "other level untouched" {regexp {X0 xforward_outn_load vcmfb vdda} $flat} 1
+set unnamed [ladder::tian_probe_flat ".subckt integrator1 a b\nX0 net_135_21_325_82 vcmfb vdda vdda sg13_hv_pmos w=8u l=1u\nX1 vdda vcmfb net_38_2 vdda sg13_hv_pmos w=8u l=1u\nX2 vdda vcmfb xcmfb_ref_mid vdda sg13_hv_pmos w=8u l=1u\nX3 net_7 vcmfb vss vss sg13_hv_nmos w=8u l=1u\n.ends" integrator1 1 {xin}]
+check "load with an unnamed drain keeps vcmfb" {regexp {X0 net_135_21_325_82 vcmfb vdda} $unnamed} 1
+check "load with its ends swapped keeps vcmfb" {regexp {X1 vdda vcmfb net_38_2} $unnamed} 1
+check "CMFB diode beside unnamed loads moves" {regexp {X2 vdda vcmfb_drive xcmfb_ref_mid} $unnamed} 1
+check "unnamed NMOS on vcmfb is no load" {regexp {X3 net_7 vcmfb_drive vss} $unnamed} 1
 check "no loads fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator1 1 {xfeedback}} error
 check "missing level fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator7 7 {xin}} error
 check "net inside an extracted level" {ladder::inner_net xdut.xnode1.xin xrdeg.a_main_bit3 {xdut.xnode1}} xdut.xnode1.xin_xrdeg_a_main_bit3
