@@ -126,6 +126,15 @@ Extracted integrator1 too slow for every bench
 Source node beside vdda in the OTA
    With the reduced extraction in the supply bench, the first five of ten samples gave 36.1 to 41.0 dB (typical), against 45.0 dB or more on the schematic. In the extracted netlist each OTA's source_p had 27.9 fF to vdda and source_n 0.14 fF: the OTA's inner spines followed its port spines, so source_p ran the height of the OTA and its DAC beside the vdda spine, and supply ripple reached one side of the degeneration only. The inner spines (source, drain and load nets) now sit inside the ports' mirror about vcmfb, and no capacitance of a source node to a supply-borne net differs between the sides by more than 0.3 fF. The nominal supply rejection went from 39.3 dB (code 16) to 45.8 dB (code 15, ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``). DRC and LVS pass (``signoff run signoff/integrator1.toml``). What remains: outp sees 7.5 fF of vbpc and outn 13.9 fF, and vbpc follows vdda.
 
+Operating points slowed by their own hints
+   With the extracted integrator1 in every bench, the whole ladder spec took 31.5 minutes (``signoff run signoff/ladder.toml --only spec``), and one trim sweep at slow_cold 10.7 minutes. ngspice's own counters (``rusage all``) showed 14 Newton iterations for an operating point from a hint but 0.52 s of device loading in each, against 9 ms in an iteration with no nodesets: while nodesets hold, each of the hint's 2,163 nodesets costs time at every iteration. 851 of them were resistor thermal nodes, always 0 V, and 781 nets inside the trim DAC strings. Hints now leave both out: the same point took 5.6 s in place of 10.2 s in 13 iterations, and without the OTA's inner nodes as well it fell back to the transient operating point, so those stay. The trim sweep at slow_cold took 2.8 minutes with the same figures to the last digit (``signoff sim signoff/ladder.toml trim --corner slow_cold``, code 25, 20.226 MHz, span 31.896 %, largest step 2.6425 %).
+
+CMFB probe found no load in the extracted integrator1
+   The CMFB bench stopped at every corner with "no OTA load gated by vcmfb in integrator1". The probe for an extracted level took a PMOS gated by vcmfb as an OTA load only if its drain was named inside an OTA, but the extraction leaves the load drains unnamed (net_135_21_325_82), because the match cannot tell the two sides of a load pair apart. A PMOS from vdda gated by vcmfb with an unnamed drain now counts as a load, and the CMFB's own diode, whose drain is named, still moves to the drive side.
+
+Node 1 common mode 18 mV off with the extracted integrator1
+   Once the CMFB bench ran with the extracted integrator1, node 1 sat 17.9 mV above VCM at typical, code 15, and 24.1 mV at code 31, against about 1 mV at nodes 2 to 5 (``signoff sim signoff/ladder.toml cmfb --corner typical``). In CMFB1 the sense pair carried 45.9 uA and the reference pair 43.9 uA. The layout draws each CMFB tail as two 5 um fingers where the schematic had one 10 um finger, and at the same vbn the narrower fingers carried 44.9 uA against 43.9 uA; the reference branch is held by vcmfb, which the OTAs set, so the extra tail current went to the sense side. LVS passes such a device, because the widths add up. The OTAs too were drawn with other finger counts than their schematic (inputs 8 fingers against 6, tails 4 against 3, loads 8 against 6). Every schematic now has the finger counts of the layout, and each CMFB tail is 9.78 um as two 4.89 um fingers, drawn so. At typical every node is now within 2.6 mV of VCM at codes 0, 15 and 31, node 1 within 0.02 mV of the others, and the worst loop keeps 68.0 degrees (same command). The inputs and tails no longer repeat the bias core's unit finger for finger; they keep its width.
+
 Register never reset at power-up
    With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.
 

@@ -366,7 +366,7 @@ begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_
 
 # Tails interdigitated with the source resistors beside them
 set s vss
-set tails [list [list mt sg13_hv_nmos 1 5 -3 \
+set tails [list [list mt sg13_hv_nmos 1 4.89 -3 \
     [list $s $s source1 $s source2 $s source4 $s source3 $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
 set inputs [list \
     [list dummy_in1 sg13_hv_nmos 1 8 -12.3 {vss vss vss} {off off}] \

@@ -68,27 +68,27 @@ C {sg13g2_pr/rppd.sym} 230 -60 0 0 {name=RD2 w=1e-6 l=40e-6 model=rppd body=vss 
 C {lab_pin.sym} 230 -90 0 0 {name=l39 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 230 -30 0 0 {name=l40 sig_type=std_logic lab=source4}
 T {degeneration 10 kOhm, sets the loop bandwidth} 250 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 100 0 0 {name=MT1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 100 0 0 {name=MT1 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 70 0 0 {name=l41 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -720 100 0 0 {name=l42 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -680 130 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail: one vbn unit, 36.7 uA} -660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -350 100 0 0 {name=MT2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} -660 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 100 0 0 {name=MT2 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 70 0 0 {name=l45 sig_type=std_logic lab=source2}
 C {lab_pin.sym} -370 100 0 0 {name=l46 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -330 130 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -330 100 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {tail: one vbn unit, 36.7 uA} -310 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} -310 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT3 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l49 sig_type=std_logic lab=source3}
 C {lab_pin.sym} -20 100 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {tail: one vbn unit, 36.7 uA} 40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 100 0 0 {name=MT4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 100 0 0 {name=MT4 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 70 0 0 {name=l53 sig_type=std_logic lab=source4}
 C {lab_pin.sym} 330 100 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 370 130 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 100 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {tail: one vbn unit, 36.7 uA} 390 110 0 0 0.2 0.2 {}
+T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} 390 110 0 0 0.2 0.2 {}
