@@ -17,26 +17,26 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run of `make test` on a clean clone with an empty HOME (commit 8c4dd4b; `build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/report.json` of that run). The run took 41 minutes 56 s on 8 cores, of which the ladder's rows took 25.4 minutes and its three planted faults 13.4 minutes. Two records outside CI ran beside it for its first eleven minutes. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending`.
+The figures below come from one run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit d7435d6 (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 24 minutes 17 s on 8 cores: the ladder's rows took 18.1 minutes and its three planted faults 4.4 minutes, with integrator1's configuration running beside them. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
 
-Every full-filter figure is from schematic simulation: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit, estimated wire loads on nodes 2 to 5 and none on node 1. No figure of the filter in this table was taken with the extracted integrator1, because it has about 1,700 devices and one point of the trim search takes several minutes with it. model_cutoff compares the real-number model, fed by block simulations of the schematic at the same corner and code, with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow.
+Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow.
 
 | Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|---|
-| cutoff | MHz | 18.4 to 21.6 | 20.10 | 20.18 | 20.02 | 20.19 | schematic |
-| stopband | dB | at least 40 | 47.97 | 47.23 | 49.45 | 47.08 | schematic |
-| trim_span | % | at least 30 | 31.77 | 31.53 | 31.83 | 31.90 | schematic |
-| trim_step | % | at most 3 | 2.658 | 2.638 | 2.685 | 2.629 | schematic |
-| hd3 | dBc | at most -40 | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
-| hd3_stretch | dBc | at most -50 (stretch) | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
-| psrr | dB | at least 35 | 45.05 to 67.03 (10 samples) |  |  |  | schematic |
-| cmfb_phase_margin | deg | at least 55 | 68.20 | 68.99 | 67.06 | 69.90 | schematic |
-| startup | us | at most 2 | 1.419 | 1.379 | 1.481 | 1.579 | schematic |
-| noise | uVrms | at most 300 | 248.9 | 259.4 | 247.3 | 218.6 | schematic |
-| power | mW | at most 20 | 15.91 |  |  |  | schematic |
-| function_typical |  | 0 | 0 |  |  |  | schematic |
-| function |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| model_cutoff | % | at most 3 | 0.085 | 0.162 | 0.078 | 0.117 | model against schematic |
+| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.22 | 20.08 | 19.86 | extracted integrator1 |
+| stopband | dB | at least 40 | 50.98 | 49.19 | 51.66 | 49.85 | extracted integrator1 |
+| trim_span | % | at least 30 | 31.72 | 31.49 | 31.78 | 31.87 | extracted integrator1 |
+| trim_step | % | at most 3 | 2.702 | 2.656 | 2.716 | 2.680 | extracted integrator1 |
+| hd3 | dBc | at most -40 | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
+| hd3_stretch | dBc | at most -50 (stretch) | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
+| psrr | dB | at least 35 | 39.79 to 49.20 (10 samples) |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 67.97 | 68.80 | 66.93 | 69.62 | extracted integrator1 |
+| startup | us | at most 2 | 1.436 | 1.373 | 1.471 | 1.572 | extracted integrator1 |
+| noise | uVrms | at most 300 | 257.4 | 262.2 | 251.0 | 223.2 | extracted integrator1 |
+| power | mW | at most 20 | 15.41 |  |  |  | extracted integrator1 |
+| function_typical |  | 0 | 0 |  |  |  | extracted integrator1 |
+| function |  | 0 | 0 | 0 | 0 | 0 | extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.433 | 0.550 | 0.531 | 0.471 | model against extracted integrator1 |
 | logic_bench |  | 0 | 0 |  |  |  | RTL and model |
 | logic_reset |  | 0 | 0 |  |  |  | RTL |
 | logic_routed |  | 0 | 0 |  |  |  | routed register |
@@ -44,14 +44,12 @@ Every full-filter figure is from schematic simulation: leaf cells netlisted from
 | logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
 | logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
 | logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
-| cmfb_common_mode | mV | at most 20 | 1.142 | 0.7211 | 1.607 | 0.546 | schematic |
-| cmfb_saturation | V | at least 0 | 0.09048 | 0.07969 | 0.1039 | 0.06702 | schematic |
+| cmfb_common_mode | mV | at most 20 | 2.528 | 15.57 | 9.225 | 8.008 | extracted integrator1 |
+| cmfb_saturation | V | at least 0 | 0.08929 | 0.08019 | 0.09885 | 0.06248 | schematic (node 1's OTAs and CMFB alone) |
 
-The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 135,722 um2 (same run). On its extracted netlist, fed by the bias cells and loaded by integrator2, the first node's gain at 100 kHz stays within 0.03 dB of 0 dB at every corner. That row stays open, because the blocks around integrator1 in its bench are not drawn.
+The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 135,722 um2 (same run). On its own bench, its extracted netlist fed by the schematic bias cells and loaded by integrator2, the first node's gain at 100 kHz is within 0.03 dB of 0 dB at every corner and its pole lies between 21.14 MHz (slow) and 30.89 MHz (fast). The gain row stays open, because the blocks around integrator1 in that bench are not drawn.
 
-The supply rejection with the extracted integrator1 was run outside CI (`signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`): 36.8 and 36.9 dB for the first two samples, and 39.3 dB with matched devices.
-
-The planted faults were each caught in the same run: trim bit 3 inverted by trim_step (42.5 %), node 3's test-bus enables swapped by model_cutoff (21.1 %), the register's node field one bit low by logic_bench (65 failed checks), and an input gate drawn on the wrong net in integrator1 by LVS.
+The planted faults were each caught in the same run: trim bit 3 inverted by trim_step (42.5 % at slow_cold), node 3's test-bus enables swapped by model_cutoff (19.9 % at fast), the register's node field one bit low by logic_bench (65 failed checks), and an input gate drawn on the wrong net in integrator1 by LVS.
 
 ![Trimmed response at every corner](doc/response_corners.png)
 
@@ -81,7 +79,7 @@ gnuplot is needed only for the plots (`make response`, `make plots`). Only a sig
 
 ## Running it
 
-The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 42 minutes on 8 cores):
+The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 25 minutes on 8 cores):
 
     make test
 
@@ -93,7 +91,7 @@ The layout of integrator1, as a GDS in `build/` and a picture in `doc/integrator
 
     make layout
 
-The plots of the datasheet, from schematic runs under `build/plots`:
+The plots of the datasheet, from runs under `build/plots`:
 
     make plots
 
@@ -111,7 +109,7 @@ The pins, operating conditions, trim, register map and results are in `doc/datas
 | rtl/ | test_register |
 | model/ | real-number model of the ladder |
 | flow/ | the register's OpenROAD flow configuration and constraints |
-| benches/ | ngspice testbenches, the shared filter surroundings, and records.toml for the runs outside CI (crossings of the ranges, start-up with the register never reset, the supply run with the extracted integrator1) |
+| benches/ | ngspice testbenches, the shared filter surroundings, and records.toml for the runs outside CI (crossings of the ranges, start-up with the register never reset, HD3 and trim under mismatch, the headroom listing) |
 | scripts/ | Tcl bench driver, measurement library, flow script and plot scripts |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | measurement tests, register testbenches, test cases and planted faults |

@@ -94,24 +94,24 @@ model/ladder_model.sv integrates the node equations per side with fourth-order R
 
 ## Results
 
-Each figure below is from one clean-clone run of `make test` (commit 8c4dd4b), by corner. Full-filter figures come from schematic simulation of the whole filter with the kit's models. model_cutoff compares the model with the schematic at the same corner and code, and the register rows come from its RTL, the model and the routed register. No row here was taken with the extracted integrator1. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
+Each figure below is from one clean-clone run of `.ci/run` (commit d7435d6), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
 
 | Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|---|
-| cutoff | MHz | 18.4 to 21.6 | 20.10 | 20.18 | 20.02 | 20.19 | schematic |
-| stopband | dB | at least 40 | 47.97 | 47.23 | 49.45 | 47.08 | schematic |
-| trim_span | % | at least 30 | 31.77 | 31.53 | 31.83 | 31.90 | schematic |
-| trim_step | % | at most 3 | 2.658 | 2.638 | 2.685 | 2.629 | schematic |
-| hd3 | dBc | at most -40 | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
-| hd3_stretch | dBc | at most -50 (stretch) | -66.68 | -69.41 | -63.35 | -66.27 | schematic |
-| psrr | dB | at least 35 | 45.05 to 67.03 (10 samples) |  |  |  | schematic |
-| cmfb_phase_margin | deg | at least 55 | 68.20 | 68.99 | 67.06 | 69.90 | schematic |
-| startup | us | at most 2 | 1.419 | 1.379 | 1.481 | 1.579 | schematic |
-| noise | uVrms | at most 300 | 248.9 | 259.4 | 247.3 | 218.6 | schematic |
-| power | mW | at most 20 | 15.91 |  |  |  | schematic |
-| function_typical |  | 0 | 0 |  |  |  | schematic |
-| function |  | 0 | 0 | 0 | 0 | 0 | schematic |
-| model_cutoff | % | at most 3 | 0.085 | 0.162 | 0.078 | 0.117 | model against schematic |
+| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.22 | 20.08 | 19.86 | extracted integrator1 |
+| stopband | dB | at least 40 | 50.98 | 49.19 | 51.66 | 49.85 | extracted integrator1 |
+| trim_span | % | at least 30 | 31.72 | 31.49 | 31.78 | 31.87 | extracted integrator1 |
+| trim_step | % | at most 3 | 2.702 | 2.656 | 2.716 | 2.680 | extracted integrator1 |
+| hd3 | dBc | at most -40 | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
+| hd3_stretch | dBc | at most -50 (stretch) | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
+| psrr | dB | at least 35 | 39.79 to 49.20 (10 samples) |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 67.97 | 68.80 | 66.93 | 69.62 | extracted integrator1 |
+| startup | us | at most 2 | 1.436 | 1.373 | 1.471 | 1.572 | extracted integrator1 |
+| noise | uVrms | at most 300 | 257.4 | 262.2 | 251.0 | 223.2 | extracted integrator1 |
+| power | mW | at most 20 | 15.41 |  |  |  | extracted integrator1 |
+| function_typical |  | 0 | 0 |  |  |  | extracted integrator1 |
+| function |  | 0 | 0 | 0 | 0 | 0 | extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.433 | 0.550 | 0.531 | 0.471 | model against extracted integrator1 |
 | logic_bench |  | 0 | 0 |  |  |  | RTL and model |
 | logic_reset |  | 0 | 0 |  |  |  | RTL |
 | logic_routed |  | 0 | 0 |  |  |  | routed register |
@@ -119,27 +119,29 @@ Each figure below is from one clean-clone run of `make test` (commit 8c4dd4b), b
 | logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
 | logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
 | logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
-| cmfb_common_mode | mV | at most 20 | 1.142 | 0.7211 | 1.607 | 0.546 | schematic |
-| cmfb_saturation | V | at least 0 | 0.09048 | 0.07969 | 0.1039 | 0.06702 | schematic |
+| cmfb_common_mode | mV | at most 20 | 2.528 | 15.57 | 9.225 | 8.008 | extracted integrator1 |
+| cmfb_saturation | V | at least 0 | 0.08929 | 0.08019 | 0.09885 | 0.06248 | schematic (node 1's OTAs and CMFB alone) |
 
-The extracted integrator1 was run outside CI for the psrr row, at 36.8 and 36.9 dB over two samples (`signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`). On its own bench, integrator1's extracted node gain is within 0.03 dB of 0 dB at every corner.
+On its own bench, integrator1's extracted node gain is within 0.03 dB of 0 dB at every corner (same run).
 
-The model's parameters in the same run, from block simulations of the schematic at the trimmed code:
+The model's parameters in the same run, from block simulations at the trimmed code with the extracted integrator1:
 
 | Corner | Code | Gm (uS) | go (uS) | Model cutoff (MHz) | Transistor cutoff (MHz) |
 |---|---|---|---|---|---|
-| typical | 16 | 401.0 | 0.281 | 20.119 | 20.102 |
-| slow | 27 | 442.5 | 0.648 | 20.208 | 20.175 |
-| fast | 5 | 354.0 | 0.198 | 20.031 | 20.015 |
-| slow_cold | 25 | 442.6 | 0.331 | 20.217 | 20.193 |
+| typical | 15 | 391.9 | 0.275 | 20.040 | 19.954 |
+| slow | 27 | 442.8 | 0.645 | 20.331 | 20.219 |
+| fast | 5 | 355.5 | 0.206 | 20.186 | 20.080 |
+| slow_cold | 24 | 434.8 | 0.332 | 19.952 | 19.858 |
 
-Over temperature, the trimmed code moves from 15 to 17 at tt, 25 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives, and the model stays within 0.17 % of the transistors (`make model-records`, schematic, a partial run listed in full in the model records beside this datasheet). The in-band group delay at typical is 26.1 ns at 100 kHz and at most 42.3 ns up to the cutoff.
+The in-band group delay in the same run is 27.5 ns at 100 kHz and at most 47.7 ns up to the cutoff at typical (26.5 to 27.7 ns and at most 44.5 to 49.1 ns over the four corners).
+
+Over temperature, the trimmed code moves from 15 to 17 at tt, 25 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives, and the model stays within 0.17 % of the transistors (`make model-records`, schematic of integrator1 and the finger counts before they were set as drawn, a partial run listed in full in the model records beside this datasheet; not run again since).
 
 The register's routed layout has no route violation, and its worst sel-mask race leaves 0.31 ns at the slow Liberty corner and 0.14 ns at the fast one between the mask and the shadow at the rising edge of sle.
 
 ## Figures
 
-The plots come from schematic runs made by `make plots`, and each title names its run. The trim and noise runs were made before vbn got its capacitor, and the clean-clone run gives the same trimmed cutoffs and the same noise (20.102 MHz and 248.9 uVrms at typical).
+The plots come from schematic runs made by `make plots` before integrator1 was extracted into the benches and before the finger counts were set as drawn, and each title names its run; they were not made again. The clean-clone run above gives 19.954 MHz and 257.4 uVrms at typical against their 20.102 MHz and 248.9 uVrms.
 
 ![Trimmed response at every corner](response_corners.png)
 
