@@ -124,7 +124,7 @@ Extracted integrator1 too slow for every bench
    Magic writes one MOSFET per gate finger (1,738 in integrator1) and one rppd per unit (554), and it gives 554 floating pieces of metal each a 1e15 ohm resistor to ground. ``scripts/reduce_extracted.tcl`` now merges the fingers that share all four nets and size into one device with ng set (144 devices), the parallel resistor units into one instance with m (183), and takes each floating net out by the star-mesh transform, which is exact for a net with nothing but capacitors on it. Measured on one deck, the first point of the trim search at typical, code 16 (the psrr bench's ``sweep16.sp``, run alone with ``ngspice -b``): Magic's netlist with merged devices took 84.5 s, the reduced one 40.3 s and the schematic 42.8 s. The first two gave the same cutoff, 20.107 MHz, against 20.102 MHz on the schematic. Taking out the floating metal alone halved the time, so the badly scaled 1e15 ohm resistors, not the 7,923 capacitors, cost the time. Every full-filter bench now simulates the reduced extraction, which ``make`` builds from the GDS.
 
 Source node beside vdda in the OTA
-   With the reduced extraction in the supply bench, the first five of ten samples gave 36.1 to 41.0 dB (typical), against 45.0 dB or more on the schematic. In the extracted netlist each OTA's source_p had 27.9 fF to vdda and source_n 0.14 fF: the OTA's inner spines followed its port spines, so source_p ran the height of the OTA and its DAC beside the vdda spine, and supply ripple reached one side of the degeneration only. The inner spines (source, drain and load nets) now sit inside the ports' mirror about vcmfb, and no capacitance of a source node to a supply-borne net differs between the sides by more than 0.3 fF. The nominal supply rejection went from 39.3 dB (code 16) to 45.8 dB (code 15, ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``). DRC and LVS pass (``signoff run signoff/integrator1.toml``). What remains: outp sees 7.5 fF of vbpc and outn 13.9 fF, and vbpc follows vdda.
+   With the reduced extraction in the supply bench, the first five of ten samples gave 36.1 to 41.0 dB (typical), against 45.0 dB or more on the schematic. In the extracted netlist each OTA's source_p had 27.9 fF to vdda and source_n 0.14 fF: the OTA's inner spines followed its port spines, so source_p ran the height of the OTA and its DAC beside the vdda spine, and supply ripple reached one side of the degeneration only. The inner spines (source, drain and load nets) now sit inside the ports' mirror about vcmfb, and no capacitance of a source node to a supply-borne net differs between the sides by more than 0.3 fF. The nominal supply rejection went from 39.3 dB (code 16) to 45.8 dB (code 15, ``signoff sim signoff/ladder.toml psrr --corner typical --samples 0``). DRC and LVS pass (``signoff run signoff/integrator1.toml``). What remains: outp sees 7.5 fF of vbpc and outn 13.9 fF, and vbpc follows vdda. After the finger counts were set as drawn, matched devices give 45.8 dB (same command, commit e1a1645), against 203.6 dB on the schematic.
 
 Operating points slowed by their own hints
    With the extracted integrator1 in every bench, the whole ladder spec took 31.5 minutes (``signoff run signoff/ladder.toml --only spec``), and one trim sweep at slow_cold 10.7 minutes. ngspice's own counters (``rusage all``) showed 14 Newton iterations for an operating point from a hint but 0.52 s of device loading in each, against 9 ms in an iteration with no nodesets: while nodesets hold, each of the hint's 2,163 nodesets costs time at every iteration. 851 of them were resistor thermal nodes, always 0 V, and 781 nets inside the trim DAC strings. Hints now leave both out: the same point took 5.6 s in place of 10.2 s in 13 iterations, and without the OTA's inner nodes as well it fell back to the transient operating point, so those stay. The trim sweep at slow_cold took 2.8 minutes with the same figures to the last digit (``signoff sim signoff/ladder.toml trim --corner slow_cold``, code 25, 20.226 MHz, span 31.896 %, largest step 2.6425 %).

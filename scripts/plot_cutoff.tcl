@@ -34,5 +34,5 @@ plot::draw $output [list \
     "set xlabel 'trim code'" \
     "set ylabel 'cutoff (MHz)'" \
     "set key top left" \
-    "set title 'Cutoff against trim code at every corner, schematic (signoff sim trim)' noenhanced" \
+    "set title 'Cutoff against trim code at every corner, extracted integrator1 in node 1 (signoff sim trim)' noenhanced" \
     "plot [join $plots {, }], 18.4 with lines dt 2 lc rgb 'gray40' notitle, 21.6 with lines dt 2 lc rgb 'gray40' notitle"]

@@ -24,7 +24,7 @@ for {set node 1} {$node <= 5} {incr node} {
 plot::draw $output [list \
     "set terminal pngcairo size 640,520 font ',10'" \
     "set output '$output'" \
-    "set multiplot layout 2,1 title 'CMFB loop gains at the trimmed code, $corner, schematic (signoff sim cmfb)' noenhanced" \
+    "set multiplot layout 2,1 title 'CMFB loop gains at the trimmed code, $corner, extracted integrator1 in node 1 (signoff sim cmfb)' noenhanced" \
     "set logscale x" \
     "set grid" \
     "set xrange \[1e4:1e10\]" \

@@ -22,5 +22,5 @@ plot::draw $output [list \
     "set format y '%g'" \
     "set xlabel 'frequency (Hz)'" \
     "set ylabel 'density (nV/sqrt(Hz))'" \
-    "set title 'Output noise density at the trimmed code, $corner, schematic (signoff sim noise)' noenhanced" \
+    "set title 'Output noise density at the trimmed code, $corner, extracted integrator1 in node 1 (signoff sim noise)' noenhanced" \
     "plot '$table' using 1:2 with lines lw 2 notitle"]

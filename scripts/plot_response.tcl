@@ -39,7 +39,7 @@ set script [join [list \
     "set yrange \[-70:5\]" \
     "set xlabel 'frequency (Hz)'" \
     "set ylabel 'gain (dB)'" \
-    "set title 'Trimmed response, typical corner, schematic (signoff sim trim)'" \
+    "set title 'Trimmed response, typical corner, extracted integrator1 in node 1 (signoff sim trim)'" \
     "plot '$table' using 1:2 with lines lw 2 title '(outp-outn)/(inp-inn)'"] \n]
 puts stderr "writing $output"
 exec gnuplot << $script

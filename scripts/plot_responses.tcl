@@ -32,5 +32,5 @@ plot::draw $output [list \
     "set xlabel 'frequency (Hz)'" \
     "set ylabel 'gain (dB)'" \
     "set key bottom left" \
-    "set title 'Trimmed response (outp-outn)/(inp-inn) at every corner, schematic (signoff sim trim)' noenhanced" \
+    "set title 'Trimmed response at every corner, extracted integrator1 in node 1 (signoff sim trim)' noenhanced" \
     "plot [join $plots {, }]"]

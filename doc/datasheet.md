@@ -141,7 +141,7 @@ The register's routed layout has no route violation, and its worst sel-mask race
 
 ## Figures
 
-The plots come from schematic runs made by `make plots` before integrator1 was extracted into the benches and before the finger counts were set as drawn, and each title names its run; they were not made again. The clean-clone run above gives 19.954 MHz and 257.4 uVrms at typical against their 20.102 MHz and 248.9 uVrms.
+The plots come from runs made by `make plots` at commit e1a1645, with the extracted integrator1 in node 1 and the schematics elsewhere, as in the results table; each title names its run. Their trimmed codes and cutoffs are those of the clean-clone run (typical code 15, 19.95 MHz).
 
 ![Trimmed response at every corner](response_corners.png)
 
