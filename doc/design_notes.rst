@@ -136,7 +136,7 @@ Node 1 common mode 18 mV off with the extracted integrator1
    Once the CMFB bench ran with the extracted integrator1, node 1 sat 17.9 mV above VCM at typical, code 15, and 24.1 mV at code 31, against about 1 mV at nodes 2 to 5 (``signoff sim signoff/ladder.toml cmfb --corner typical``). In CMFB1 the sense pair carried 45.9 uA and the reference pair 43.9 uA. The layout draws each CMFB tail as two 5 um fingers where the schematic had one 10 um finger, and at the same vbn the narrower fingers carried 44.9 uA against 43.9 uA; the reference branch is held by vcmfb, which the OTAs set, so the extra tail current went to the sense side. LVS passes such a device, because the widths add up. The OTAs too were drawn with other finger counts than their schematic (inputs 8 fingers against 6, tails 4 against 3, loads 8 against 6). Every schematic now has the finger counts of the layout, and each CMFB tail is 9.78 um as two 4.89 um fingers, drawn so. At typical every node is now within 2.6 mV of VCM at codes 0, 15 and 31, node 1 within 0.02 mV of the others, and the worst loop keeps 68.0 degrees (same command). The inputs and tails no longer repeat the bias core's unit finger for finger; they keep its width.
 
 CI over its 30 minutes
-   The whole ``.ci/run`` took 41 min 56 s on a clean clone at commit 8c4dd4b, with the schematic of integrator1 in every bench. With the reduced extraction in every bench, the hints trimmed as above, the trim sweep run as two halves side by side, the CMFB bench's three codes side by side, the longest benches listed first and both configurations signed off at once, it took 24 min 17 s at commit d7435d6: the ladder's rows 18.1 minutes and its three faults 4.4 minutes.
+   The whole ``.ci/run`` took 41 min 56 s on a clean clone at commit 8c4dd4b, with the schematic of integrator1 in every bench. With the reduced extraction in every bench, the hints trimmed as above, the trim sweep run as two halves side by side, the CMFB bench's three codes side by side, the longest benches listed first and both configurations signed off at once, it took 24 min 17 s at commit d7435d6: the ladder's rows 18.1 minutes and its three faults 4.4 minutes. A second clean-clone run at commit 7933a7f took 20 min 20 s (rows 14.7 minutes, faults 4.1 minutes) with the same figures.
 
 Register never reset at power-up
    With rst_n held high and the register's shadow selecting node 3 from the start, the filter still starts up in 0.94 us, but node 3 on the 2 pF test bus moves the cutoff from 20.09 to 16.79 MHz, -16.4 % (typical, code 13, first-cut DAC, ``signoff sim benches/records.toml reset_high --corner typical``). rst_n must be held low until both supplies are valid.

@@ -94,7 +94,7 @@ model/ladder_model.sv integrates the node equations per side with fourth-order R
 
 ## Results
 
-Each figure below is from one clean-clone run of `.ci/run` (commit d7435d6), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
+Each figure below is from the last clean-clone run of `.ci/run` (commit 7933a7f; the run at d7435d6 gave the same figures), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
 
 | Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|---|
