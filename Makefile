@@ -99,12 +99,14 @@ response: all
 # A row missed at some temperature is still recorded, so only a missing figure stops the table.
 RECORD_TEMPS := -20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85
 RECORD_CORNERS := records_tt records_ss records_ff
+# The three corners run at once, each on this many cores
+RECORD_MODEL_JOBS ?= 3
 
 model-records: netlist
 	-signoff sim signoff/ladder.toml model --corner typical --out build/records/typical
 	-for corner in $(RECORD_CORNERS); do \
-	  signoff sim benches/model_records.toml model --corner $$corner --at temp=$(RECORD_TEMPS) -j 2 --out build/records/$$corner; \
-	done
+	  signoff sim benches/model_records.toml model --corner $$corner --at temp=$(RECORD_TEMPS) -j $(RECORD_MODEL_JOBS) --out build/records/$$corner & \
+	done; wait
 	echo 'source scripts/ladder.tcl; ladder::records_table [ladder::records_rows build/records {typical $(RECORD_CORNERS)} {typical 27}] doc/model_records.md "make model-records"' | tclsh
 
 # Datasheet plots from schematic runs under build/plots

@@ -1435,7 +1435,7 @@ proc ladder::records_rows {folder corners temperatures} {
 # A note, where given, follows the first paragraph.
 proc ladder::records_table {rows path command {note ""}} {
     set lines [list "# Model and trim records" ""]
-    lappend lines "These records were made by \`$command\` on the schematic. Each row is one run of the model bench: the trimmed code found by the search, the filter's cutoff there, the model's cutoff from block simulations at the same corner, temperature and code, and the filter's group delay at 100 kHz and its largest value up to the cutoff. The corners are typical (tt, 3.3 V, 27 C) and, swept in temperature, records_tt (tt, 3.3 V), records_ss (ss with wcs passives, 3.0 V) and records_ff (ff with bcs passives, 3.6 V)." ""
+    lappend lines "These records were made by \`$command\` with the drawn integrator1 extracted in node 1 and the schematics of the other levels and cells, as in CI. Each row is one run of the model bench: the trimmed code found by the search, the filter's cutoff there, the model's cutoff from block simulations at the same corner, temperature and code, and the filter's group delay at 100 kHz and its largest value up to the cutoff. The corners are typical (tt, 3.3 V, 27 C) and, swept in temperature, records_tt (tt, 3.3 V), records_ss (ss with wcs passives, 3.0 V) and records_ff (ff with bcs passives, 3.6 V)." ""
     if {$note ne ""} {
         lappend lines $note ""
     }

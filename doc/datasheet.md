@@ -135,7 +135,7 @@ The model's parameters in the same run, from block simulations at the trimmed co
 
 The in-band group delay in the same run is 27.5 ns at 100 kHz and at most 47.7 ns up to the cutoff at typical (26.5 to 27.7 ns and at most 44.5 to 49.1 ns over the four corners).
 
-Over temperature, the trimmed code moves from 15 to 17 at tt, 25 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives, and the model stays within 0.17 % of the transistors (`make model-records`, schematic of integrator1 and the finger counts before they were set as drawn, a partial run listed in full in the model records beside this datasheet; not run again since).
+Over temperature, from -20 to 85 C in 5 C steps, the trimmed code moves from 14 to 17 at tt, 24 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives; the trimmed cutoff stays between 19.76 and 20.22 MHz, the model stays within 0.61 % of the transistors, and the group delay at 100 kHz lies between 26.4 and 28.1 ns with at most 50.0 ns up to the cutoff (`make model-records`, run once on the sources of the commit that holds the table, with the extracted integrator1; listed in full in the model records beside this datasheet).
 
 The register's routed layout has no route violation, and its worst sel-mask race leaves 0.31 ns at the slow Liberty corner and 0.14 ns at the fast one between the mask and the shadow at the rising edge of sle.
 
