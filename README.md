@@ -17,7 +17,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit 7933a7f (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 20 minutes 20 s on 8 cores: the ladder's rows took 14.7 minutes and its three planted faults 4.1 minutes, with integrator1's configuration running beside them. An earlier run at commit d7435d6, which differs from it only in documents and plot titles, gave the same figures to the last digit in 24 minutes 17 s. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
+The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit 7933a7f (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 20 minutes 20 s on 8 cores: the ladder's rows took 14.7 minutes and its three planted faults 4.1 minutes, with integrator1's configuration running beside them. An earlier run at commit d7435d6 (24 minutes 17 s) and a later one at b335743 (20 minutes 53 s), which differ from it only in documents, plot titles and the records target, gave the same figures to the last digit. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
 
 Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow.
 
