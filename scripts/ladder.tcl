@@ -107,8 +107,15 @@ proc ladder::run_spice_all {decks} {
         ladder::spice_init $dir
         cd $dir
         # Its output goes to the log, so the pipe is opened for writing and only waited on.
-        lappend pipes [open |[list ngspice -b [file tail $deck] >& [file rootname $deck].log] w]
+        set status [catch {open |[list ngspice -b [file tail $deck] >& [file rootname $deck].log] w} pipe]
         cd $here
+        if {$status} {
+            foreach started $pipes {
+                catch {close $started}
+            }
+            error "ngspice could not be started on [file tail $deck]: $pipe"
+        }
+        lappend pipes $pipe
     }
     set texts {}
     set problems {}
