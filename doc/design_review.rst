@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was built, by reviewers who had no part
      - Power-up with rst_n high can leave the register selecting node 2 or 3, and the 2 pF bus then detunes the filter by 10 to 12 %.
      - blocks cutoff in use, outside CI
      - rst_n must be held low until both supplies are valid. No power-on reset is added, because the receiver's digital reset covers this register.
-     - startup case with rst_n high, not run yet (listed as pending)
+     - ``signoff sim benches/records.toml reset_high --corner typical`` (schematic, first-cut DAC): the filter starts in 0.94 us with node 3 selected, and the 2 pF bus moves the cutoff from 20.09 to 16.79 MHz, which is why rst_n must be held low (design notes, Register never reset at power-up)
    * - R10
      - Identical OTAs partly cancel each other's distortion, and a 3 % tail offset at fast removes most of that margin.
      - degrades margin
      - HD3 is budgeted without the cancellation.
-     - ``hd3`` at fast with mismatch samples, not run yet (listed as pending)
+     - ``make record-hd3`` (schematic, fast, 10 mismatch samples): -64.3 to -62.4 dBc at codes 5 and 6 against -63.4 dBc with matched devices (design notes, HD3 under mismatch)
    * - S1
      - The system bench read only node 3 and the bias copy, with a 2 MHz tone at which nodes 1 to 4 all sit near -6 dB, so a select wired to the wrong node or with swapped sides would pass.
      - blocks test mode at wafer sort
