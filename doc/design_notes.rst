@@ -147,6 +147,10 @@ Model cutoff 2.2 % low
 Block values split by ngspice notes
    A model record at -5 C lost one node's admittance, because a gmin-stepping note on standard error split a line that was echoed between two analyses. Every block value is now echoed after the last analysis, and a test on known resistors and capacitors checks that all sixteen values come back.
 
+Bench library split by concern
+   The bench library is now seven files that ``scripts/ladder.tcl`` sources after it sets up the ``ladder`` namespace: ``spice_run.tcl`` (running ngspice and reading its logs), ``deck.tcl`` (decks and operating-point hints), ``trim_search.tcl`` (trim sweep and search), ``measure.tcl`` (Fourier, HD3, settling, windows and step responses), ``loop_probe.tcl`` (CMFB loop probes), ``stimulus.tcl`` (register waveforms, PWL sources and current steps) and ``model_params.tcl`` (model parameters and records). Every proc kept its name, arguments, body and comments, and all 71 compare equal before and after the move.
+   The ten ladder benches (system, trim, hd3, model, psrr, cmfb, startup, noise, power and cmfb_op) were run at commit 52bcae6 and again after the split and ``make all``, each with ``signoff sim signoff/ladder.toml BENCH --corner typical`` and the reduced extraction of integrator1 in node 1, as in CI. The psrr run after the split added ``-j 2``, which only limits how many of its 10 samples run at once. Every figure is the same to the last digit. This holds for the values and tables that signoff writes, for every figure printed in the run logs, and for every deck, hint and data file of the runs. For example, the trim bench gives code 15, 19.9535 MHz, a span of 31.7201 % and a largest step of 2.70222 %, and the psrr bench 39.794 to 49.196 dB over the samples. The unit tests give 283 passed before and after.
+
 Records outside CI
 ------------------
 
