@@ -151,6 +151,14 @@ Bench library split by concern
    The bench library is now seven files that ``scripts/ladder.tcl`` sources after it sets up the ``ladder`` namespace: ``spice_run.tcl`` (running ngspice and reading its logs), ``deck.tcl`` (decks and operating-point hints), ``trim_search.tcl`` (trim sweep and search), ``measure.tcl`` (Fourier, HD3, settling, windows and step responses), ``loop_probe.tcl`` (CMFB loop probes), ``stimulus.tcl`` (register waveforms, PWL sources and current steps) and ``model_params.tcl`` (model parameters and records). Every proc kept its name, arguments, body and comments, and all 71 compare equal before and after the move.
    The ten ladder benches (system, trim, hd3, model, psrr, cmfb, startup, noise, power and cmfb_op) were run at commit 52bcae6 and again after the split and ``make all``, each with ``signoff sim signoff/ladder.toml BENCH --corner typical`` and the reduced extraction of integrator1 in node 1, as in CI. The psrr run after the split added ``-j 2``, which only limits how many of its 10 samples run at once. Every figure is the same to the last digit. This holds for the values and tables that signoff writes, for every figure printed in the run logs, and for every deck, hint and data file of the runs. For example, the trim bench gives code 15, 19.9535 MHz, a span of 31.7201 % and a largest step of 2.70222 %, and the psrr bench 39.794 to 49.196 dB over the samples. The unit tests give 283 passed before and after.
 
+Repairs after the review of the drawn core
+------------------------------------------
+
+These entries come from the work on the review of the drawn core. Figures are taken with the extracted integrator1 in node 1 and schematics elsewhere, unless an entry says otherwise, and each names the command that gave it.
+
+Start-up judged against its own end
+   The start-up bench took vbn within 1 % of its own last sample and each node's common mode within 10 mV of its own last sample. A start that parks quietly in a wrong state (core low, a node off VCM) passes such a test, and 1 % of a gate voltage is about 10 % of the current. The bench now runs a steady transient of the same deck beside the ramp, with the supplies already up and the operating point of the code solved, and takes the core current (the drain current of the core diode) over its last 0.5 us as the value the start must reach. The core current must come within 1 % of it, every node's common mode within 10 mV of v(vcm), and neither may move by more than 0.1 % over the last 0.5 us, or the bench fails. Measurement tests show a core parked at 60 % of its steady value, a node parked 30 mV off VCM and a core still creeping failing. At typical, code 15, the core settles at 1.421 us against 45.38 uA and the slowest node at 1.441 us, against 1.436 us by the old criterion (``signoff sim signoff/ladder.toml startup --corner typical``).
+
 Records outside CI
 ------------------
 

@@ -93,19 +93,45 @@ proc bench_power {} {
 proc bench_startup {} {
     lassign [ladder::search_code] code table hints
     ladder::say "start-up at code $code"
-    set deck [ladder::write_deck startup [ladder::compose startup $code]]
-    ladder::run_spice $deck
-    set columns [ladder::read_wrdata [file join [file dirname $deck] startup.data] 6]
-    set times [lindex $columns 0]
-    set worst [ladder::settle_time $times [lindex $columns 1] 0.01 1]
-    ladder::say [format "bias settled at %.3f us" [expr {$worst * 1e6}]]
-    foreach index {2 3 4 5 6} {
-        set settled [ladder::settle_time $times [lindex $columns $index] 0.010]
-        ladder::say [format "node %d common mode settled at %.3f us" [expr {$index - 1}] [expr {$settled * 1e6}]]
-        set worst [expr {max($worst, $settled)}]
-    }
+    set worst [startup_settling $code $hints]
     figure code $code
     figure settle_us [expr {$worst * 1e6}]
+}
+
+# Start-up against a steady run of the same deck
+# Both decks run side by side. The steady one starts from the code's operating point with the
+# supplies already up, and its core current over its last 0.5 us is the value the start must reach.
+# changes maps lines of both decks, idle supplies inlined, to the case's own. Returns the latest
+# settling time.
+proc startup_settling {code hints {changes {}} {name startup}} {
+    set decks {}
+    foreach {deck hint} [list startup "" startup_steady [ladder::hint $hints $code]] {
+        set text [ladder::compose $deck $code "" {} $hint]
+        set idle [file join $ladder::root benches idle.inc]
+        set text [string map [list ".include $idle" [ladder::slurp $idle]] $text]
+        foreach {from to} $changes {
+            if {[string first $from $text] < 0} {
+                error "the $deck deck has no line '$from'"
+            }
+        }
+        set text [string map [concat $changes [list @core@ $ladder::core_current]] $text]
+        lappend decks [ladder::write_deck [string map [list startup $name] $deck] $text]
+    }
+    ladder::run_spice_all $decks
+    set dir [ladder::run_dir]
+    lassign [ladder::read_wrdata [file join $dir startup_steady.data] 7] times core
+    if {[ladder::tail_span $times $core 0.5e-6] > 0.001 * abs([lindex $core end])} {
+        error "the steady run's core current moves by more than 0.1 % over its last 0.5 us"
+    }
+    set steady [ladder::window_mean $times $core [expr {[lindex $times end] - 0.5e-6}] 0.5e-6]
+    set columns [ladder::read_wrdata [file join $dir startup.data] 7]
+    lassign $columns times core reference
+    set settled [ladder::startup_settle $times $core $reference [lrange $columns 3 end] $steady]
+    ladder::say [format "steady core current %.2f uA" [expr {$steady * 1e6}]]
+    dict for {signal time} $settled {
+        ladder::say [format "%s settled at %.3f us" $signal [expr {$time * 1e6}]]
+    }
+    return [tcl::mathfunc::max {*}[dict values $settled]]
 }
 
 # Start-up with the register never reset
@@ -114,20 +140,8 @@ proc bench_startup {} {
 proc bench_reset_high {} {
     lassign [ladder::search_code] code rows hints
     set select "esel2 sel_drive2 0 vddl 0 1"
-    set text [ladder::compose startup $code]
-    if {[string first "vsel2 sel_drive2 0 0" $text] < 0} {
-        error "the start-up deck has no select source for node 3"
-    }
-    set text [string map [list "vsel2 sel_drive2 0 0" $select] $text]
     ladder::say "start-up at code $code with node 3 on the bus"
-    set deck [ladder::write_deck reset_high $text]
-    ladder::run_spice $deck
-    set columns [ladder::read_wrdata [file join [file dirname $deck] startup.data] 6]
-    set times [lindex $columns 0]
-    set worst [ladder::settle_time $times [lindex $columns 1] 0.01 1]
-    foreach index {2 3 4 5 6} {
-        set worst [expr {max($worst, [ladder::settle_time $times [lindex $columns $index] 0.010])}]
-    }
+    set worst [startup_settling $code $hints [list "vsel2 sel_drive2 0 0" $select] reset_high]
 
     # Cutoff with node 3 on the bus
     set idle [ladder::slurp [file join $ladder::root benches idle.inc]]

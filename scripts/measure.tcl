@@ -103,6 +103,84 @@ proc ladder::settle_time {times samples tolerance {relative 0}} {
     return $settled
 }
 
+# Time after which a signal stays within a band about a reference
+# The reference is one value, or one value per sample. A signal still outside the band at its last
+# sample has not settled, and that is an error naming it.
+proc ladder::settle_about {times samples reference band what} {
+    if {[llength $times] != [llength $samples] || [llength $times] < 2} {
+        error "settling of $what needs matched times and samples"
+    }
+    if {[llength $reference] == 1} {
+        set reference [lrepeat [llength $samples] $reference]
+    } elseif {[llength $reference] != [llength $samples]} {
+        error "settling of $what needs one reference value or one for each sample"
+    }
+    set settled [lindex $times 0]
+    set outside 0
+    foreach time $times value $samples target $reference {
+        if {![string is double -strict $value] || ![string is double -strict $target]} {
+            error "settling of $what read '$value' against '$target', not numbers"
+        }
+        set outside [expr {abs($value - $target) > $band}]
+        if {$outside} {
+            set settled $time
+        }
+    }
+    if {$outside} {
+        error [format "%s has not settled: %.4g off at the end, against %.4g allowed" $what \
+            [expr {[lindex $samples end] - [lindex $reference end]}] $band]
+    }
+    return $settled
+}
+
+# Span of a signal over the last stretch of its samples
+proc ladder::tail_span {times samples span} {
+    if {[llength $times] != [llength $samples] || [llength $times] < 2} {
+        error "a span needs matched times and samples"
+    }
+    set start [expr {[lindex $times end] - $span}]
+    if {[lindex $times 0] > $start} {
+        error "samples do not cover the last $span s"
+    }
+    set low Inf
+    set high -Inf
+    foreach time $times value $samples {
+        if {$time >= $start} {
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    return [expr {$high - $low}]
+}
+
+# Settling times of a start-up against a steady run of the same deck
+# core is the core current read as its drop across Rb, steady its value in the steady run, and
+# reference v(vcm) at every sample. The core must come within 1 % of steady and every node common
+# mode within 10 mV of v(vcm), and neither may move by more than 0.1 % over the last 0.5 us, so a
+# start that parks quietly in a wrong state fails. Returns the settling time of each by name.
+proc ladder::startup_settle {times core reference nodes steady} {
+    if {![string is double -strict $steady] || $steady <= 0} {
+        error "the steady core value '$steady' is not a positive number"
+    }
+    if {![llength $nodes]} {
+        error "start-up needs the node common modes"
+    }
+    set still 0.5e-6
+    set settled [dict create core [ladder::settle_about $times $core $steady [expr {0.01 * $steady}] "core current"]]
+    if {[ladder::tail_span $times $core $still] > 0.001 * $steady} {
+        error "core current still moves by more than 0.1 % over the last 0.5 us"
+    }
+    set index 0
+    foreach node $nodes {
+        incr index
+        dict set settled node$index [ladder::settle_about $times $node $reference 0.010 "node $index common mode"]
+        if {[ladder::tail_span $times $node $still] > 0.001 * abs([lindex $reference end])} {
+            error "node $index common mode still moves by more than 0.1 % over the last 0.5 us"
+        }
+    }
+    return $settled
+}
+
 # Smallest of a list of named figures
 proc ladder::worst_min {figures} {
     if {![dict size $figures]} {

@@ -216,6 +216,40 @@ lset values 800 1.8
 check "late glitch counts" {ladder::settle_time $times $values 0.010} 4e-6 1e-12
 check "unmatched lengths fail" {ladder::settle_time {0 1 2} {1 2}} error
 
+puts "start-up against a steady run"
+set times {}
+set core {}
+set reference {}
+set early {}
+set late {}
+for {set index 0} {$index <= 800} {incr index} {
+    set time [expr {$index * 5e-9}]
+    lappend times $time
+    lappend core [expr {$time < 0.5e-6 ? 0.0 : 40e-6 * (1 - exp(-($time - 0.5e-6) / 200e-9))}]
+    lappend reference [expr {1.7 + 0.02 * min($time / 1e-6, 1.0)}]
+    lappend early [expr {1.72 + 0.3 * exp(-$time / 300e-9)}]
+    lappend late [expr {1.72 - 0.3 * exp(-$time / 600e-9)}]
+}
+set core_time [expr {0.5e-6 + 200e-9 * log(100)}]
+check "core within 1 % of its steady value" {dict get [ladder::startup_settle $times $core $reference [list $early] 40e-6] core} $core_time 5e-9
+check "node within 10 mV of vcm" {dict get [ladder::startup_settle $times $core $reference [list $early] 40e-6] node1} [expr {300e-9 * log(30)}] 5e-9
+check "latest of core first, node later" {tcl::mathfunc::max {*}[dict values [ladder::startup_settle $times $core $reference [list $early $late] 40e-6]]} [expr {600e-9 * log(30)}] 5e-9
+check "latest of node first, core later" {tcl::mathfunc::max {*}[dict values [ladder::startup_settle $times $core $reference [list $early] 40e-6]]} $core_time 5e-9
+check "vcm is followed sample by sample" {dict get [ladder::startup_settle $times $core $reference [list $reference] 40e-6] node1} 0.0 1e-12
+check "steady value twice the core's fails" {ladder::startup_settle $times $core $reference [list $early] 80e-6} error
+set parked [lmap value $core {expr {0.6 * $value}}]
+check "core parked quietly low fails" {ladder::startup_settle $times $parked $reference [list $early] 40e-6} error
+set offset [lmap value $reference {expr {$value + 0.03}}]
+check "node parked 30 mV off vcm fails" {ladder::startup_settle $times $core $reference [list $early $offset] 40e-6} error
+set creeping [lmap time $times value $core {expr {$value * (1 + 0.004 * max($time - 3.5e-6, 0) / 0.5e-6)}}]
+check "core creeping 0.4 % in the last 0.5 us fails" {ladder::startup_settle $times $creeping $reference [list $early] 40e-6} error
+check "steady value not a number fails" {ladder::startup_settle $times $core $reference [list $early] nan} error
+check "no nodes fails" {ladder::startup_settle $times $core $reference {} 40e-6} error
+check "unmatched reference fails" {ladder::startup_settle $times $core {1.7 1.7} [list $early] 40e-6} error
+check "garbled sample fails" {ladder::startup_settle $times [lreplace $core 100 100 x] $reference [list $early] 40e-6} error
+check "span of the last stretch" {ladder::tail_span {0 1 2 3 4} {5 1 2 4 3} 2.0} 2 1e-12
+check "span past the samples fails" {ladder::tail_span {0 1 2} {1 1 1} 3.0} error
+
 check "mean of a ramp" {ladder::window_mean {0 1 2 3 4} {0 1 2 3 4} 1 2} 2.0 1e-12
 check "mean over part of a sample" {ladder::window_mean {0 1 2} {1 1 3} 0.5 1.0} 1.25 1e-12
 check "mean past the samples fails" {ladder::window_mean {0 1 2} {1 1 1} 1.5 1.0} error
