@@ -24,6 +24,7 @@ proc bench_trim {} {
     figure code $code
     figure f3db_mhz [lindex $cutoffs $code]
     figure atten60_db [lindex $table $code 1]
+    figure peaking_db [ladder::peaking_db [file join [ladder::run_dir] response.data] [expr {[lindex $cutoffs $code] * 1e6}]]
     figure span_pct [ladder::span_pct $cutoffs]
     figure step_max_pct [ladder::step_max_pct $cutoffs]
     figure f3db_code0_mhz [lindex $cutoffs 0]

@@ -1457,3 +1457,35 @@ proc ladder::records_table {rows path command {note ""}} {
     close $handle
     return [llength $rows]
 }
+
+# Passband peaking of a response written by the sweep
+# The data hold frequency and gain in dB, the first row at 100 kHz. Returns the largest gain above
+# the 100 kHz gain from there up to the cutoff (Hz), in dB, and 0 where the gain never rises above it.
+proc ladder::peaking_db {path f3db} {
+    if {![string is double -strict $f3db] || $f3db <= 1e5} {
+        error "cutoff '$f3db' does not bound a passband above 100 kHz"
+    }
+    lassign [ladder::read_wrdata $path 1] frequencies gains
+    set reference [lindex $gains 0]
+    if {abs([lindex $frequencies 0] / 1e5 - 1) > 1e-3} {
+        error "$path starts at [lindex $frequencies 0] Hz, not at the 100 kHz reference"
+    }
+    set peak 0.0
+    set last 0.0
+    set covered 0
+    foreach frequency $frequencies gain $gains {
+        if {$frequency <= $last} {
+            error "frequencies in $path do not rise at $frequency Hz"
+        }
+        set last $frequency
+        if {$frequency > $f3db} {
+            set covered 1
+            break
+        }
+        set peak [expr {max($peak, $gain - $reference)}]
+    }
+    if {!$covered} {
+        error "$path ends at $last Hz, below the cutoff $f3db Hz"
+    }
+    return $peak
+}

@@ -537,6 +537,24 @@ check "garbled row fails" {plot::write_table [file join $scratch garbled.data] {
 check "no rows fail" {plot::write_table [file join $scratch empty.data] {}} error
 check "missing table fails" {plot::read_table [file join $scratch absent.data] 2} error
 
+puts "passband peaking"
+set bump [scratch_file bump.data "1e5 -0.05\n1e6 -0.05\n1e7 0.10\n1.2e7 0.12\n1.5e7 0.07\n2e7 -3.05\n3e7 -10.0"]
+check "bump above the 100 kHz gain" {ladder::peaking_db $bump 2e7} 0.17 1e-9
+set flat [scratch_file flat.data "1e5 -0.05\n1e6 -0.05\n1e7 -0.05\n2e7 -3.05\n3e7 -10.0"]
+check "flat passband has no peaking" {ladder::peaking_db $flat 2e7} 0.0 1e-12
+set dip [scratch_file dip.data "1e5 -0.05\n1e6 -0.08\n1e7 -0.30\n2e7 -3.05\n3e7 -10.0"]
+check "dip below the reference is not peaking" {ladder::peaking_db $dip 2e7} 0.0 1e-12
+set late [scratch_file late.data "1e5 -0.05\n1e7 -0.05\n2e7 -3.05\n3e7 0.45\n4e7 -20.0"]
+check "bump above the cutoff is not counted" {ladder::peaking_db $late 2e7} 0.0 1e-12
+check "the same bump below a higher cutoff" {ladder::peaking_db $late 3.5e7} 0.5 1e-9
+check "missing response fails" {ladder::peaking_db [file join $scratch absent.data] 2e7} error
+check "garbled gain fails" {ladder::peaking_db [scratch_file garbled_gain.data "1e5 -0.05\n1e7 0.1x\n3e7 -10.0"] 2e7} error
+check "row without a gain fails" {ladder::peaking_db [scratch_file short_row.data "1e5 -0.05\n1e7\n3e7 -10.0"] 2e7} error
+check "garbled cutoff fails the peaking" {ladder::peaking_db $bump nan?} error
+check "response not starting at 100 kHz fails" {ladder::peaking_db [scratch_file late_start.data "1e6 -0.05\n1e7 0.1\n3e7 -10.0"] 2e7} error
+check "response ending below the cutoff fails" {ladder::peaking_db [scratch_file short.data "1e5 -0.05\n1e7 0.1\n1.5e7 -1.0"] 2e7} error
+check "falling frequencies fail" {ladder::peaking_db [scratch_file unsorted.data "1e5 -0.05\n1e7 0.1\n5e6 0.3\n3e7 -10.0"] 2e7} error
+
 set loop [scratch_file loop.data "1e4 100 1e4 -178\n1e6 10 1e6 -95\n1e7 0.1 1e7 -150"]
 set rows [plot::loop_rows $loop]
 check "loop gain of 100 is 40 dB" {lindex $rows 0 1} 40.0 1e-9
