@@ -10,6 +10,11 @@ module model_tones #(
     parameter real c3 = 6.36e-12,
     parameter real c4 = 10.30e-12,
     parameter real c5 = 0.97e-12,
+    parameter real lead1 = 0.0,
+    parameter real lead2 = 0.0,
+    parameter real lead3 = 0.0,
+    parameter real lead4 = 0.0,
+    parameter real lead5 = 0.0,
     parameter real r_source = 200.0,
     parameter real c_input = 50e-15,
     parameter real c_load = 1e-12,
@@ -32,6 +37,7 @@ module model_tones #(
 
     ladder_model #(
         .gm(gm), .go(go), .gm_delay(gm_delay), .c1(c1), .c2(c2), .c3(c3), .c4(c4), .c5(c5),
+        .lead1(lead1), .lead2(lead2), .lead3(lead3), .lead4(lead4), .lead5(lead5),
         .r_source(r_source), .c_input(c_input), .c_load(c_load), .vcm(vcm), .step(step)
     ) dut (
         .inp(inp), .inn(inn), .sel(sel), .outp(outp), .outn(outn),

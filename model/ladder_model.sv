@@ -11,6 +11,11 @@ module ladder_model #(
     parameter real c3 = 6.49e-12,
     parameter real c4 = 10.50e-12,
     parameter real c5 = 1.03e-12,        // node 5 without the output load
+    parameter real lead1 = 0.0,          // node voltage lead over its capacitor's (s)
+    parameter real lead2 = 0.0,
+    parameter real lead3 = 0.0,
+    parameter real lead4 = 0.0,
+    parameter real lead5 = 0.0,
     parameter real r_source = 200.0,     // driving stage, per side (Ohm)
     parameter real c_input = 99e-15,     // input pin capacitance per side (F)
     parameter real c_load = 1e-12,       // next stage per side (F)
@@ -33,8 +38,9 @@ module ladder_model #(
     localparam real open_level = -1.0;
     localparam real clash_level = -2.0;
 
-    // Node capacitances
+    // Node capacitances and leads
     real cap [1:5];
+    real lead [1:5];
 
     // Pin and node voltages per side
     real pin_p, pin_n;
@@ -69,8 +75,9 @@ module ladder_model #(
     endfunction
 
     // Slopes of both sides at the stage values
-    // The OTAs' excess phase enters as a delay to first order, Gm (v - delay dv/dt), with the
-    // rates taken from the node equations without it.
+    // The states are the capacitor voltages. A resistor in series with a node's capacitor makes
+    // the node lead it by R C dv/dt, and the OTAs' excess phase enters as a delay, Gm (v - delay
+    // dv/dt). Both are first order, with the rates taken from the node equations without them.
     task automatic slopes(input integer stage);
         real current;
         level[0] = (pin_p - pin_n) / 2.0;
@@ -78,6 +85,7 @@ module ladder_model #(
         for (int node = 1; node <= 5; node++) level[node] = (sp[node] - sn[node]) / 2.0;
         for (int node = 1; node <= 5; node++)
             trend[node] = (gm * drive(node, 0) - count(node) * go * level[node]) / cap[node];
+        for (int node = 1; node <= 5; node++) level[node] = level[node] + lead[node] * trend[node];
         for (int node = 1; node <= 5; node++) begin
             current = gm * (drive(node, 0) - gm_delay * drive(node, 1));
             kp[stage][node] = (current - count(node) * go * (sp[node] - vcm)) / cap[node];
@@ -100,6 +108,11 @@ module ladder_model #(
         cap[3] = c3;
         cap[4] = c4;
         cap[5] = c5 + c_load;
+        lead[1] = lead1;
+        lead[2] = lead2;
+        lead[3] = lead3;
+        lead[4] = lead4;
+        lead[5] = lead5;
         pin_p = vcm;
         pin_n = vcm;
         for (int node = 1; node <= 5; node++) begin
@@ -135,8 +148,14 @@ module ladder_model #(
 
     // Drive the outputs and the test bus
     // The bias copy drives atb_p as a current, with atb_n on vss, so neither wire carries a node.
+    // Each node leads its capacitor by the last stage's slope.
     task automatic update;
         real bus_p, bus_n, bus_current;
+        real node_p [1:5], node_n [1:5];
+        for (int node = 1; node <= 5; node++) begin
+            node_p[node] = vp[node] + lead[node] * kp[4][node];
+            node_n[node] = vn[node] + lead[node] * kn[4][node];
+        end
         bus_p = clash_level;
         bus_n = clash_level;
         bus_current = 0.0;
@@ -150,13 +169,13 @@ module ladder_model #(
         end else begin
             for (int node = 1; node <= 5; node++) begin
                 if (sel === 6'b000001 << (node - 1)) begin
-                    bus_p = vp[node];
-                    bus_n = vn[node];
+                    bus_p = node_p[node];
+                    bus_n = node_n[node];
                 end
             end
         end
-        outp = vp[5];
-        outn = vn[5];
+        outp = node_p[5];
+        outn = node_n[5];
         atb_p = bus_p;
         atb_n = bus_n;
         atb_current = bus_current;

@@ -382,6 +382,9 @@ proc bench_model {} {
     for {set node 1} {$node <= 5} {incr node} {
         figure g${node}_us [expr {[dict get $params g$node] * 1e6}]
     }
+    for {set node 1} {$node <= 5} {incr node} {
+        figure lead${node}_ps [expr {[dict get $params lead$node] * 1e12}]
+    }
     figure f3db_model_mhz $model
     figure f3db_transistor_mhz $transistors
     figure f3db_error_pct [ladder::model_error_pct $model $transistors]

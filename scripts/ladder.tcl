@@ -1335,7 +1335,7 @@ proc ladder::model_blocks {code} {
     set text [ladder::compose model_blocks $code]
     set text [string map [list "* measurements" [ladder::block_control $probe_hz]] $text]
     set values [ladder::values [ladder::run_spice [ladder::write_deck model_blocks $text]]]
-    set params [ladder::block_params $values $probe_hz]
+    set params [ladder::node_leads [ladder::block_params $values $probe_hz] $probe_hz]
     dict set params vcm [ladder::need $values vcm_block]
     return $params
 }
@@ -1348,7 +1348,7 @@ proc ladder::model_cutoff {params {step 1e-9}} {
     set dir [ladder::run_dir]
     set image [file join $dir model_tones.vvp]
     set command [list iverilog -g2012 -o $image]
-    foreach name {gm go gm_delay c1 c2 c3 c4 c5 c_input vcm} {
+    foreach name {gm go gm_delay c1 c2 c3 c4 c5 lead1 lead2 lead3 lead4 lead5 c_input vcm} {
         set value [ladder::need $params $name " among the model parameters"]
         if {![string is double -strict $value]} {
             error "model parameter $name is '$value', not a number"
@@ -1488,4 +1488,36 @@ proc ladder::peaking_db {path f3db} {
         error "$path ends at $last Hz, below the cutoff $f3db Hz"
     }
     return $peak
+}
+
+# Node leads from the block measurements
+# A resistor in series with a node's capacitor turns part of the node admittance real, rising as
+# the square of frequency. What is left of each node's conductance after its OTAs' output
+# conductance and, at nodes 1 and 5, the terminating Gm is taken as that lead, R C = G / (omega^2 C).
+# Returns the parameters with lead1 to lead5 added, in seconds.
+proc ladder::node_leads {params probe_hz} {
+    if {![string is double -strict $probe_hz] || $probe_hz <= 0} {
+        error "probe frequency '$probe_hz' is not a positive number"
+    }
+    set omega [expr {2 * acos(-1) * $probe_hz}]
+    set gm [ladder::need $params gm]
+    set go [ladder::need $params go]
+    foreach node {1 2 3 4 5} terminated {1 0 0 0 1} outputs {3 2 2 3 3} {
+        set conductance [ladder::need $params g$node]
+        set capacitance [ladder::need $params c$node]
+        foreach value [list $conductance $capacitance] {
+            if {![string is double -strict $value]} {
+                error "node $node has '$value' among its block values, not a number"
+            }
+        }
+        if {$capacitance <= 0} {
+            error "node $node has a capacitance of $capacitance"
+        }
+        set lead [expr {($conductance - $terminated * $gm - $outputs * $go) / ($omega * $omega * $capacitance)}]
+        if {abs($omega * $lead) > 0.5} {
+            error "node $node leads by [format %.3g [expr {$lead * 1e12}]] ps, too far for a first-order model"
+        }
+        dict set params lead$node $lead
+    }
+    return $params
 }

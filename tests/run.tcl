@@ -432,6 +432,19 @@ check "negative capacitance fails" {ladder::block_params [dict replace $blocks n
 check "negative Gm fails" {ladder::block_params [dict replace $blocks gm_re -400e-6] 20e6} error
 check "negative go fails" {ladder::block_params [dict replace $blocks go_re -1e-6] 20e6} error
 check "zero probe frequency fails" {ladder::block_params $blocks 0} error
+set leads [ladder::node_leads [dict create gm 400e-6 go 1e-6 c1 2e-12 c2 5e-12 c3 6e-12 c4 10e-12 c5 2e-12 \
+    g1 [expr {403e-6 + $omega * $omega * 2e-12 * 20e-12}] g2 [expr {2e-6 + $omega * $omega * 5e-12 * 150e-12}] \
+    g3 2e-6 g4 [expr {3e-6 + $omega * $omega * 10e-12 * 100e-12}] g5 403e-6] 20e6]
+check "lead of a series resistor at node 2" {expr {[dict get $leads lead2] * 1e12}} 150.0 1e-6
+check "lead at node 4 after three output conductances" {expr {[dict get $leads lead4] * 1e12}} 100.0 1e-6
+check "lead at node 1 after its terminating Gm" {expr {[dict get $leads lead1] * 1e12}} 20.0 1e-6
+check "no lead where only the outputs load the node" {expr {[dict get $leads lead3] * 1e12}} 0.0 1e-6
+check "terminated node without a resistor" {expr {[dict get $leads lead5] * 1e12}} 0.0 1e-6
+check "node lead at another probe frequency" {expr {[dict get [ladder::node_leads [dict replace $leads g3 [expr {2e-6 + 1e-6}]] 10e6] lead3] * 1e12}} [expr {1e-6 / (pow(2 * acos(-1) * 10e6, 2) * 6e-12) * 1e12}] 1e-6
+check "missing node conductance fails" {ladder::node_leads [dict remove $leads g2] 20e6} error
+check "garbled node conductance fails" {ladder::node_leads [dict replace $leads g3 nan?] 20e6} error
+check "lead too large for the model fails" {ladder::node_leads [dict replace $leads g2 1e-3] 20e6} error
+check "zero probe frequency fails the leads" {ladder::node_leads $leads 0} error
 set control [ladder::block_control 20e6]
 check "eight block measurements" {llength [regexp -all -inline {ac lin 1 20e6 20e6} $control]} 8
 check "Gm from the held outputs" {regexp {alterparam gm_ac = 1\nreset\nac lin 1 20e6 20e6\nlet admittance = 1 \* \(i\(vota_outp\) - i\(vota_outn\)\)} $control} 1
@@ -459,7 +472,8 @@ check "zero cutoff fails the error" {ladder::model_error_pct 19.0 0} error
 
 # Run the model on the ideal ladder of the architecture
 set env(SIGNOFF_DIR) [file join $ladder::root build tests model]
-set ideal [dict create gm 400e-6 go 0 gm_delay 0 c1 1.97e-12 c2 5.15e-12 c3 6.37e-12 c4 10.30e-12 c5 0.97e-12 c_input 1e-15 vcm 1.7]
+set ideal [dict create gm 400e-6 go 0 gm_delay 0 c1 1.97e-12 c2 5.15e-12 c3 6.37e-12 c4 10.30e-12 c5 0.97e-12 c_input 1e-15 vcm 1.7 \
+    lead1 0 lead2 0 lead3 0 lead4 0 lead5 0]
 check "ideal ladder has a 20 MHz cutoff" {expr {[ladder::model_cutoff $ideal 1e-9] / 1e6}} 20.0 0.05
 set doubled $ideal
 foreach name {c1 c2 c3 c4} {
@@ -468,6 +482,13 @@ foreach name {c1 c2 c3 c4} {
 dict set doubled c5 [expr {2 * 1.97e-12 - 1e-12}]
 check "doubled capacitance halves the cutoff" {expr {[ladder::model_cutoff $doubled 1e-9] / 1e6}} 10.0 0.05
 check "Gm delay raises the cutoff" {expr {[ladder::model_cutoff [dict replace $ideal gm_delay 100e-12] 1e-9] > 20.2e6}} 1
+set cancelled [dict replace $ideal gm_delay 100e-12]
+foreach node {1 2 3 4 5} {
+    dict set cancelled lead$node 100e-12
+}
+check "node leads cancel an equal Gm delay" {expr {[ladder::model_cutoff $cancelled 1e-9] / 1e6}} 20.0 0.05
+check "leads at nodes 2 to 4 lower the cutoff" {expr {[ladder::model_cutoff [dict replace $ideal lead2 150e-12 lead3 150e-12 lead4 150e-12] 1e-9] < 19.8e6}} 1
+check "missing node lead fails" {ladder::model_cutoff [dict remove $ideal lead4] 1e-9} error
 check "inverted Gm fails the tone bench" {ladder::model_cutoff [dict replace $ideal gm -400e-6] 1e-9} error
 check "missing model parameter fails" {ladder::model_cutoff [dict remove $ideal c3] 1e-9} error
 
