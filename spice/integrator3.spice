@@ -16,11 +16,11 @@ xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 * C3, 6.36 pF per side: 0.3 pF of parasitics and 6.08 pF grounded
 * Every capacitor is grounded, because the whole of C3 then sets the CMFB loop's dominant pole.
 * With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
-* phase lead in series with C3, 30 Ohm per side
-* R C of 170 ps at typical cancels most of the OTAs' excess phase (148 ps at the trimmed
+* phase lead in series with C3, 23 Ohm per side
+* R C of 130 ps at typical cancels most of the OTAs' excess phase (148 ps at the trimmed
 * code), which would otherwise peak the passband. Nodes 1 and 5 have none, so these carry more.
-xleadp outp leadp vss rppd w=10u l=0.9u
-xleadn outn leadn vss rppd w=10u l=0.9u
+xleadp outp leadp vss rppd w=20u l=1.5u
+xleadn outn leadn vss rppd w=20u l=1.5u
 xgp leadp vss cap_cmim w=63.59u l=63.59u m=1
 xgn leadn vss cap_cmim w=63.59u l=63.59u m=1
 
