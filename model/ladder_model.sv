@@ -2,22 +2,22 @@
 `timescale 1ns / 1ps
 
 module ladder_model #(
-    // Defaults from the model bench at the typical corner, trimmed code 16
-    parameter real gm = 401e-6,          // unit OTA transconductance, half circuit (S)
-    parameter real go = 0.28e-6,         // unit OTA output conductance per side (S)
-    parameter real gm_delay = 85.6e-12,  // unit OTA excess phase over angular frequency (s)
-    parameter real c1 = 1.99e-12,        // node capacitance per side (F)
-    parameter real c2 = 5.19e-12,
-    parameter real c3 = 6.49e-12,
+    // Defaults from the model bench at the typical corner, trimmed code 17
+    parameter real gm = 409e-6,          // unit OTA transconductance, half circuit (S)
+    parameter real go = 0.30e-6,         // unit OTA output conductance per side (S)
+    parameter real gm_delay = 87.1e-12,  // unit OTA excess phase over angular frequency (s)
+    parameter real c1 = 2.55e-12,        // node capacitance per side (F)
+    parameter real c2 = 5.31e-12,
+    parameter real c3 = 6.50e-12,
     parameter real c4 = 10.50e-12,
     parameter real c5 = 1.03e-12,        // node 5 without the output load
-    parameter real lead1 = 0.0,          // node voltage lead over its capacitor's (s)
-    parameter real lead2 = 0.0,
-    parameter real lead3 = 0.0,
-    parameter real lead4 = 0.0,
-    parameter real lead5 = 0.0,
+    parameter real lead1 = 7.3e-12,      // node voltage lead over its capacitor's (s)
+    parameter real lead2 = 129e-12,
+    parameter real lead3 = 131e-12,
+    parameter real lead4 = 134e-12,
+    parameter real lead5 = 0.6e-12,
     parameter real r_source = 200.0,     // driving stage, per side (Ohm)
-    parameter real c_input = 99e-15,     // input pin capacitance per side (F)
+    parameter real c_input = 185e-15,    // input pin capacitance per side (F)
     parameter real c_load = 1e-12,       // next stage per side (F)
     parameter real vcm = 1.645,          // common mode of every node (V)
     parameter real step = 0.5e-9,        // integration step (s)
@@ -42,9 +42,10 @@ module ladder_model #(
     real cap [1:5];
     real lead [1:5];
 
-    // Pin and node voltages per side
+    // Pin, capacitor and node voltages per side
     real pin_p, pin_n;
     real vp [1:5], vn [1:5];
+    real node_p [1:5], node_n [1:5];
 
     // Stage values of the integration
     real sp [1:5], sn [1:5];
@@ -151,7 +152,6 @@ module ladder_model #(
     // Each node leads its capacitor by the last stage's slope.
     task automatic update;
         real bus_p, bus_n, bus_current;
-        real node_p [1:5], node_n [1:5];
         for (int node = 1; node <= 5; node++) begin
             node_p[node] = vp[node] + lead[node] * kp[4][node];
             node_n[node] = vn[node] + lead[node] * kn[4][node];

@@ -53,13 +53,13 @@ module logic_tb;
 
     // Differential voltage of one model node
     function automatic real node_voltage(input int node);
-        return ladder.vp[node] - ladder.vn[node];
+        return ladder.node_p[node] - ladder.node_n[node];
     endfunction
 
     // Open bus: no node on either wire and no current
     function automatic logic bus_open();
         for (int node = 1; node <= 5; node++)
-            if (abs_real(atb_p - ladder.vp[node]) < 0.1 || abs_real(atb_n - ladder.vn[node]) < 0.1)
+            if (abs_real(atb_p - ladder.node_p[node]) < 0.1 || abs_real(atb_n - ladder.node_n[node]) < 0.1)
                 return 1'b0;
         return atb_current == 0.0;
     endfunction
@@ -208,7 +208,7 @@ module logic_tb;
         #0.3ns;
         for (int i = 0; i < 100; i++) begin
             for (int node = 1; node <= 5; node++)
-                if (abs_real(atb_p - ladder.vp[node]) < 0.1 || abs_real(atb_n - ladder.vn[node]) < 0.1)
+                if (abs_real(atb_p - ladder.node_p[node]) < 0.1 || abs_real(atb_n - ladder.node_n[node]) < 0.1)
                     clear = 1'b0;
             #5ns;
         end
