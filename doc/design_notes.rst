@@ -156,13 +156,13 @@ Passband peaking from the OTAs' excess phase
    The trimmed response peaked 0.232 dB at typical (code 15) and 0.286 dB at fast (code 5) near 14 MHz, and gave 50.98 and 51.66 dB at 60 MHz, 3.1 and 4.0 dB more than a Butterworth response of the same cutoff (``signoff sim signoff/ladder.toml trim --corner typical``, then ``--corner fast``). The unit OTA's Gm lags as a pure delay, flat from 5 to 100 MHz, of 148 ps at typical (code 15), 159 ps at fast (code 5) and 90.5 ps at slow (code 27) (``signoff sim signoff/ladder.toml model`` at each corner), against the 85.6 ps of the first model. The linear ladder at typical reproduces the gain of every node on the transistors within 0.04 dB at 14 MHz and 0.05 dB at 60 MHz, and in it the delay alone gives 0.21 dB of peaking with node 1 at its schematic capacitance (85 ps would give 0.10 dB). The node voltages came from the trim sweep's deck at code 15, run again with 200 points a decade.
 
 Where the OTA's delay comes from
-   On the OTA testbench (outputs held at VCM, typical) the delay is 173, 148 and 83 ps at codes 0, 15 and 31. With the trim DAC replaced by a plain resistor of the same Gm, a diagnostic only, it is 157 ps, so the DAC's capacitance gives 9 ps of lead. The NMOS cascode's pole (about 30 fF at its source against 1.35 mS) accounts for about 22 ps by hand. The rest comes from the input device, whose 114 fF of Cgs at 1.06 mS (L = 1 um) loads its own degeneration. The delay therefore falls as the code raises the current.
+   On the OTA testbench (outputs held at VCM, typical) the delay is 173, 152 and 148 ps at codes 0, 8 and 15, and 84, 87, 75 and 83 ps at codes 16, 17, 24 and 31. With the trim DAC replaced by a plain resistor of the same Gm, a diagnostic only, it is 157 ps at code 15's Gm and 156 ps at code 17's. The DAC's capacitance therefore gives 9 ps of lead while bit 4 is low and about 69 ps once bit 4 joins the copy string in parallel. The NMOS cascode's pole (about 30 fF at its source against 1.35 mS) accounts for about 22 ps by hand. The rest comes from the input device, whose 114 fF of Cgs at 1.06 mS (L = 1 um) loads its own degeneration. The peaking is therefore worst where the trimmed code lies in the lower half, at fast (code 5) and at typical (code 15).
 
 Node 1 larger when drawn
    The model bench gives node 1 2.54 pF per side with the extracted integrator1 and 1.99 pF with its schematic (typical, code 15, the bench's block deck run with the schematic cells). The extracted outp carries 443 fF of wiring, 81 fF of it to outn, which counts twice, 32 fF to inp and 28 fF to fbn. In the linear ladder this error gives 2.35 dB of the 3.3 dB of extra attenuation at 60 MHz and adds 0.06 dB to the peaking. The two couplings to the neighbouring nets show node by node: above 40 MHz nodes 3 to 5 lag by 142 to 146 ps, node 2 by 191 ps and node 1 leads by 45 ps, because the coupling to fbn turns part of node 2's drive of node 1 into a lead and of node 1's drive of node 2 into a lag, which cancel around the loop of nodes 1 and 2. The loads that the plan does not count elsewhere keep nodes 2 to 5 within 3.4 % of the plan and take 0.02 dB off the peaking, output conductance takes 0.007 dB, and the 200 Ohm source with the 185 fF input capacitance puts a pole at 4.3 GHz. The drawn C1 must be sized against its own wiring: ten unit MIMs of 8.6 um in place of 10.5 um per side (1.12 pF in place of 1.67 pF) bring the extracted node 1 back to about 1.99 pF. The schematic has no wiring to size this against, so it is left to the next drawing of integrator1.
 
 Phase lead in nodes 2 to 4
-   A kit rppd in series with each grounded MIM of C2, C3 and C4 (29, 23 and 14 Ohm per side, R C of 130 ps at typical) makes each node lead its capacitor. Node 1 is inside the drawn integrator1, and only a third of node 5's capacitance is its MIM, so nodes 2 to 4 carry the whole lead. A first sizing for 170 ps (38, 30 and 18 Ohm) left no peaking, but the trim span fell from 31.72 to 30.67 % at typical and reached 30.47 % at slow (``signoff sim signoff/ladder.toml trim --corner slow``), because a fixed lead lowers the cutoff in proportion to frequency, more at code 31 than at code 0, and wcs passives make it 21 % longer. At 130 ps the peaking is 0 dB at typical (code 17) and 0.072 dB at fast (code 6), with spans of 30.91 and 30.95 % (same command at each corner).
+   A kit rppd in series with each grounded MIM of C2, C3 and C4 (29, 23 and 14 Ohm per side, R C of 130 ps at typical) makes each node lead its capacitor. Node 1 is inside the drawn integrator1, and only a third of node 5's capacitance is its MIM, so nodes 2 to 4 carry the whole lead. A first sizing for 170 ps (38, 30 and 18 Ohm) left no peaking, but the trim span fell from 31.72 to 30.67 % at typical and reached 30.47 % at slow (``signoff sim signoff/ladder.toml trim --corner slow``), because a fixed lead lowers the cutoff in proportion to frequency, more at code 31 than at code 0, and wcs passives make it 21 % longer. At 130 ps the peaking is 0 dB at typical (code 17), 0.072 dB at fast (code 6) and 0 dB at slow (code 28), with spans of 30.91, 30.95 and 30.70 % (same command at each corner). The lead moves every trimmed code up by one or two codes, because the OTAs' delay had raised the cutoff by about 3 %. The model bench measures the leads as 129 to 134 ps at typical and 108 to 113 ps at fast.
 
 Lead that follows the code
    A capacitor across each OTA's degeneration gives a lead in proportion to Rdeg, which follows the OTA's delay from code to code and leaves the span alone. On the OTA testbench (typical), 90 fF left 3.9 ps of delay at code 15, 30 ps of lead at code 0 and 16 ps of lead at code 31. It would change every OTA, integrator1's drawn ones included, so it was measured on that testbench only.
