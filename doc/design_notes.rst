@@ -171,7 +171,7 @@ Peaking figure
    The trim bench reads the peaking from the trimmed code's sweep, whose 40 points a decade gave 0.232 dB where 200 points gave 0.235 dB (typical, code 15), so the sweep keeps its points and the bench its time.
 
 Model with node leads
-   The model's node 2 to 4 capacitances lose their share of the lead resistors' loss to a real part of the node admittance. Each node's conductance beyond its OTAs' output conductance (and, at nodes 1 and 5, the terminating Gm) is now taken as a lead, G over omega squared C, and the model makes each node lead its capacitor by that much.
+   The lead resistors show in the model bench as a real part of each node's admittance, which the model left out. Each node's conductance beyond its OTAs' output conductance (and, at nodes 1 and 5, the terminating Gm) is now taken as a lead, G over omega squared C, and the model makes each node lead its capacitor by that much. The model's cutoff is within 0.54, 0.50, 0.50 and 0.54 % of the transistors' at typical, fast, slow and slow_cold (``signoff sim signoff/ladder.toml model`` at each corner). The couplings of node 1 to inp and fbn are not in the model, which reads 0.036 dB more peaking than the transistors at typical, code 15.
 
 Records outside CI
 ------------------
