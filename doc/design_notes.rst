@@ -174,7 +174,7 @@ Model with node leads
    The lead resistors show in the model bench as a real part of each node's admittance, which the model left out. Each node's conductance beyond its OTAs' output conductance (and, at nodes 1 and 5, the terminating Gm) is now taken as a lead, G over omega squared C, and the model makes each node lead its capacitor by that much. The model's cutoff is within 0.54, 0.50, 0.50 and 0.54 % of the transistors' at typical, fast, slow and slow_cold (``signoff sim signoff/ladder.toml model`` at each corner). The couplings of node 1 to inp and fbn are not in the model, which reads 0.036 dB more peaking than the transistors at typical, code 15.
 
 Schematic runs started from flat names
-   ``signoff sim signoff/ladder.toml model --corner typical --schematic`` spent more than 13 minutes on its first sweep point before it was stopped. With ``--schematic`` the sign-off netlist still holds a level named integrator1, so the first hint took it as extracted and named its nets flat (``xdut.xnode1.xin_outn_load``). ngspice ignored those 25 nodesets, and dynamic gmin, true gmin and source stepping all failed before a transient operating point. The figures on the schematic above come from the model bench's block deck, run with the schematic cells alone, which needs no hint. The hint should take a level as flat only where its netlist holds no OTA instances.
+   ``signoff sim signoff/ladder.toml model --corner typical --schematic`` spent more than 13 minutes on its first sweep point before it was stopped. With ``--schematic`` the sign-off netlist still holds a level named integrator1, so the first hint took it as extracted and named its nets flat (``xdut.xnode1.xin_outn_load``). ngspice dropped 25 nodesets on missing nodes, and dynamic gmin, true gmin and source stepping all failed before a transient operating point. The figures on the schematic above come from the model bench's block deck, run with the schematic cells alone, which needs no hint. The hint should take a level as flat only where its netlist holds no OTA instances.
 
 Records outside CI
 ------------------
