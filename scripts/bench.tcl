@@ -24,6 +24,7 @@ proc bench_trim {} {
     figure code $code
     figure f3db_mhz [lindex $cutoffs $code]
     figure atten60_db [lindex $table $code 1]
+    figure peaking_db [ladder::peaking_db [file join [ladder::run_dir] response.data] [expr {[lindex $cutoffs $code] * 1e6}]]
     figure span_pct [ladder::span_pct $cutoffs]
     figure step_max_pct [ladder::step_max_pct $cutoffs]
     figure f3db_code0_mhz [lindex $cutoffs 0]
@@ -394,6 +395,9 @@ proc bench_model {} {
     }
     for {set node 1} {$node <= 5} {incr node} {
         figure g${node}_us [expr {[dict get $params g$node] * 1e6}]
+    }
+    for {set node 1} {$node <= 5} {incr node} {
+        figure lead${node}_ps [expr {[dict get $params lead$node] * 1e12}]
     }
     figure f3db_model_mhz $model
     figure f3db_transistor_mhz $transistors
