@@ -44,6 +44,40 @@ proc bench_hd3 {} {
     figure gain_2mhz_db [expr {20 * log10($gain)}]
 }
 
+# Band-edge IM3 of the differential output
+# The tones are whole multiples of their 1 MHz spacing, so one period of the spacing holds whole
+# periods of both tones and of both products.
+proc bench_im3 {{tone_vpp ""}} {
+    lassign [ladder::search_code] code table hints
+    ladder::say "two-tone transient at code $code"
+    set text [ladder::compose im3 $code "" {} [ladder::hint $hints $code]]
+
+    # Scale both tones
+    if {$tone_vpp ne ""} {
+        set line ".param tone1_vpp=0.2 tone1_hz=17e6 tone2_vpp=0.2 tone2_hz=18e6"
+        if {[string first $line $text] < 0} {
+            error "the im3 deck has no tone line to scale"
+        }
+        set text [string map [list $line ".param tone1_vpp=$tone_vpp tone1_hz=17e6 tone2_vpp=$tone_vpp tone2_hz=18e6"] $text]
+    }
+    set deck [ladder::write_deck im3 $text]
+    ladder::run_spice $deck
+    lassign [ladder::read_wrdata [file join [file dirname $deck] im3.data] 2] times output input
+    lassign [ladder::im3_dbc $times $output 17e6 18e6 2e-6 1] worst lower upper
+    set gain [expr {[lindex [ladder::fourier $times $output 1e6 17 2e-6 1] 0] / [lindex [ladder::fourier $times $input 1e6 17 2e-6 1] 0]}]
+    figure code $code
+    figure im3_lower_dbc $lower
+    figure im3_upper_dbc $upper
+    figure im3_dbc $worst
+    figure gain_17mhz_db [expr {20 * log10($gain)}]
+}
+
+# Floor of the two-tone figure
+# Tones ten times smaller should lower the products by 40 dB; what is left is the numerical floor.
+proc bench_im3_floor {} {
+    bench_im3 0.02
+}
+
 # Supply rejection at the trimmed code
 proc bench_psrr {} {
     lassign [ladder::search_code] code table hints

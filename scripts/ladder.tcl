@@ -1457,3 +1457,39 @@ proc ladder::records_table {rows path command {note ""}} {
     close $handle
     return [llength $rows]
 }
+
+# Third-order intermodulation of two tones
+# Each product is taken against the tone beside it (2 f1 - f2 against f1, 2 f2 - f1 against f2),
+# over whole periods of the tones' spacing. Returns the worse in dBc, then the lower and upper.
+proc ladder::im3_dbc {times samples low_hz high_hz start periods} {
+    if {[llength $times] != [llength $samples] || [llength $times] < 2} {
+        error "two-tone analysis needs matched times and samples"
+    }
+    foreach value [concat $times $samples] {
+        if {![string is double -strict $value]} {
+            error "'$value' in the two-tone samples is not a number"
+        }
+    }
+    set spacing [expr {double($high_hz) - $low_hz}]
+    if {$spacing <= 0} {
+        error "the upper tone $high_hz Hz is not above the lower $low_hz Hz"
+    }
+    set low [expr {$low_hz / $spacing}]
+    set high [expr {$high_hz / $spacing}]
+    if {abs($low - round($low)) > 1e-6 || abs($high - round($high)) > 1e-6 || round($low) < 2} {
+        error "the tones at $low_hz and $high_hz Hz are not whole multiples of their spacing"
+    }
+    set low [expr {int(round($low))}]
+    set high [expr {int(round($high))}]
+    set amplitudes {}
+    foreach harmonic [list [expr {2 * $low - $high}] $low $high [expr {2 * $high - $low}]] {
+        lappend amplitudes [lindex [ladder::fourier $times $samples $spacing $harmonic $start $periods] 0]
+    }
+    lassign $amplitudes lower_product lower_tone upper_tone upper_product
+    if {$lower_tone <= 0 || $upper_tone <= 0} {
+        error "a tone is missing from the output"
+    }
+    set lower [expr {20 * log10(max($lower_product, 1e-30) / $lower_tone)}]
+    set upper [expr {20 * log10(max($upper_product, 1e-30) / $upper_tone)}]
+    return [list [expr {max($lower, $upper)}] $lower $upper]
+}

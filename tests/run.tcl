@@ -202,6 +202,25 @@ check "no fundamental fails" {ladder::hd3_dbc {0 1e-6 2e-6 3e-6} {0 0 0 0} 1e6 0
 check "phase folding" {ladder::phase_diff 350 10} -20.0 1e-9
 check "phase folding, other order" {ladder::phase_diff 10 350} 20.0 1e-9
 
+puts "two-tone IM3"
+lassign [sampled 3.1e-6 0.1e-9 {17e6 0.1 0 18e6 0.1 40 16e6 0.0003 10 19e6 0.0001 -70}] times values
+check "IM3 of -50.46 dBc, lower product worse" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 0} -50.46 0.1
+check "upper product of -60 dBc" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 2} -60.0 0.1
+lassign [sampled 3.1e-6 0.1e-9 {17e6 0.1 0 18e6 0.1 40 16e6 0.0001 10 19e6 0.0003 -70}] times values
+check "upper product worse" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 0} -50.46 0.1
+check "lower product of -60 dBc" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 1} -60.0 0.1
+lassign [sampled 3.1e-6 0.1e-9 {17e6 0.1 0 18e6 0.05 0 16e6 0.0001 0 19e6 0.0005 0}] times values
+check "each product against its own tone" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 0} -40.0 0.1
+lassign [sampled 3.1e-6 0.1e-9 {17e6 0.1 0 18e6 0.1 0 15e6 0.01 0 20e6 0.01 0 16e6 0.0001 0}] times values
+check "products at 15 and 20 MHz are not IM3" {lindex [ladder::im3_dbc $times $values 17e6 18e6 2e-6 1] 0} -60.0 0.1
+check "tones not on the spacing fail" {ladder::im3_dbc $times $values 17e6 18.5e6 2e-6 1} error
+check "tones in the wrong order fail" {ladder::im3_dbc $times $values 18e6 17e6 2e-6 1} error
+check "window past the samples fails" {ladder::im3_dbc $times $values 17e6 18e6 2.5e-6 1} error
+check "no samples fail" {ladder::im3_dbc {} {} 17e6 18e6 2e-6 1} error
+check "a garbled sample fails" {ladder::im3_dbc {0 1e-6 2e-6 3e-6} {0 0.1 nan? 0} 17e6 18e6 0 1} error
+check "unmatched samples fail" {ladder::im3_dbc {0 1e-6 2e-6 3e-6} {0 0.1 0} 17e6 18e6 0 1} error
+check "no tones fail" {ladder::im3_dbc {0 1e-6 2e-6 3e-6} {0 0 0 0} 17e6 18e6 0 1} error
+
 puts "settling"
 set times {}
 set values {}
