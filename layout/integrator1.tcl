@@ -307,19 +307,19 @@ set ota_spines {vss inp outp source_p drain_p outp_load vcmfb outn_load drain_n 
     vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 begin ota $ota_spines -23.5
 
-# Tails interdigitated, 4 fingers each
+# Tails interdigitated, 8 fingers each of the vbn diode's 5 um
 set s vss; set a source_p; set b source_n
-set tails [list [list mt sg13_hv_nmos 1 7.5 0 \
-    [list $s $s $a $s $b $s $b $s $a $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+set tails [list [list mt sg13_hv_nmos 1 5 0 \
+    [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] [concat off [lrepeat 16 vbn] off]]]
 
 # Input pair in common centroid
 set inputs [list \
-    [list dummy_in1 sg13_hv_nmos 1 6 -20 {vss vss vss} {off off}] \
-    [list minp1 sg13_hv_nmos 1 6 -13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
-    [list minn1 sg13_hv_nmos 1 6 -4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
-    [list minn2 sg13_hv_nmos 1 6 4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
-    [list minp2 sg13_hv_nmos 1 6 13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
-    [list dummy_in2 sg13_hv_nmos 1 6 20 {vss vss vss} {off off}]]
+    [list dummy_in1 sg13_hv_nmos 1 4 -20 {vss vss vss} {off off}] \
+    [list minp1 sg13_hv_nmos 1 4 -13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
+    [list minn1 sg13_hv_nmos 1 4 -4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
+    [list minn2 sg13_hv_nmos 1 4 4.5 {source_n drain_n source_n drain_n source_n} {inn inn inn inn}] \
+    [list minp2 sg13_hv_nmos 1 4 13 {source_p drain_p source_p drain_p source_p} {inp inp inp inp}] \
+    [list dummy_in2 sg13_hv_nmos 1 4 20 {vss vss vss} {off off}]]
 
 # Cascodes mirrored about the middle
 set cascodes_n [list \
@@ -328,14 +328,14 @@ set cascodes_n [list \
     [list mncn sg13_hv_nmos 0.5 6 8 {drain_n outp drain_n outp drain_n} {vbnc vbnc vbnc vbnc}] \
     [list dummy_nc2 sg13_hv_nmos 0.5 6 13.5 {vss vss vss} {off off}]]
 set cascodes_p [list \
-    [list dummy_pc1 sg13_hv_pmos 0.5 8 -14.6 {vdda vdda vdda} {off off}] \
-    [list mpcp sg13_hv_pmos 0.5 8 -9 {outn_load outn outn_load outn outn_load outn outn_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
-    [list mpcn sg13_hv_pmos 0.5 8 9 {outp_load outp outp_load outp outp_load outp outp_load} {vbpc vbpc vbpc vbpc vbpc vbpc}] \
-    [list dummy_pc2 sg13_hv_pmos 0.5 8 14.6 {vdda vdda vdda} {off off}]]
+    [list dummy_pc1 sg13_hv_pmos 0.5 8 -15.5 {vdda vdda vdda} {off off}] \
+    [list mpcp sg13_hv_pmos 0.5 8 -9 {outn_load outn outn_load outn outn_load outn outn_load outn outn_load} [lrepeat 8 vbpc]] \
+    [list mpcn sg13_hv_pmos 0.5 8 9 {outp_load outp outp_load outp outp_load outp outp_load outp outp_load} [lrepeat 8 vbpc]] \
+    [list dummy_pc2 sg13_hv_pmos 0.5 8 15.5 {vdda vdda vdda} {off off}]]
 
-# Loads interdigitated, 8 fingers each
+# Loads interdigitated, 8 fingers each of the CMFB diode's 8 um
 set s vdda; set a outn_load; set b outp_load
-set loads [list [list ml sg13_hv_pmos 1 6 0 \
+set loads [list [list ml sg13_hv_pmos 1 8 0 \
     [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] \
     [concat off [lrepeat 16 vcmfb] off]]]
 
@@ -366,15 +366,15 @@ begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_
 
 # Tails interdigitated with the source resistors beside them
 set s vss
-set tails [list [list mt sg13_hv_nmos 1 4.89 -3 \
+set tails [list [list mt sg13_hv_nmos 1 5 -3 \
     [list $s $s source1 $s source2 $s source4 $s source3 $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
 set inputs [list \
-    [list dummy_in1 sg13_hv_nmos 1 8 -12.3 {vss vss vss} {off off}] \
-    [list m1 sg13_hv_nmos 1 8 -7.4 {source1 sense_top source1} {senp senp}] \
-    [list m2 sg13_hv_nmos 1 8 -2.5 {source2 vcmfb source2} {vcm vcm}] \
-    [list m4 sg13_hv_nmos 1 8 2.5 {source4 vcmfb source4} {vcm vcm}] \
-    [list m3 sg13_hv_nmos 1 8 7.4 {source3 sense_top source3} {senn senn}] \
-    [list dummy_in2 sg13_hv_nmos 1 8 12.3 {vss vss vss} {off off}]]
+    [list dummy_in1 sg13_hv_nmos 1 4 -12.3 {vss vss vss} {off off}] \
+    [list m1 sg13_hv_nmos 1 4 -7.4 {source1 sense_top source1} {senp senp}] \
+    [list m2 sg13_hv_nmos 1 4 -2.5 {source2 vcmfb source2} {vcm vcm}] \
+    [list m4 sg13_hv_nmos 1 4 2.5 {source4 vcmfb source4} {vcm vcm}] \
+    [list m3 sg13_hv_nmos 1 4 7.4 {source3 sense_top source3} {senn senn}] \
+    [list dummy_in2 sg13_hv_nmos 1 4 12.3 {vss vss vss} {off off}]]
 set cascodes [list \
     [list dummy_c1 sg13_hv_pmos 0.5 8 -8.2 {vdda vdda vdda} {off off}] \
     [list mcr sg13_hv_pmos 0.5 8 -3.5 {ref_mid vcmfb ref_mid vcmfb ref_mid} {vbpc vbpc vbpc vbpc}] \

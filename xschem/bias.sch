@@ -38,12 +38,12 @@ C {lab_pin.sym} -1020 -300 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} -980 -270 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -980 -300 0 1 {name=l12 lab=vss}
 T {diode, 16u sets about 50 uA at mid code, OTA input at the same density} -940 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 -300 0 0 {name=M2 l=1u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -300 0 0 {name=M2 l=1u w=64u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 -330 0 1 {name=l13 lab=pg}
 C {lab_pin.sym} -720 -300 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} -680 -270 0 1 {name=l15 lab=rs}
 C {lab_pin.sym} -680 -300 0 1 {name=l16 lab=vss}
-T {K = 4} -640 -310 0 0 0.20 0.20 {}
+T {K = 4, four fingers of M1} -640 -310 0 0 0.20 0.20 {}
 C {trim_dac.sym} -500 -100 0 0 {name=xrb }
 C {lab_pin.sym} -600 -220 0 0 {name=l17 lab=trim4}
 C {lab_pin.sym} -600 -200 0 0 {name=l18 lab=trim3}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 120 -480 0 1 {name=l50 lab=pn}
 C {lab_pin.sym} 80 -450 0 0 {name=l51 lab=pcas}
 C {lab_pin.sym} 120 -420 0 1 {name=l52 lab=vbn}
 C {lab_pin.sym} 120 -450 0 1 {name=l53 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -250 0 0 {name=M4 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -250 0 0 {name=M4 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 1 {name=l54 lab=vbn}
 C {lab_pin.sym} 80 -250 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 120 -220 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 120 -250 0 1 {name=l57 lab=vss}
-T {vbn unit, the OTA tail unit} 160 -260 0 0 0.20 0.20 {}
+T {vbn unit, two 5 um fingers that every tail repeats} 160 -260 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MP7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l58 lab=vdda}
 C {lab_pin.sym} 480 -600 0 0 {name=l59 lab=pg}

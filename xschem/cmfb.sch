@@ -17,13 +17,13 @@ C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -570 0 0 {name=l3 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {diode: 2/3 of an OTA load at the same density} -260 -590 0 0 0.2 0.2 {}
+T {diode: half an OTA load, 4 of its 8 um fingers} -260 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MCR l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l5 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -320 -450 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -280 -420 0 0 {name=l7 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -450 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {cascode: 2/3 of the OTA cascode, gate on vbpc as in the OTA, so the diode runs at the OTA load Vsd at every code} -260 -440 0 0 0.2 0.2 {}
+T {cascode: half the OTA cascode, gate on vbpc as in the OTA, so the diode runs at the OTA load Vsd at every code} -260 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MDS l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 -600 0 0 {name=l12 sig_type=std_logic lab=sense_top}
@@ -36,25 +36,25 @@ C {lab_pin.sym} 280 -450 0 0 {name=l16 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -420 0 0 {name=l17 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 320 -450 0 0 {name=l18 sig_type=std_logic lab=vdda}
 T {sense side copy of the cascode} 340 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 -150 0 0 {name=M1 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 -150 0 0 {name=M1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 -180 0 0 {name=l21 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} -720 -150 0 0 {name=l22 sig_type=std_logic lab=senp}
 C {lab_pin.sym} -680 -120 0 0 {name=l23 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -680 -150 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {sense, one bias core unit at the OTA input density, so the tails sit at the OTA tail Vds} -660 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -350 -150 0 0 {name=M2 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense, two of the OTA input fingers at one unit, its density, so the tails sit at the OTA tail Vds} -660 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 -150 0 0 {name=M2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 -180 0 0 {name=l25 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -370 -150 0 0 {name=l26 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -330 -120 0 0 {name=l27 sig_type=std_logic lab=source2}
 C {lab_pin.sym} -330 -150 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {reference, as the sense devices} -310 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 50 -150 0 0 {name=M3 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 50 -150 0 0 {name=M3 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 70 -180 0 0 {name=l29 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 30 -150 0 0 {name=l30 sig_type=std_logic lab=senn}
 C {lab_pin.sym} 70 -120 0 0 {name=l31 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 70 -150 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {sense, one bias core unit at the OTA input density, so the tails sit at the OTA tail Vds} 90 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sense, two of the OTA input fingers at one unit, its density, so the tails sit at the OTA tail Vds} 90 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 0 {name=l33 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 380 -150 0 0 {name=l34 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -120 0 0 {name=l35 sig_type=std_logic lab=source4}
@@ -68,27 +68,27 @@ C {sg13g2_pr/rppd.sym} 230 -60 0 0 {name=RD2 w=1e-6 l=40e-6 model=rppd body=vss 
 C {lab_pin.sym} 230 -90 0 0 {name=l39 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 230 -30 0 0 {name=l40 sig_type=std_logic lab=source4}
 T {degeneration 10 kOhm, sets the loop bandwidth} 250 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 100 0 0 {name=MT1 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 100 0 0 {name=MT1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 70 0 0 {name=l41 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -720 100 0 0 {name=l42 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -680 130 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -680 100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} -660 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -350 100 0 0 {name=MT2 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit, its two 5 um fingers} -660 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -350 100 0 0 {name=MT2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 70 0 0 {name=l45 sig_type=std_logic lab=source2}
 C {lab_pin.sym} -370 100 0 0 {name=l46 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -330 130 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -330 100 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} -310 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT3 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit, its two 5 um fingers} -310 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT3 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l49 sig_type=std_logic lab=source3}
 C {lab_pin.sym} -20 100 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} 40 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 100 0 0 {name=MT4 l=1u w=9.78u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one vbn unit, its two 5 um fingers} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 100 0 0 {name=MT4 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 70 0 0 {name=l53 sig_type=std_logic lab=source4}
 C {lab_pin.sym} 330 100 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 370 130 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 100 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {tail: one vbn unit less 2.2 %, as two fingers; two 4.89 um fingers carry 2.2 % more than one of 9.78 um} 390 110 0 0 0.2 0.2 {}
+T {tail: one vbn unit, its two 5 um fingers} 390 110 0 0 0.2 0.2 {}

@@ -25,30 +25,30 @@ C {ipin.sym} -900 -20 0 0 {name=p18 lab=trimb0}
 C {iopin.sym} -900 20 0 0 {name=p19 lab=vdda}
 C {iopin.sym} -900 60 0 0 {name=p20 lab=vss}
 T {PMOS loads, gates on the node CMFB} -400 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MLP l=1u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MLP l=1u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -570 0 0 {name=l3 sig_type=std_logic lab=outn_load}
 C {lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {load: 110 uA at Vsd 0.45 V, 1.5x the CMFB diode; 8 fingers as drawn} -260 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MLN l=1u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load: twice the CMFB diode, 8 of its 8 um fingers, 4 vbn units of current} -260 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MLN l=1u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 280 -600 0 0 {name=l6 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 320 -570 0 0 {name=l7 sig_type=std_logic lab=outp_load}
 C {lab_pin.sym} 320 -600 0 0 {name=l8 sig_type=std_logic lab=vdda}
-T {load: 110 uA at Vsd 0.45 V, 1.5x the CMFB diode; 8 fingers as drawn} 340 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MPCP l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load: twice the CMFB diode, 8 of its 8 um fingers, 4 vbn units of current} 340 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MPCP l=0.5u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l9 sig_type=std_logic lab=outn_load}
 C {lab_pin.sym} -320 -450 0 0 {name=l10 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -280 -420 0 0 {name=l11 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -280 -450 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {PMOS cascode, short L for low cap} -260 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -450 0 0 {name=MPCN l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS cascode, short L for low cap, at the load density} -260 -440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -450 0 0 {name=MPCN l=0.5u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l13 sig_type=std_logic lab=outp_load}
 C {lab_pin.sym} 280 -450 0 0 {name=l14 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -420 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 320 -450 0 0 {name=l16 sig_type=std_logic lab=vdda}
-T {PMOS cascode, short L for low cap} 340 -440 0 0 0.2 0.2 {}
+T {PMOS cascode, short L for low cap, at the load density} 340 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -300 0 0 {name=MNCP l=0.5u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -320 -300 0 0 {name=l18 sig_type=std_logic lab=vbnc}
@@ -61,30 +61,30 @@ C {lab_pin.sym} 280 -300 0 0 {name=l22 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -270 0 0 {name=l23 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 320 -300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {NMOS cascode, Vdsat 0.2 V} 340 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -150 0 0 {name=MINP l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -150 0 0 {name=MINP l=1u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 0 {name=l25 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} -320 -150 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -280 -120 0 0 {name=l27 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} -280 -150 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {input: the width of 3 units of the 16u core device, gm tracks 1/Rb; 8 fingers as drawn} -260 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=MINN l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input: 8 fingers of 4 um at 4 units, narrow so that Gm and the trimmed codes stay where 3 units put them} -260 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=MINN l=1u w=32u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 0 {name=l29 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 280 -150 0 0 {name=l30 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 -120 0 0 {name=l31 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 320 -150 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {input: the width of 3 units of the 16u core device, gm tracks 1/Rb; 8 fingers as drawn} 340 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MTP l=1u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input: 8 fingers of 4 um at 4 units, narrow so that Gm and the trimmed codes stay where 3 units put them} 340 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MTP l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 0 {name=l33 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} -320 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -280 130 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 100 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {tail: the width of 3 vbn diodes, 110 uA; 4 fingers as drawn} -260 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MTN l=1u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: 8 fingers of the vbn diode, 4 units, so the low codes keep IM3 under -50 dBc} -260 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MTN l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l37 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 280 100 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 130 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {tail: the width of 3 vbn diodes, 110 uA; 4 fingers as drawn} 340 110 0 0 0.2 0.2 {}
+T {tail: 8 fingers of the vbn diode, 4 units, so the low codes keep IM3 under -50 dBc} 340 110 0 0 0.2 0.2 {}
 C {trim_dac.sym} 0 100 0 0 {name=XRDEG}
 C {lab_pin.sym} 100 -20 0 0 {name=l41 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} 100 0 0 0 {name=l42 sig_type=std_logic lab=source_n}

@@ -14,24 +14,24 @@ C {lab_pin.sym} -420 -300 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 lab=pd}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 lab=vdda}
 T {bias mirror size} -340 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} -420 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} -380 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -380 0 0 1 {name=l8 lab=vss}
-T {one tail unit at the core current} -340 -10 0 0 0.20 0.20 {}
+T {one vbn unit, its two 5 um fingers} -340 -10 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdda}
 T {half current} 60 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l13 lab=vcm}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcm}
 C {lab_pin.sym} 20 -70 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 lab=vss}
-T {input replica, OTA input density at half current} 60 -110 0 0 0.20 0.20 {}
+T {input replica, one OTA input finger at half a unit, the OTA input density} 60 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M3 l=1u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=tail}
