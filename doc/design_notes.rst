@@ -147,6 +147,23 @@ Model cutoff 2.2 % low
 Block values split by ngspice notes
    A model record at -5 C lost one node's admittance, because a gmin-stepping note on standard error split a line that was echoed between two analyses. Every block value is now echoed after the last analysis, and a test on known resistors and capacitors checks that all sixteen values come back.
 
+Unit fingers and band-edge linearity
+------------------------------------
+
+These entries come from the work on the common-mode error of the drawn finger counts and on intermodulation at the band edge. Every full-filter figure was taken with the drawn integrator1 extracted in node 1 (the reduced extraction, as in CI) and the schematics of the other levels, and the block decks (``cmfb_op``, ``ladder_op``, ``ladder_swing``) run on the schematic.
+
+Tails and loads off their reference's finger
+   Once the schematics took the drawn finger counts, the largest node common-mode error grew from about 1 mV to 15.6 mV at slow (``signoff sim signoff/ladder.toml cmfb --corner slow``). The OTA tails were 30 um in four 7.5 um fingers and the CMFB tails two 4.89 um fingers, against the vbn diode's single 10 um finger, and the OTA loads were 6 um fingers against the CMFB diode's 8 um. A narrower finger carries more current per width at the same gate voltage, so the tails and the loads copied their references with different errors. Every mirror now repeats its reference's finger width and length, so each ratio is a finger count: the vbn diode is two 5 um fingers, each OTA tail eight of them, each CMFB tail two and the VCM replica's tail two; each OTA load is eight of the CMFB diode's 8 um fingers and its cascode eight 8 um fingers against the CMFB cascode's four; the beta multiplier's K device is four of M1's 16 um fingers. The PMOS copies in the bias cell and vcm_ref already repeated their 10 um fingers.
+
+Band-edge IM3 at the low codes
+   The im3 bench gave -47.5 dBc at fast (code 5) and -50.55 dBc at typical (code 15) against the -50 dBc row, the upper product (19 MHz) being the worse (``signoff sim signoff/ladder.toml im3 --corner fast``, and ``--corner typical``). The tail current is lowest at the low codes, where it must carry the signal current that the peaked nodes ask for. Each OTA side now has four vbn units of tail current in place of three (eight fingers against six), which gives -50.55 dBc at fast, code 5 (same command). The fourth unit gave 3 dB, not the 5 dB that the square of the current ratio predicts; the rest was not traced. The typical power is 19.53 mW at code 16 against 15.41 mW before (``signoff sim signoff/ladder.toml power --corner typical``).
+
+Trimmed codes moved down with the current
+   In a first cut the input devices were 40 um (eight 5 um fingers) at four units of current. Their gm rose, and the trimmed code at fast fell from 5 to 3, at the edge of the three codes kept from either end (``signoff sim signoff/ladder.toml im3 --corner fast``, 19.87 MHz at code 3). The inputs are now 32 um in eight 4 um fingers, so their gm stays near that of three units in 48 um, and the trim search gives code 5 at fast (20.06 MHz) and code 27 at slow (19.94 MHz) again.
+
+Nodes 12 mV high with denser inputs
+   With 40 um inputs at four units, the OTA inputs ran at a higher current density than the CMFB sense pairs (16 um at one unit), so the OTA tails sat at a lower Vds than the CMFB tails and the copy of the OTA current came out short. cmfb_op gave 3.9, 6.5 and 12.1 mV at codes 0, 16 and 31, and every node of the ladder sat 11.0 to 11.5 mV above VCM at code 31 (``signoff sim benches/records.toml ladder_op cmfb_op --corner slow --schematic``). The CMFB sense pairs are now 8 um as two of the OTA input's 4 um fingers, and the VCM replica's input device one 4 um finger at half a unit, the OTA input's density. The same command gives 0.93, 0.93 and 0.25 mV, and every node within 0.25 mV of VCM at code 31. VCM at slow, code 31 rose from 1.778 to 1.918 V with the denser input. The smallest Vds - Vdsat of any OTA device there is now 0.147 V in the PMOS loads, the NMOS cascodes have 0.232 V against 0.106 V before, and every CMFB device keeps at least 0.150 V (ladder_op). cmfb_op's smallest Vds - Vdsat, always the CMFB diode copy at code 0, is 0.090 V at typical, 0.079 V at slow, 0.103 V at fast and 0.066 V at slow_cold (``signoff sim signoff/ladder.toml cmfb_op --corner CORNER``).
+
 Records outside CI
 ------------------
 

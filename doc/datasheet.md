@@ -40,11 +40,11 @@ Power-up needs one rule. rst_n must be held low until both vdda and vddl are val
 
 ## Trim
 
-Every OTA is a copy of one unit cell, and its transconductance is set by resistors. The bias core is a K = 4 beta multiplier whose 16 um device runs at gm1 = 1/(n Rb), with n about 1.25 for the body effect of the second device. Each input device of the OTA is three core units wide and carries three units of current, so its gm is about 3/(n Rb). The split degeneration Rdeg between the two tail sources then gives
+Every OTA is a copy of one unit cell, and its transconductance is set by resistors. The bias core is a K = 4 beta multiplier whose 16 um device runs at gm1 = 1/(n Rb), with n about 1.25 for the body effect of the second device. Each input device of the OTA is two core units wide (32 um) and carries four units of current, so its gm is about sqrt(8)/(n Rb), 2.8/(n Rb). With gm_in = a/(n Rb), the split degeneration Rdeg between the two tail sources then gives
 
-    Gm = gm_in / (1 + n gm_in Rdeg / 2) = 6 / (n (2 Rb + 3 Rdeg))
+    Gm = gm_in / (1 + n gm_in Rdeg / 2) = 2 a / (n (2 Rb + a Rdeg))
 
-Rb and every Rdeg are the same trim_dac cell on the same code, so Rdeg = Rb and Gm = 6/(5 n Rb), about 400 uS at the trimmed code. The cutoff goes as Gm/C, that is as 1/(Rb C), so one code corrects the spread of the rppd resistors, the MIM capacitors and the input devices together.
+Rb and every Rdeg are the same trim_dac cell on the same code, so Rdeg = Rb and Gm = 2a/((2 + a) n Rb), about 1.17/(n Rb) and 400 uS at the trimmed code. The fourth unit of tail current lowers band-edge intermodulation at the low codes, and the narrower input keeps Gm, and with it the trimmed codes, where three units of current in a 48 um input put them. The cutoff goes as Gm/C, that is as 1/(Rb C), so one code corrects the spread of the rppd resistors, the MIM capacitors and the input devices together.
 
 The trim_dac is two mirrored halves from its ends to a middle node, so supply ripple on its switch gates stays common mode. In each half, bits 0 to 3 choose a graded segment or an equal bypass switch, so the number of conducting switches never changes, and bit 4 switches in a parallel copy string at the ends. Code 0 gives the highest resistance and the lowest cutoff. Over the 32 codes the cutoff spans at least plus and minus 30 % of its centre in steps of at most 3 %.
 
@@ -76,8 +76,8 @@ A node's two sides go to atb_p and atb_n. The bias copy, a 1:1 copy of the bias 
 
 | Cell | View | Design |
 |---|---|---|
-| ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Three tail units per side, so the current follows the core's. |
-| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn. |
+| ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Four tail units per side, so the current follows the core's. Every tail repeats the vbn diode's 5 um finger and every load the CMFB diode's 8 um finger. |
+| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn; the reference diode is half an OTA load, for two units against four. |
 | trim_dac | xschem | Two mirrored halves of rppd units from each end to a middle node, as described under Trim. |
 | bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a diode unit held by 20 pF of MIM, replica-made vbnc and vbpc, and a 1:1 copy of the core current for the test bus. |
 | vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
