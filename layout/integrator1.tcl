@@ -1,7 +1,7 @@
 # integrator1 layout
 
 # MIM unit counts of C1 per side
-set mim_unit 10.5
+set mim_unit 8.25
 set mim_grounded 10
 set mim_floating 0
 
@@ -428,7 +428,8 @@ lassign [halves grounded_p grounded_n $mim_grounded] left right
 lassign [halves floating_p floating_n $mim_floating] middle_left middle_right
 set mim_units [concat $left $middle_left $middle_right $right]
 set mim_plates {grounded_p {outp vss} grounded_n {outn vss} floating_p {outp outn} floating_n {outn outp}}
-set mim_pitch [expr {$mim_unit + 3.2}]
+# Hold the pitch of 10.5 um units, so that the plate drops stay clear of the blocks' drops
+set mim_pitch 13.7
 
 # Stack each plate down to metal4, top plate on the left
 proc mim {name x top_net bottom_net} {

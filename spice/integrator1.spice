@@ -17,9 +17,10 @@ xfeedback fbn fbp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C1, 1.97 pF per side: 0.3 pF of parasitics and 1.67 pF grounded, in 10.5 um unit MIMs as drawn
+* C1, 1.89 pF per side: 1.02 pF grounded in 8.25 um unit MIMs, the rest the drawn wiring and devices
+* The extracted node 1 carried 0.87 pF besides its MIMs, so the schematic alone is light by that much.
 * Every capacitor is grounded, because the whole of C1 then sets the CMFB loop's dominant pole.
 * With part of it floating this loop had 52 degrees at the fast corner.
-xgp outp vss cap_cmim w=10.5u l=10.5u m=10
-xgn outn vss cap_cmim w=10.5u l=10.5u m=10
+xgp outp vss cap_cmim w=8.25u l=8.25u m=10
+xgn outn vss cap_cmim w=8.25u l=8.25u m=10
 .ends integrator1

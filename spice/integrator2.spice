@@ -13,16 +13,16 @@ xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C2, 5.16 pF per side: 0.3 pF of parasitics and 4.87 pF grounded
+* C2, 4.95 pF per side: 0.3 pF of parasitics and 4.65 pF grounded
 * Every capacitor is grounded, because the whole of C2 then sets the CMFB loop's dominant pole.
 * With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
-* phase lead in series with C2, 29 Ohm per side
-* R C of 130 ps at typical cancels most of the OTAs' excess phase (148 ps at the trimmed
-* code), which would otherwise peak the passband. Nodes 1 and 5 have none, so these carry more.
-xleadp outp leadp vss rppd w=10u l=0.85u
-xleadn outn leadn vss rppd w=10u l=0.85u
-xgp leadp vss cap_cmim w=56.93u l=56.93u m=1
-xgn leadn vss cap_cmim w=56.93u l=56.93u m=1
+* phase lead in series with C2, 19.4 Ohm per side
+* R C of 90 ps offsets most of the OTAs' excess phase, about 100 ps below code 16 and 40 ps
+* above at typical, which would otherwise peak the passband. Nodes 1 and 5 have none.
+xleadp outp leadp vss rppd w=20u l=1.2u
+xleadn outn leadn vss rppd w=20u l=1.2u
+xgp leadp vss cap_cmim w=55.70u l=55.70u m=1
+xgn leadn vss cap_cmim w=55.70u l=55.70u m=1
 
 * estimated wire load
 cwirep outp vss 30f

@@ -13,16 +13,16 @@ xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C3, 6.36 pF per side: 0.3 pF of parasitics and 6.08 pF grounded
+* C3, 6.11 pF per side: 0.3 pF of parasitics and 5.81 pF grounded
 * Every capacitor is grounded, because the whole of C3 then sets the CMFB loop's dominant pole.
 * With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
-* phase lead in series with C3, 23 Ohm per side
-* R C of 130 ps at typical cancels most of the OTAs' excess phase (148 ps at the trimmed
-* code), which would otherwise peak the passband. Nodes 1 and 5 have none, so these carry more.
-xleadp outp leadp vss rppd w=20u l=1.5u
-xleadn outn leadn vss rppd w=20u l=1.5u
-xgp leadp vss cap_cmim w=63.59u l=63.59u m=1
-xgn leadn vss cap_cmim w=63.59u l=63.59u m=1
+* phase lead in series with C3, 15.5 Ohm per side
+* R C of 90 ps offsets most of the OTAs' excess phase, about 100 ps below code 16 and 40 ps
+* above at typical, which would otherwise peak the passband. Nodes 1 and 5 have none.
+xleadp outp leadp vss rppd w=20u l=0.92u
+xleadn outn leadn vss rppd w=20u l=0.92u
+xgp leadp vss cap_cmim w=62.21u l=62.21u m=1
+xgn leadn vss cap_cmim w=62.21u l=62.21u m=1
 
 * estimated wire load
 cwirep outp vss 30f

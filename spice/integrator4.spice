@@ -16,16 +16,16 @@ xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C4, 10.30 pF per side: 0.3 pF of parasitics and 10.04 pF grounded
+* C4, 9.89 pF per side: 0.3 pF of parasitics and 9.59 pF grounded
 * Every capacitor is grounded, because the whole of C4 then sets the CMFB loop's dominant pole.
 * With a floating share the coupled common-mode loops kept a 3.6 MHz limit cycle at the crossings.
-* phase lead in series with C4, 14 Ohm per side
-* R C of 130 ps at typical cancels most of the OTAs' excess phase (148 ps at the trimmed
-* code), which would otherwise peak the passband. Nodes 1 and 5 have none, so these carry more.
-xleadp outp leadp vss rppd w=20u l=0.8u
-xleadn outn leadn vss rppd w=20u l=0.8u
-xgp leadp vss cap_cmim w=81.78u l=81.78u m=1
-xgn leadn vss cap_cmim w=81.78u l=81.78u m=1
+* phase lead in series with C4, 9.4 Ohm per side
+* R C of 90 ps offsets most of the OTAs' excess phase, about 100 ps below code 16 and 40 ps
+* above at typical, which would otherwise peak the passband. Nodes 1 and 5 have none.
+xleadp outp leadp vss rppd w=40u l=1.18u
+xleadn outn leadn vss rppd w=40u l=1.18u
+xgp leadp vss cap_cmim w=79.95u l=79.95u m=1
+xgn leadn vss cap_cmim w=79.95u l=79.95u m=1
 
 * estimated wire load
 cwirep outp vss 40f

@@ -15,10 +15,10 @@ xterm outn outp outp outn vcmfb vbn vbnc vbpc
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
 
-* C5, 1.97 pF per side: the 1 pF next stage, 0.3 pF of parasitics and 0.67 pF grounded
+* C5, 1.89 pF per side: the 1 pF next stage, 0.3 pF of parasitics and 0.59 pF grounded
 * The share is grounded rather than floating, because it then adds to the CMFB loop's dominant pole.
-xgp outp vss cap_cmim w=21.05u l=21.05u m=1
-xgn outn vss cap_cmim w=21.05u l=21.05u m=1
+xgp outp vss cap_cmim w=19.85u l=19.85u m=1
+xgn outn vss cap_cmim w=19.85u l=19.85u m=1
 
 * estimated wire load to the output pins
 cwirep outp vss 50f
