@@ -10,7 +10,10 @@ xforward2 ap an outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
 * load termination, reads its own node inverted
-xterm outn outp outp outn vcmfb vbn vbnc vbpc
+* Its loads take vcmfb through a 2 MHz low-pass, so only two thirds of the node's load gm and gate
+* load are in the CMFB loop at its crossover. With all three, node 5 rang at 31 MHz at slow.
+xslow vcmfb vcmfb_slow vss rhigh w=0.5u l=37u
+xterm outn outp outp outn vcmfb_slow vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
 xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
