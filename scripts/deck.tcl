@@ -58,6 +58,34 @@ proc ladder::netlist_levels {} {
     return $levels
 }
 
+# Levels that the sign-off netlist holds flat, as extracted
+# A level that still instantiates an OTA is a schematic, whose nets keep their hierarchy.
+proc ladder::flat_levels {} {
+    set levels [ladder::netlist_levels]
+    set text [ladder::slurp $::env(SIGNOFF_NETLIST)]
+    regsub -all {\n\+} $text { } text
+    set flat {}
+    set inside ""
+    set hierarchical {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $words 1]
+        } elseif {$first eq ".ends"} {
+            set inside ""
+        } elseif {$inside in $levels && [string match x* $first] && [lindex $words end] eq "ota"} {
+            lappend hierarchical $inside
+        }
+    }
+    foreach level $levels {
+        if {$level ni $hierarchical} {
+            lappend flat $level
+        }
+    }
+    return $flat
+}
+
 # Write a deck into the run folder
 proc ladder::write_deck {name text} {
     set deck [file join [ladder::run_dir] $name.sp]
@@ -264,7 +292,7 @@ proc ladder::inner_net {path inner flat} {
 # Ladder instances whose level is extracted
 proc ladder::flat_instances {} {
     variable root
-    set extracted [ladder::netlist_levels]
+    set extracted [ladder::flat_levels]
     set top [ladder::slurp [file join $root spice ladder_filter.spice]]
     regsub -all {\n\+} $top { } top
     set flat {}

@@ -74,7 +74,8 @@ proc ladder::tian_control {tag drive load source name} {
 proc ladder::probe_swaps {} {
     variable root
     set swaps [dict create]
-    set extracted [ladder::netlist_levels]
+    set held [ladder::netlist_levels]
+    set extracted [ladder::flat_levels]
     set netlist [ladder::slurp $::env(SIGNOFF_NETLIST)]
     for {set node 1} {$node <= 5} {incr node} {
         set path [file join $root spice integrator$node.spice]
@@ -83,10 +84,16 @@ proc ladder::probe_swaps {} {
             set netlist [ladder::tian_probe_flat $netlist integrator$node $node $otas]
             continue
         }
+
+        # Probe a schematic level where the netlist holds it
+        if {"integrator$node" in $held} {
+            set netlist [ladder::tian_probe $netlist integrator$node $node]
+            continue
+        }
         set probed [ladder::tian_probe [ladder::slurp $path] integrator$node $node]
         dict set swaps integrator$node.spice [ladder::write_deck integrator${node}_probed $probed]
     }
-    if {[llength $extracted]} {
+    if {[llength $held]} {
         dict set swaps SIGNOFF_NETLIST [ladder::write_deck cells_probed $netlist]
     }
     return $swaps
