@@ -99,6 +99,45 @@ proc ladder::probe_swaps {} {
     return $swaps
 }
 
+# Nets of a flat level joined to load gates through resistors alone
+# A load is a PMOS from vdda; its gate net and every net that resistors join to it, short of vcmfb,
+# are returned.
+proc ladder::slow_gate_nets {text subckt} {
+    set edges {}
+    set gates {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^(rppd|rhigh|rsil)$} [lindex $words 4]]} {
+            lappend edges [lindex $words 1] [lindex $words 2]
+        } elseif {$inside && [string match -nocase {*pmos*} [lindex $words 5]]
+                && "vdda" in [list [lindex $words 1] [lindex $words 3]] && [lindex $words 2] ne "vcmfb"} {
+            lappend gates [lindex $words 2]
+        }
+    }
+
+    # Spread from the gates along resistors
+    set reached $gates
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach {one two} $edges {
+            foreach {near far} [list $one $two $two $one] {
+                if {$near in $reached && $far ni $reached && $far ne "vcmfb"} {
+                    lappend reached $far
+                    set grown 1
+                }
+            }
+        }
+    }
+    return $reached
+}
+
 # OTA instances of a hand-written level
 proc ladder::level_otas {text} {
     regsub -all {\n\+} $text { } text
@@ -121,6 +160,7 @@ proc ladder::tian_probe_flat {text subckt tag otas} {
     set inside 0
     set loads 0
     set found 0
+    set slow [ladder::slow_gate_nets $text $subckt]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -152,6 +192,12 @@ proc ladder::tian_probe_flat {text subckt tag otas} {
                         && [regexp {^net_[0-9_]+$} [lindex $ends 0]]} {
                     set load 1
                 }
+            }
+            # A resistor that feeds load gates through a low-pass stays with the loads
+            set far [lindex [lsearch -all -inline -not -exact [lrange $words 1 2] vcmfb] 0]
+            if {!$load && [regexp -nocase {^(rppd|rhigh|rsil)$} [lindex $words 4]] && $far in $slow} {
+                lappend out $line
+                continue
             }
             if {$load} {
                 incr loads

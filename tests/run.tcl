@@ -333,7 +333,18 @@ check "CMFB diode moves to the drive side" {regexp {X3 xcmfb_ref_mid vcmfb_drive
 check "CMFB output moves to the drive side" {regexp {X5 vcmfb_drive vcm} $flat} 1
 check "wiring capacitance moves to the drive side" {regexp {C0 vcmfb_drive vss} $flat} 1
 check "probe closes the extracted level" {regexp {itian 0 vcmfb dc 0 ac \{tian_i_1\}\n\.ends} $flat} 1
+check "other level untouched" {regexp {X0 xforward_outn_load vcmfb vdda} $flat} 1
 check "extracted level held flat" {ladder::flat_levels} integrator1
+
+puts "extracted level with a low-pass to its load gates"
+set text [ladder::slurp [file join $cases cells_flat_slow.spice]]
+check "nets behind the low-pass" {lsort [ladder::slow_gate_nets $text integrator1]} {slow_mid vcmfb_slow xcmfb_sense_top}
+set lowpass [ladder::tian_probe_flat $text integrator1 1 {xin xterm}]
+check "low-pass stays with the loads" {regexp {X2 vcmfb slow_mid vss rppd} $lowpass} 1
+check "load beside the low-pass keeps vcmfb" {regexp {X0 xin_outn_load vcmfb vdda} $lowpass} 1
+check "CMFB output moves beside a low-pass" {regexp {X5 vcmfb_drive vcm} $lowpass} 1
+check "other resistor on vcmfb moves to the drive side" {regexp {X6 xin_xrdeg_a vcmfb_drive vss rppd} $lowpass} 1
+check "no low-pass in a level without one" {ladder::slow_gate_nets $text integrator9} {}
 
 puts "schematic levels in the netlist"
 set env(SIGNOFF_NETLIST) [file join $cases cells_schematic.spice]
@@ -346,7 +357,6 @@ set held [ladder::slurp [dict get $probes SIGNOFF_NETLIST]]
 check "CMFB output moves to the drive side" {regexp {xcmfb outp outn vcm vcmfb_drive vbn} $held} 1
 check "OTA keeps vcmfb" {regexp {xin inp inn outp outn vcmfb vbn} $held} 1
 check "probe closes the schematic level" {regexp {itian 0 vcmfb dc 0 ac \{tian_i_1\}\n\.ends integrator1} $held} 1
-check "other level untouched" {regexp {X0 xforward_outn_load vcmfb vdda} $flat} 1
 set unnamed [ladder::tian_probe_flat ".subckt integrator1 a b\nX0 net_135_21_325_82 vcmfb vdda vdda sg13_hv_pmos w=8u l=1u\nX1 vdda vcmfb net_38_2 vdda sg13_hv_pmos w=8u l=1u\nX2 vdda vcmfb xcmfb_ref_mid vdda sg13_hv_pmos w=8u l=1u\nX3 net_7 vcmfb vss vss sg13_hv_nmos w=8u l=1u\n.ends" integrator1 1 {xin}]
 check "load with an unnamed drain keeps vcmfb" {regexp {X0 net_135_21_325_82 vcmfb vdda} $unnamed} 1
 check "load with its ends swapped keeps vcmfb" {regexp {X1 vdda vcmfb net_38_2} $unnamed} 1
