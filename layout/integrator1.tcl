@@ -409,6 +409,36 @@ spines $cmfb_bottom $cmfb_ports
 set cell_spine(cmfb) $::spine
 set cell_bottom(cmfb) $cmfb_bottom
 
+# Low-pass to the terminating OTA's loads
+# A series run of rppd units, joined on metal2 at alternate ends. Its spines reach down past
+# the CMFB, so the units sit above it.
+puts "drawing lowpass"
+set lowpass_units 10
+set lowpass_pitch 3.0
+set lowpass_ports {vss vcmfb vcmfb_slow}
+begin lowpass $lowpass_ports 0 0.8
+set y [tracks 0 {vcmfb vcmfb_slow}]
+set centre [expr {$y + 21.14}]
+for {set k 0} {$k < $lowpass_units} {incr k} {
+    set x [expr {3.0 + $k * $lowpass_pitch}]
+    set low [expr {$k == 0 ? "vcmfb" : ""}]
+    set high [expr {$k == $lowpass_units - 1 ? "vcmfb_slow" : ""}]
+    if {$k % 2} {
+        set edge [res slow[expr {$k + 1}] 1 40 $x $centre $high $low]
+    } else {
+        set edge [res slow[expr {$k + 1}] 1 40 $x $centre $low $high]
+    }
+    if {$k < $lowpass_units - 1} {
+        strap 1 $x [expr {$x + $lowpass_pitch}] [expr {$k % 2 ? $centre - 20.24 : $centre + 20.24}]
+    }
+}
+route $::down; set ::down {}
+set cell_top(lowpass) [channel [lindex $edge 3] [lsort -unique [lmap pin $::up {lindex $pin 2}]]]
+set lowpass_bottom [expr {$cmfb_bottom - $cell_top(cmfb) - 2.0}]
+spines $lowpass_bottom $lowpass_ports
+set cell_spine(lowpass) $::spine
+set cell_bottom(lowpass) $lowpass_bottom
+
 # C1 as a row of unit MIMs
 # Grounded units alternate between the sides and a crossed pair, where
 # there is one, sits in the middle, so every group shares one centroid.
@@ -652,7 +682,7 @@ set cell_bottom(ota) $ota_bottom
 # Integrator
 puts "drawing integrator1"
 # Buses in mirror order about vcm, with quiet nets beside the outer ones
-set buses {vss fbp inp outp vcm outn inn fbn vbn vcmfb vbnc vbpc trim4 trim3 trim2 trim1 trim0
+set buses {vss fbp inp outp vcm outn inn fbn vbn vcmfb vcmfb_slow vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 begin integrator1 {} 0
 
@@ -676,12 +706,15 @@ foreach stub $stubs {
 }
 
 # Blocks above the buses, their ports dropped onto the buses on metal4
+# The low-pass drops its spines between the feedback OTA and the CMFB.
 set block_base [expr {$y + 3.0}]
 set blocks [list \
     xin ota 50 {} \
-    xterm ota 147 {inp outn inn outp} \
+    xterm ota 147 {inp outn inn outp vcmfb vcmfb_slow} \
     xfeedback ota 245 {inp fbn inn fbp} \
-    xcmfb cmfb 325 {senp outp senn outn}]
+    xcmfb cmfb 325 {senp outp senn outn} \
+    xlowpass lowpass 292 {}]
+set cell_ports [dict create ota $ota_ports cmfb $cmfb_ports lowpass $lowpass_ports]
 set block_top 0
 foreach {name cell x map} $blocks {
     set block_y [expr {$block_base - $cell_bottom($cell)}]
@@ -690,7 +723,7 @@ foreach {name cell x map} $blocks {
     getcell $cell child 0 0 parent ${x}um [snap $block_y]um
     identify $name
     select clear
-    set ports [expr {$cell eq "ota" ? $ota_ports : $cmfb_ports}]
+    set ports [dict get $cell_ports $cell]
     set cell_spines $::cell_spine($cell)
     foreach port $ports {
         set net [expr {[dict exists $map $port] ? [dict get $map $port] : $port}]
@@ -742,15 +775,18 @@ foreach {net offset} {vss 4.0 vdda 7.0} {
     via via3 $right $ty
 }
 
-# Ports and the CMFB output
+# Ports, the CMFB output and the low-pass output
 foreach net $buses {
-    if {$net in {vss vdda vcmfb}} continue
+    if {$net in {vss vdda vcmfb vcmfb_slow}} continue
     pin $net metal3 [expr {$bus_left + 0.2}] [dict get $::track $net]
 }
 pin vss metal4 [expr {$bus_left - 4.0}] [expr {$ring_top - 3.0}]
 pin vdda metal4 [expr {$bus_left - 7.0}] [expr {$ring_top - 3.0}]
-rect metal3 [expr {$bus_left + 0.05}] [expr {[dict get $::track vcmfb] - 0.15}] [expr {$bus_left + 0.35}] [expr {[dict get $::track vcmfb] + 0.15}]
-label vcmfb c metal3
+foreach net {vcmfb vcmfb_slow} {
+    set ty [dict get $::track $net]
+    rect metal3 [expr {$bus_left + 0.05}] [expr {$ty - 0.15}] [expr {$bus_left + 0.35}] [expr {$ty + 0.15}]
+    label $net c metal3
+}
 
 puts "writing integrator1.gds"
 gds write integrator1.gds

@@ -8,7 +8,20 @@ xin inp inn outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
 * source termination, reads its own node inverted
-xterm outn outp outp outn vcmfb vbn vbnc vbpc
+* Its loads take vcmfb through a 2.5 MHz low-pass (ten rppd units, 100 kOhm), so only two thirds
+* of the node's load gm and gate load are in the CMFB loop at its crossover. With all three, node 1's
+* common-mode step swung back 0.29 of its overshoot at slow.
+xslow1 vcmfb slow1 vss rppd w=1u l=40u
+xslow2 slow1 slow2 vss rppd w=1u l=40u
+xslow3 slow2 slow3 vss rppd w=1u l=40u
+xslow4 slow3 slow4 vss rppd w=1u l=40u
+xslow5 slow4 slow5 vss rppd w=1u l=40u
+xslow6 slow5 slow6 vss rppd w=1u l=40u
+xslow7 slow6 slow7 vss rppd w=1u l=40u
+xslow8 slow7 slow8 vss rppd w=1u l=40u
+xslow9 slow8 slow9 vss rppd w=1u l=40u
+xslow10 slow9 vcmfb_slow vss rppd w=1u l=40u
+xterm outn outp outp outn vcmfb_slow vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
 * feedback from node 2, inverted
