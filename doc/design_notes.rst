@@ -186,7 +186,7 @@ Model with node leads
    The lead resistors show in the model bench as a real part of each node's admittance, which the model left out. Each node's conductance beyond its OTAs' output conductance (and, at nodes 1 and 5, the terminating Gm) is now taken as a lead, G over omega squared C, and the model makes each node lead its capacitor by that much. The model's cutoff is within 0.54, 0.50, 0.50 and 0.54 % of the transistors' at typical, fast, slow and slow_cold (``signoff sim signoff/ladder.toml model`` at each corner). The couplings of node 1 to inp and fbn are not in the model, which reads 0.036 dB more peaking than the transistors at typical, code 15.
 
 Schematic runs started from flat names
-   ``signoff sim signoff/ladder.toml model --corner typical --schematic`` spent more than 13 minutes on its first sweep point before it was stopped. With ``--schematic`` the sign-off netlist still holds a level named integrator1, so the first hint took it as extracted and named its nets flat (``xdut.xnode1.xin_outn_load``). ngspice dropped 25 nodesets on missing nodes, and dynamic gmin, true gmin and source stepping all failed before a transient operating point. The figures on the schematic above come from the model bench's block deck, run with the schematic cells alone, which needs no hint. The hint should take a level as flat only where its netlist holds no OTA instances.
+   ``signoff sim signoff/ladder.toml model --corner typical --schematic`` spent more than 13 minutes on its first sweep point before it was stopped. With ``--schematic`` the sign-off netlist still holds a level named integrator1, so the first hint took it as extracted and named its nets flat (``xdut.xnode1.xin_outn_load``). ngspice dropped 25 nodesets on missing nodes, and dynamic gmin, true gmin and source stepping all failed before a transient operating point. The figures on the schematic above come from the model bench's block deck, run with the schematic cells alone, which needs no hint. The hints and the loop probes now take a level as flat only where the netlist holds it without OTA instances, and a schematic level that the netlist holds is probed in a copy of the netlist, with measurement tests on a netlist of each kind. ``signoff sim signoff/ladder.toml trim --corner typical --schematic`` then finished in about two minutes, at code 16 (19.99 MHz), one code above the extracted run because the schematic's node 1 lacks its wiring.
 
 Unit fingers and band-edge linearity
 ------------------------------------
@@ -204,6 +204,23 @@ Trimmed codes moved down with the current
 
 Nodes 12 mV high with denser inputs
    With 40 um inputs at four units, the OTA inputs ran at a higher current density than the CMFB sense pairs (16 um at one unit), so the OTA tails sat at a lower Vds than the CMFB tails and the copy of the OTA current came out short. cmfb_op gave 3.9, 6.5 and 12.1 mV at codes 0, 16 and 31, and every node of the ladder sat 11.0 to 11.5 mV above VCM at code 31 (``signoff sim benches/records.toml ladder_op cmfb_op --corner slow --schematic``). The CMFB sense pairs are now 8 um as two of the OTA input's 4 um fingers, and the VCM replica's input device one 4 um finger at half a unit, the OTA input's density. The same command gives 0.93, 0.93 and 0.25 mV, and every node within 0.25 mV of VCM at code 31. VCM at slow, code 31 rose from 1.778 to 1.918 V with the denser input. The smallest Vds - Vdsat of any OTA device there is now 0.147 V in the PMOS loads, the NMOS cascodes have 0.232 V against 0.106 V before, and every CMFB device keeps at least 0.150 V (ladder_op). cmfb_op's smallest Vds - Vdsat, always the CMFB diode copy at code 0, is 0.090 V at typical, 0.079 V at slow, 0.103 V at fast and 0.066 V at slow_cold (``signoff sim signoff/ladder.toml cmfb_op --corner CORNER``).
+
+Both repairs together
+---------------------
+
+These entries come from joining the passband and linearity repairs, with the extracted integrator1 in node 1 and the command that gave each figure.
+
+Power over the row
+   With the four tail units and the 130 ps leads together, typical trimmed at code 17 and drew 20.10 mW against the specification's 20 mW (``signoff sim signoff/ladder.toml power --corner typical``). The leads take away the OTAs' excess phase, which had raised the cutoff by about 3 %, so every trimmed code rose by one or two, and the OTA current grows as the square of the Gm it must give. Every node is now 4 % lighter (C2 to C5 in their MIMs, C1 as below), and the trimmed codes are 15 at typical, 4 at fast and 27 at slow, with 18.81 mW at typical (same command, and ``trim`` at each corner). A lighter node needs less Gm, so the OTA's linear range falls with it, by about 0.35 dB of IM3. The im3 bench gives -52.3 dBc at fast (code 4), -55.6 dBc at typical (code 15) and -55.7 dBc at slow_cold (code 24) (``signoff sim signoff/ladder.toml im3`` at each corner).
+
+Leads sized for the narrower inputs
+   The four-unit OTA's 32 um inputs carry less gate capacitance than the 48 um ones, and the model bench now gives the unit OTA's delay at typical as 99 ps at code 15 and 37 ps at code 16, against 148 and 87 ps before (``signoff sim signoff/ladder.toml model --corner typical``). Leads of 130 ps then over-compensated above code 16, and with C1 sized as below the span at slow fell to 29.98 % against 30 % (``signoff sim signoff/ladder.toml trim --corner slow``). At 110 ps it gave 30.11 %, and at 90 ps (19.4, 15.5 and 9.4 Ohm per side) 30.23 %, with a peaking of 0.024 dB at fast, 0.010 dB at typical and 0 dB at slow (same command at each corner).
+
+C1 sized against its drawn wiring
+   Ten unit MIMs of 8.25 um per side in place of 10.5 um give node 1 1.83 pF per side against the plan's 1.89 pF, where it had 2.54 pF (``signoff sim signoff/ladder.toml model --corner typical``). The MIMs keep the pitch of the 10.5 um units, because at a closer pitch a plate's drop lands on a block's drop. The schematic of integrator1 now holds only the MIMs, so a run with ``--schematic`` has node 1 about 0.87 pF light.
+
+Common-mode ringing at nodes 1 and 5
+   With four tail units the OTA loads carry a third more current in a third more gate area, so each CMFB loop has more load gm and a lower pole at vcmfb. At slow, node 5's common-mode step rang at about 31 MHz and swung back 0.35 of its overshoot at code 27, over the bench's 0.25, with 64.6 degrees at crossover (``signoff sim signoff/ladder.toml cmfb --corner slow``). Node 1, the other level with three OTAs, swung back 0.28 at fast, 0.31 at typical and 0.22 at slow with its drawn 2.54 pF, and 0.28 at slow with C1 sized to its plan (same command at each corner). The terminating OTA of each of these two nodes now takes its loads' gate through 100 kOhm of rppd in ten units, which against the loads' gate capacitance is a low-pass near 2.5 MHz. At the loop's crossover only two thirds of the node's load gm and gate load are then in the loop. Nodes 1 and 5 then swing back by less than 0.001 at every corner and code, node 1 with 76.4 degrees or more and node 5 with 67.7 degrees or more, and the smallest margin of any loop is 64.2 degrees (node 2 at fast, code 0). The largest node common-mode error is 1.91 mV, at fast (``signoff sim signoff/ladder.toml cmfb`` at each corner). The loop probe of the extracted integrator1 keeps that resistor on the load side, so the margin is read with the whole loop broken.
 
 Records outside CI
 ------------------

@@ -127,3 +127,48 @@ The first cut was read (netlists, benches, open items) and CI was run once on a 
      - wrong code in every bench but trim
      - The search is trusted only if its points rise with the code and its cutoff lies within 1.5 % of 20 MHz. Otherwise the bench sweeps all 32 codes.
      - measurement tests with a bit-3 table: the search gives code 15 and is refused, the sweep gives code 5
+
+Review of the drawn core
+------------------------
+
+The landed design was read (leaf cells, levels, benches and their Tcl, layout script, reducer, model, faults), CI was run once on a clean clone (25.6 minutes, every locked row met), two tones at the band edge were run through the project's deck composition at every corner, and the trimmed responses were compared point by point with an ideal Butterworth response of the same cutoff. A second reading of the plan's section beyond the specification added F5, the only one of F1 to F5 that concerns the filter as built. E4, the symmetry of the drawn integrator1, belongs to its next drawing and is listed in ``signoff/pending``. Every figure in the last column is with the extracted integrator1 in node 1, and names its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The start-up bench took vbn within 1 % of its own last sample and each node's common mode within 10 mV of its own last sample. 1 % of a gate voltage near 0.8 V is about 10 % of the current, and a start parked in a quiet wrong state passed.
+     - weakens startup
+     - A steady transient of the same deck at the same code gives the core current that the start must reach. The core current must come within 1 % of it, every node's common mode within 10 mV of v(vcm), and neither may move by more than 0.1 % over the last 0.5 us.
+     - ``startup`` bench at every corner. Measurement tests show a core parked at 60 %, a node parked 30 mV off VCM and a core still creeping failing. ``signoff sim signoff/ladder.toml startup --corner typical``: 1.463 us at code 15
+   * - E2
+     - Two tones at 17 and 18 MHz, 200 mVpp each, gave IM3 of -50.6 dBc at typical, -54.8 at slow, -47.5 at fast and -50.8 at slow_cold, worst at the low codes where the tail current is lowest.
+     - in-band linearity, no row watched it
+     - A project row at -50 dBc at every corner. Each OTA side has four tail units in place of three, with 32 um inputs so that Gm and the trimmed codes stay where they were. Every node is 4 % lighter to keep the power under its row.
+     - ``im3`` bench at every corner: -52.3 dBc at fast (code 4), -55.6 dBc at typical, -55.7 dBc at slow_cold (``signoff sim signoff/ladder.toml im3 --corner CORNER``). Tones of 20 mVpp give -95.7 dBc at typical, the bench's numerical floor (``signoff sim benches/records.toml im3_floor --corner typical``). Cascode headroom with the tones applied: design notes, Records outside CI
+   * - E3
+     - The trimmed responses peaked 0.29 dB at fast and 0.23 dB at typical near 14 MHz, and attenuated 2 to 4 dB more at 60 MHz than the ideal response.
+     - passband flatness
+     - The unit OTA's delay (input Cgs against its degeneration, the cascode's pole, and the DAC's capacitance below code 16) and a drawn node 1 28 % heavier than planned explain it. A series rppd gives C2 to C4 a lead of 90 ps, C1 is sized against its drawn wiring, and the model takes each node's lead.
+     - ``trim`` bench's peaking at every corner: 0.024 dB at fast, 0.010 dB at typical, 0 dB at slow (``signoff sim signoff/ladder.toml trim --corner CORNER``)
+   * - E5
+     - The table above gave R9 and R10 as not run yet, while the design notes held their records.
+     - documents
+     - R9 and R10 name their records.
+     - this document, rows R9 and R10
+   * - E6
+     - The largest node common-mode error grew from about 1 mV to 15.6 mV at slow once the schematics took the drawn finger counts, because the tails no longer repeated the bias core's unit finger.
+     - margin of cmfb_common_mode
+     - Every mirror repeats its reference's finger width and length, so each ratio is a finger count. The OTA inputs and the CMFB sense pairs run at one current density.
+     - ``cmfb`` bench at every corner: every node within 1.91 mV of VCM at codes 0, 31 and the trimmed code, the largest at fast (``signoff sim signoff/ladder.toml cmfb --corner CORNER``)
+   * - F5
+     - The IM3 and peaking rows were first set below what the plan could reach, -55 dBc needing about 1.5 times the tail current (21 mW against 20).
+     - unreachable rows
+     - IM3 row at -50 dBc, and the peaking's cause found before the lead was sized.
+     - ``im3`` and ``trim`` benches, as above

@@ -52,6 +52,12 @@ To trim a part, sweep the code on trim_in[4:0], measure the -3 dB frequency of e
 
 The trimmed code moves with process and temperature. The records below give it over the temperature range at each process corner.
 
+## Passband and band-edge linearity
+
+The unit OTA's Gm lags its input by a near-constant delay, about 100 ps below code 16 and 40 ps from code 16 up at typical, mostly from the input devices' gate capacitance against their degeneration. Left alone it peaks the passband near 14 MHz. An rppd in series with the capacitor of each of nodes 2 to 4 gives R C = 90 ps, so these nodes lead by about as much as the OTAs lag, and the trimmed passband rises at most 0.03 dB above its 100 kHz gain. Nodes 1 and 5 carry no lead, because C1 sits inside the drawn integrator1 and most of C5 is the load.
+
+Two tones of 200 mVpp each at 17 and 18 MHz (400 mVpp composite peak) give third-order products at least 52 dB below the tones at every corner, worst at the low trimmed codes, where the OTA current is lowest.
+
 ## Test register
 
 The register shifts 8 bits, MSB first, on the rising edge of sclk, and copies the decoded word to a shadow on the rising edge of sle. Every select is held low while sle is high, so the old gate turns off when sle rises and the new one turns on when sle falls, and two gates never conduct together.
@@ -83,14 +89,14 @@ A node's two sides go to atb_p and atb_n. The bias copy, a 1:1 copy of the bias 
 | vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
 | level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. |
 | atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
-| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its grounded capacitors. integrator1 is also drawn (layout/integrator1.tcl). |
+| integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its grounded capacitors, with a phase-lead rppd in series with C2 to C4. At nodes 1 and 5 the terminating OTA takes its loads' gate through 100 kOhm of rppd, a low-pass near 2.5 MHz that keeps a third of the load gm out of the CMFB loop at its crossover. integrator1 is also drawn (layout/integrator1.tcl). |
 | ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim and 6 select level shifters, and 12 test gates. |
 | test_register | SystemVerilog | 8-bit shift register and shadow, one-hot decode, every output low while sle is high, asynchronous reset. |
 | ladder_model | SystemVerilog | Real-number model of the five node equations, with the test-bus routing. |
 
 ## Model
 
-model/ladder_model.sv integrates the node equations per side with fourth-order Runge-Kutta in Icarus. Its parameters are the unit OTA's Gm and output conductance, the OTA's excess phase, the five node capacitances, the source resistance and pin capacitance, the output load and VCM. The model bench takes every parameter from block simulations of the transistors at the same corner and code, and compares the model's cutoff with the transistors'.
+model/ladder_model.sv integrates the node equations per side with fourth-order Runge-Kutta in Icarus. Its parameters are the unit OTA's Gm and output conductance, the OTA's excess phase, the five node capacitances and each node's lead over its capacitor, the source resistance and pin capacitance, the output load and VCM. The model bench takes every parameter from block simulations of the transistors at the same corner and code, and compares the model's cutoff with the transistors'.
 
 ## Results
 
