@@ -159,9 +159,6 @@ These entries come from the work on the review of the drawn core. Figures are ta
 Start-up judged against its own end
    The start-up bench took vbn within 1 % of its own last sample and each node's common mode within 10 mV of its own last sample. A start that parks quietly in a wrong state (core low, a node off VCM) passes such a test, and 1 % of a gate voltage is about 10 % of the current. The bench now runs a steady transient of the same deck beside the ramp, with the supplies already up and the operating point of the code solved, and takes the core current (the drain current of the core diode) over its last 0.5 us as the value the start must reach. The core current must come within 1 % of it, every node's common mode within 10 mV of v(vcm), and neither may move by more than 0.1 % over the last 0.5 us, or the bench fails. Measurement tests show a core parked at 60 % of its steady value, a node parked 30 mV off VCM and a core still creeping failing. At typical, code 15, the core settles at 1.421 us against 45.38 uA and the slowest node at 1.441 us, against 1.436 us by the old criterion (``signoff sim signoff/ladder.toml startup --corner typical``).
 
-Node 1 common-mode step poorly damped
-   At slow, node 1's common-mode step swung back by 0.280 of its overshoot at the trimmed code 27, 0.181 at code 0 and 0.292 at code 31, against the bench's limit of 0.25, with phase margins of 67.4, 63.6 and 68.9 degrees (``signoff sim signoff/ladder.toml cmfb --corner slow``). At fast it swung back by 0.437 at code 31 (``signoff sim signoff/ladder.toml cmfb --corner fast``). Like node 5, node 1 holds three OTAs whose PMOS loads sit on its CMFB output, so its loop carries half again the load gm and gate load of an inner node. The loads of the terminating OTA now take vcmfb through ten rppd units in series (1 um by 40 um, 103 kOhm at typical and 114 kOhm at wcs). With their gate load and 0.14 pF of drawn wiring this is a low-pass near 2.5 MHz, so only two thirds of the load gm and gate load are in the loop at its crossover. The units are drawn above CMFB1 and reach the terminating OTA on a bus of their own beside vcmfb. Node 5's rhigh resistor is replaced by the same chain, so both terminated nodes carry one element. Node 1 now swings back by at most 0.0005 at slow and 0.0001 at fast, with margins of 79.8 to 86.1 degrees at slow and 77.7 to 80.0 degrees at fast, and node 5 by at most 0.0003 with 70.1 to 75.8 degrees at slow (same commands). The step overshoots by 30 to 40 % and then settles without a swing back, while the filtered third of the load catches up. Node 1's margin is measured with the chain on the drive side of the probe, because the flat probe keeps only the MOS loads on vcmfb, so it is the margin of the other two OTAs' loads with the terminating path closed. The lowest margin at fast is now node 2's at code 0, 64.2 degrees against 67.0 before. The largest common-mode error stays at 0.905 mV at slow and 1.910 mV at fast. The drawn integrator1 keeps zero DRC errors and its LVS match, and its area grows from 133,985 to 134,241 um2 (``signoff run signoff/integrator1.toml``).
-
 Passband peaking
 ----------------
 
@@ -223,7 +220,7 @@ C1 sized against its drawn wiring
    Ten unit MIMs of 8.25 um per side in place of 10.5 um give node 1 1.83 pF per side against the plan's 1.89 pF, where it had 2.54 pF (``signoff sim signoff/ladder.toml model --corner typical``). The MIMs keep the pitch of the 10.5 um units, because at a closer pitch a plate's drop lands on a block's drop. The schematic of integrator1 now holds only the MIMs, so a run with ``--schematic`` has node 1 about 0.87 pF light.
 
 Common-mode ringing at nodes 1 and 5
-   With four tail units the OTA loads carry a third more current in a third more gate area, so each CMFB loop has more load gm and a lower pole at vcmfb. At slow, node 5's common-mode step rang at about 31 MHz and swung back 0.35 of its overshoot at code 27, over the bench's 0.25, with 64.6 degrees at crossover (``signoff sim signoff/ladder.toml cmfb --corner slow``). Node 1, the other level with three OTAs, swung back 0.28 at fast, 0.31 at typical and 0.22 at slow with its drawn 2.54 pF, and 0.28 at slow with C1 sized to its plan (same command at each corner). The terminating OTA of each of these two nodes now takes its loads' gate through 100 kOhm of rppd in ten units, which against the loads' gate capacitance is a low-pass near 2.5 MHz. At the loop's crossover only two thirds of the node's load gm and gate load are then in the loop. Nodes 1 and 5 then swing back by less than 0.001 at every corner and code, node 1 with 76.4 degrees or more and node 5 with 67.7 degrees or more, and the smallest margin of any loop is 64.2 degrees (node 2 at fast, code 0). The largest node common-mode error is 1.91 mV, at fast (``signoff sim signoff/ladder.toml cmfb`` at each corner). The loop probe of the extracted integrator1 keeps that resistor on the load side, so the margin is read with the whole loop broken.
+   With four tail units the OTA loads carry a third more current in a third more gate area, so each CMFB loop has more load gm and a lower pole at vcmfb. Nodes 1 and 5 hold three OTAs each, half again the load gm and gate load of an inner node. At slow, node 5's common-mode step rang at about 31 MHz and swung back 0.35 of its overshoot at code 27, over the bench's 0.25, with 64.6 degrees at crossover (``signoff sim signoff/ladder.toml cmfb --corner slow``). Node 1 swung back 0.28 at fast, 0.31 at typical and 0.22 at slow with its drawn 2.54 pF, and with C1 sized to its plan 0.28, 0.18 and 0.29 at slow (codes 27, 0 and 31) and 0.44 at fast, code 31 (same command at each corner). The terminating OTA of each of these two nodes now takes its loads' gate through ten rppd units of 1 by 40 um in series (103 kOhm at typical, 114 kOhm with wcs passives). With the loads' gate capacitance and, in integrator1, 0.14 pF of drawn wiring, this is a low-pass near 2.5 MHz, so at the loop's crossover only two thirds of the node's load gm and gate load are in the loop. The units are drawn above CMFB1 and reach the terminating OTA on a bus of their own beside vcmfb, and integrator1 keeps zero DRC errors and its LVS match at 134,241 um2 (``signoff run signoff/integrator1.toml``). Nodes 1 and 5 then swing back by less than 0.001 at every corner and code, node 1 with 76.4 degrees or more and node 5 with 67.7 degrees or more, and the smallest margin of any loop is 64.2 degrees (node 2 at fast, code 0). The step overshoots by 30 to 40 % and then settles without a swing back, while the filtered third of the load catches up. The largest node common-mode error is 1.91 mV, at fast (``signoff sim signoff/ladder.toml cmfb`` at each corner). The loop probe of the extracted integrator1 keeps the chain on the load side, so the margin is read with the whole loop broken, as in the hand-written levels.
 
 Records outside CI
 ------------------
