@@ -225,7 +225,7 @@ Common-mode ringing at nodes 1 and 5
 Records outside CI
 ------------------
 
-These runs are too long for CI and were made once through the make targets named. They are on the schematic unless the entry names the extracted integrator1, and all were made before every bench took the extracted integrator1 and before the schematics took the finger counts of the layout; they were not made again. The hd3, headroom and crossing trim runs were made before vbn was decoupled, which moves no operating point but changes every sample's mismatch draw.
+These runs are too long for CI and were made once through the make targets named. They are on the schematic unless the entry names the extracted integrator1, and all were made before every bench took the extracted integrator1 and before the schematics took the finger counts of the layout; they were not made again. The last two entries were made after the repairs of the review of the drawn core. The hd3, headroom and crossing trim runs were made before vbn was decoupled, which moves no operating point but changes every sample's mismatch draw.
 
 HD3 under mismatch
    At fast, the 10 samples give -64.3 to -62.4 dBc at codes 5 and 6, against -63.4 dBc with matched devices (``make record-hd3``). The tail offsets of R10 do not remove the margin to -40 dBc or to the -50 dBc stretch row.
@@ -244,3 +244,9 @@ Model over temperature
 
 Supply rejection with the extracted integrator1
    This record bench (``psrr_extracted``) has since been removed: the psrr row in CI now runs with the reduced extraction of integrator1. With the mirrored layout and vbn decoupled, two samples give 36.8 and 36.9 dB and matched devices 39.3 dB (``signoff sim benches/records.toml psrr_extracted --corner typical --samples 2`` and ``--samples 0``). The schematic gives 45.0 dB or more, so a smaller layout asymmetry remains. Before the layout change the same two samples gave 34.9 and 34.0 dB.
+
+Cascode headroom with the band-edge tones
+   With two tones of 200 mVpp at 17 and 18 MHz through the schematic ladder (benches/blocks/ladder_swing.sp), the smallest Vds - Vdsat of any OTA cascode over 1 us is 0.150 V at slow, code 27, and 0.085 V at fast_hot_low, code 7, both in the NMOS cascode of node 5's terminating OTA (``signoff sim benches/records.toml ladder_swing --corner slow --samples 0 --schematic --at code=27``, then ``--corner fast_hot_low --at code=7``). The review had read 0.06 to 0.08 V at rest at these corners with three tail units. The nodes peak at 0.10 to 0.17 V per side.
+
+Numerical floor of the im3 bench
+   Tones of 20 mVpp give -95.7 dBc at typical, code 15, against -55.6 dBc with the bench's 200 mVpp tones, so the products fall 40.1 dB for a tenfold smaller input, as third-order products must (``signoff sim benches/records.toml im3_floor --corner typical``, and ``signoff sim signoff/ladder.toml im3 --corner typical``). Both were run before the low-pass of node 1's terminating OTA and the rppd chain at node 5, which act on the common mode only.

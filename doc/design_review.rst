@@ -151,7 +151,7 @@ The landed design was read (leaf cells, levels, benches and their Tcl, layout sc
      - Two tones at 17 and 18 MHz, 200 mVpp each, gave IM3 of -50.6 dBc at typical, -54.8 at slow, -47.5 at fast and -50.8 at slow_cold, worst at the low codes where the tail current is lowest.
      - in-band linearity, no row watched it
      - A project row at -50 dBc at every corner. Each OTA side has four tail units in place of three, with 32 um inputs so that Gm and the trimmed codes stay where they were. Every node is 4 % lighter to keep the power under its row.
-     - ``im3`` bench at every corner: -52.3 dBc at fast (code 4), -55.6 dBc at typical, -55.7 dBc at slow_cold (``signoff sim signoff/ladder.toml im3 --corner CORNER``). Tones of 20 mVpp give -95.7 dBc at typical, the bench's numerical floor (``signoff sim benches/records.toml im3_floor --corner typical``). Cascode headroom with the tones applied: design notes, Records outside CI
+     - ``im3`` bench at every corner: -52.3 dBc at fast (code 4), -55.6 dBc at typical, -55.7 dBc at slow_cold (``signoff sim signoff/ladder.toml im3 --corner CORNER``). Tones of 20 mVpp give -95.7 dBc at typical, the bench's numerical floor (``signoff sim benches/records.toml im3_floor --corner typical``). With the tones applied, every OTA cascode keeps 0.150 V of Vds - Vdsat at slow and 0.085 V at fast_hot_low (design notes, Cascode headroom with the band-edge tones)
    * - E3
      - The trimmed responses peaked 0.29 dB at fast and 0.23 dB at typical near 14 MHz, and attenuated 2 to 4 dB more at 60 MHz than the ideal response.
      - passband flatness
