@@ -222,6 +222,9 @@ C1 sized against its drawn wiring
 Common-mode ringing at nodes 1 and 5
    With four tail units the OTA loads carry a third more current in a third more gate area, so each CMFB loop has more load gm and a lower pole at vcmfb. Nodes 1 and 5 hold three OTAs each, half again the load gm and gate load of an inner node. At slow, node 5's common-mode step rang at about 31 MHz and swung back 0.35 of its overshoot at code 27, over the bench's 0.25, with 64.6 degrees at crossover (``signoff sim signoff/ladder.toml cmfb --corner slow``). Node 1 swung back 0.28 at fast, 0.31 at typical and 0.22 at slow with its drawn 2.54 pF, and with C1 sized to its plan 0.28, 0.18 and 0.29 at slow (codes 27, 0 and 31) and 0.44 at fast, code 31 (same command at each corner). The terminating OTA of each of these two nodes now takes its loads' gate through ten rppd units of 1 by 40 um in series (103 kOhm at typical, 114 kOhm with wcs passives). With the loads' gate capacitance and, in integrator1, 0.14 pF of drawn wiring, this is a low-pass near 2.5 MHz, so at the loop's crossover only two thirds of the node's load gm and gate load are in the loop. The units are drawn above CMFB1 and reach the terminating OTA on a bus of their own beside vcmfb, and integrator1 keeps zero DRC errors and its LVS match at 134,241 um2 (``signoff run signoff/integrator1.toml``). Nodes 1 and 5 then swing back by less than 0.001 at every corner and code, node 1 with 76.4 degrees or more and node 5 with 67.7 degrees or more, and the smallest margin of any loop is 64.2 degrees (node 2 at fast, code 0). The step overshoots by 30 to 40 % and then settles without a swing back, while the filtered third of the load catches up. The largest node common-mode error is 1.91 mV, at fast (``signoff sim signoff/ladder.toml cmfb`` at each corner). The loop probe of the extracted integrator1 keeps the chain on the load side, so the margin is read with the whole loop broken, as in the hand-written levels.
 
+Operating points of mismatch samples
+   In the first clean-clone run with both repairs, psrr sample 9 had not finished its first trim point after 20 minutes and the run failed, and samples 1, 7, 8 and 10 each spent about 12 minutes there (``.ci/run``). Direct Newton from the block hint, gmin stepping and source stepping all fail on those samples, and ngspice falls back to a transient operating point. Shorting the phase-lead resistors, the low-pass chains or both did not change this, and the cause was not traced further. With ``.options rshunt=1e10`` in the filter's surroundings (benches/fixture.inc), which puts 10 GOhm from every node to ground, sample 9's transient operating point finished in about 2.5 minutes (its deck run alone with ngspice). At 1.7 V that is 0.17 nA per node, far below every current the benches measure.
+
 Records outside CI
 ------------------
 
