@@ -1,10 +1,5 @@
 * Filter surroundings
 
-* shunt on every node for the solver
-* Some mismatch samples fail Newton, gmin and source stepping at the trim search's first point, and
-* the transient operating point then ran past 20 minutes. 10 GOhm on every node lets it finish.
-.options rshunt=1e10
-
 * trim code bits
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}

@@ -95,6 +95,17 @@ proc ladder::write_deck {name text} {
     return $deck
 }
 
+# Node voltages of .ic lines, by node
+proc ladder::ic_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)} $line -> node value]} {
+            dict set values $node $value
+        }
+    }
+    return $values
+}
+
 # Turn written node voltages into an operating-point hint
 # The voltages were found at code from, and the hint is for code. Where a trim bit differs, the
 # two nets of each pair in its path swap their values, so the level shifter's latch starts in its
@@ -106,12 +117,7 @@ proc ladder::hint_clean {raw clean from code vdd vddl} {
     if {![file exists $raw]} {
         error "no node voltages were written to $raw"
     }
-    set values [dict create]
-    foreach line [split [ladder::slurp $raw] \n] {
-        if {[regexp {^\.ic v\(([^)]+)\)\s*=\s*(\S+)} $line -> node value]} {
-            dict set values $node $value
-        }
-    }
+    set values [ladder::ic_values [ladder::slurp $raw]]
     if {[dict size $values] < 10} {
         error "only [dict size $values] node voltages in $raw"
     }
@@ -206,6 +212,8 @@ proc ladder::first_hint {code} {
     set guess [ladder::need $values vcm_guess]
     ladder::say [format "VCM from the bias cells at code %d: %.4f V" $code $guess]
     set lines [ladder::block_nodes [ladder::slurp $raw] [ladder::ota_paths] $guess $::env(SIGNOFF_VDD) $::env(SIGNOFF_VDDL) [ladder::flat_instances]]
+    set load [ladder::need [ladder::ic_values [ladder::slurp $raw]] xota.outn_load " in the block hint"]
+    lappend lines {*}[ladder::unnamed_load_nodes [ladder::slurp $::env(SIGNOFF_NETLIST)] $load]
     set expanded [file join $dir block_expanded.ic]
     set handle [open $expanded w]
     puts $handle [join $lines \n]
@@ -291,6 +299,11 @@ proc ladder::inner_net {path inner flat} {
 
 # Ladder instances whose level is extracted
 proc ladder::flat_instances {} {
+    return [dict keys [ladder::flat_cells]]
+}
+
+# Ladder instances whose level is extracted, each with its level
+proc ladder::flat_cells {} {
     variable root
     set extracted [ladder::flat_levels]
     set top [ladder::slurp [file join $root spice ladder_filter.spice]]
@@ -298,8 +311,42 @@ proc ladder::flat_instances {} {
     set flat {}
     foreach line [split $top \n] {
         if {[regexp {^(xnode[0-9]+)\s.*\s(integrator[0-9]+)\s*$} $line -> instance cell] && $cell in $extracted} {
-            lappend flat xdut.$instance
+            dict set flat xdut.$instance $cell
         }
     }
     return $flat
+}
+
+# Load drains that a flat level leaves unnamed
+# The match cannot tell a mirrored pair of load drains apart, so they keep generated names. Each is
+# the far end of a PMOS from vdda gated by vcmfb.
+proc ladder::unnamed_loads {text subckt} {
+    set drains {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $subckt}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match -nocase {*pmos*} [lindex $words 5]] && [lindex $words 2] eq "vcmfb"} {
+            set ends [lsort [list [lindex $words 1] [lindex $words 3]]]
+            if {[lindex $ends 1] eq "vdda" && [regexp {^net_[0-9_]+$} [lindex $ends 0]]} {
+                lappend drains [lindex $ends 0]
+            }
+        }
+    }
+    return [lsort -unique $drains]
+}
+
+# Hints for the unnamed load drains of the flat levels, at the block's load drain voltage
+proc ladder::unnamed_load_nodes {netlist value} {
+    set lines {}
+    dict for {path cell} [ladder::flat_cells] {
+        foreach net [ladder::unnamed_loads $netlist $cell] {
+            lappend lines ".ic v($path.$net) = $value"
+        }
+    }
+    return $lines
 }

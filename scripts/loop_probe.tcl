@@ -161,6 +161,7 @@ proc ladder::tian_probe_flat {text subckt tag otas} {
     set loads 0
     set found 0
     set slow [ladder::slow_gate_nets $text $subckt]
+    set unnamed [ladder::unnamed_loads $text $subckt]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -185,11 +186,7 @@ proc ladder::tian_probe_flat {text subckt tag otas} {
                         set load 1
                     }
                 }
-                # Magic leaves a load's drain unnamed where the match cannot tell the two sides
-                # apart; such a PMOS from vdda, gated by vcmfb, is a load too.
-                set ends [lsort [list [lindex $words 1] [lindex $words 3]]]
-                if {[string match -nocase {*pmos*} [join $words]] && [lindex $ends 1] eq "vdda"
-                        && [regexp {^net_[0-9_]+$} [lindex $ends 0]]} {
+                if {[lindex $words 1] in $unnamed || [lindex $words 3] in $unnamed} {
                     set load 1
                 }
             }

@@ -362,6 +362,17 @@ check "load with an unnamed drain keeps vcmfb" {regexp {X0 net_135_21_325_82 vcm
 check "load with its ends swapped keeps vcmfb" {regexp {X1 vdda vcmfb net_38_2} $unnamed} 1
 check "CMFB diode beside unnamed loads moves" {regexp {X2 vdda vcmfb_drive xcmfb_ref_mid} $unnamed} 1
 check "unnamed NMOS on vcmfb is no load" {regexp {X3 net_7 vcmfb_drive vss} $unnamed} 1
+
+puts "hints for unnamed load drains"
+set env(SIGNOFF_NETLIST) [file join $cases cells_flat_unnamed.spice]
+set text [ladder::slurp $env(SIGNOFF_NETLIST)]
+check "unnamed load drains found, either way round" {ladder::unnamed_loads $text integrator1} {net_135_21_325_82 net_38_2}
+check "no unnamed loads in another level" {ladder::unnamed_loads $text integrator9} {}
+check "unnamed drains hinted in node 1" {ladder::unnamed_load_nodes $text 2.87} {{.ic v(xdut.xnode1.net_135_21_325_82) = 2.87} {.ic v(xdut.xnode1.net_38_2) = 2.87}}
+check "load drain voltage read from a block hint" {dict get [ladder::ic_values ".ic v(xota.outn_load) = 2.8793\n.ic v(xota.outp_load) = 2.88"] xota.outn_load} 2.8793
+check "garbled hint line is skipped" {dict size [ladder::ic_values ".ic v(xota.outn_load) 2.8793\n.ic v(a) = 1"]} 1
+set env(SIGNOFF_NETLIST) [file join $cases cells_schematic.spice]
+check "no unnamed drains hinted on schematic" {ladder::unnamed_load_nodes [ladder::slurp $env(SIGNOFF_NETLIST)] 2.87} {}
 check "no loads fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator1 1 {xfeedback}} error
 check "missing level fails" {ladder::tian_probe_flat [ladder::slurp [file join $cases cells_flat.spice]] integrator7 7 {xin}} error
 check "net inside an extracted level" {ladder::inner_net xdut.xnode1.xin xrdeg.a_main_bit3 {xdut.xnode1}} xdut.xnode1.xin_xrdeg_a_main_bit3
