@@ -114,14 +114,28 @@ proc bench_noise {} {
     figure vout_uvrms [ladder::need $values vout_uvrms]
 }
 
-# Power at the trimmed code
+# Power at the trimmed code and the two codes above it
+# A tuned code can land one or two codes above the tester's, and the current grows with the code,
+# so the three runs side by side give the figure at each.
 proc bench_power {} {
     lassign [ladder::search_code] code table hints
-    ladder::say "power at code $code"
-    set deck [ladder::write_deck power [ladder::compose power $code "" {} [ladder::hint $hints $code]]]
-    set values [ladder::values [ladder::run_spice $deck]]
+    set codes [list $code]
+    foreach offset {1 2} {
+        lappend codes [expr {min($code + $offset, $ladder::codes - 1)}]
+    }
+    ladder::say "power at codes [join $codes {, }]"
+    set decks {}
+    foreach setting $codes label {trimmed plus1 plus2} {
+        lappend decks [ladder::write_deck power_$label [ladder::compose power $setting "" {} [ladder::hint $hints $code $setting]]]
+    }
+    set powers {}
+    foreach log [ladder::run_spice_all $decks] {
+        lappend powers [ladder::need [ladder::values $log] power_mw]
+    }
     figure code $code
-    figure power_mw [ladder::need $values power_mw]
+    figure power_mw [lindex $powers 0]
+    figure power_plus1_mw [lindex $powers 1]
+    figure power_plus2_mw [lindex $powers 2]
 }
 
 # Settling from the supply ramp
