@@ -49,8 +49,3 @@ rsel3 sel_drive3 sel3 1k
 rsel2 sel_drive2 sel2 1k
 rsel1 sel_drive1 sel1 1k
 rsel0 sel_drive0 sel0 1k
-
-* start the operating point search with every node near VCM
-* Without it Newton, gmin and source stepping all fail on the nested CMFB loops.
-.nodeset v(outp)=1.7 v(outn)=1.7 v(xdut.n1p)=1.7 v(xdut.n1n)=1.7 v(xdut.n2p)=1.7 v(xdut.n2n)=1.7
-+ v(xdut.n3p)=1.7 v(xdut.n3n)=1.7 v(xdut.n4p)=1.7 v(xdut.n4n)=1.7
