@@ -5,7 +5,7 @@
 .options method=gear reltol=1e-4
 
 .control
-tran 1n 3u 0 2n
+tran 1n 2u 0 2n
 let output = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 wrdata hd3.data output input

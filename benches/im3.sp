@@ -8,7 +8,7 @@
 .control
 * Hold the largest step to the output step
 * A free largest step (about 3 ns between samples) left interpolation products near -32 dBc.
-tran 0.25n 3u 0 0.25n
+tran 0.25n 2u 0 0.25n
 let output = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 wrdata im3.data output input

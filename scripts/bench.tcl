@@ -31,29 +31,30 @@ proc bench_trim {} {
     figure f3db_code31_mhz [lindex $cutoffs end]
 }
 
-# HD3 of the differential output
+# HD3 and band-edge IM3 of the differential output
+# Both transients take the same trimmed code, so one search serves them and they run side by side.
 proc bench_hd3 {} {
     lassign [ladder::search_code] code table hints
-    ladder::say "HD3 transient at code $code"
-    set deck [ladder::write_deck hd3 [ladder::compose hd3 $code "" {} [ladder::hint $hints $code]]]
-    ladder::run_spice $deck
-    lassign [ladder::read_wrdata [file join [file dirname $deck] hd3.data] 2] times output input
-    set hd3 [ladder::hd3_dbc $times $output 2e6 2e-6 2]
-    set gain [expr {[lindex [ladder::fourier $times $output 2e6 1 2e-6 2] 0] / [lindex [ladder::fourier $times $input 2e6 1 2e-6 2] 0]}]
+    ladder::say "HD3 and two-tone transients at code $code"
+    set hint [ladder::hint $hints $code]
+    set decks [list [ladder::write_deck hd3 [ladder::compose hd3 $code "" {} $hint]] [im3_deck $code $hint]]
+    ladder::run_spice_all $decks
     figure code $code
-    figure hd3_dbc $hd3
+    hd3_figures [file join [ladder::run_dir] hd3.data]
+    im3_figures [file join [ladder::run_dir] im3.data]
+}
+
+# HD3 figures from the written output and input
+proc hd3_figures {data} {
+    lassign [ladder::read_wrdata $data 2] times output input
+    set gain [expr {[lindex [ladder::fourier $times $output 2e6 1 1e-6 2] 0] / [lindex [ladder::fourier $times $input 2e6 1 1e-6 2] 0]}]
+    figure hd3_dbc [ladder::hd3_dbc $times $output 2e6 1e-6 2]
     figure gain_2mhz_db [expr {20 * log10($gain)}]
 }
 
-# Band-edge IM3 of the differential output
-# The tones are whole multiples of their 1 MHz spacing, so one period of the spacing holds whole
-# periods of both tones and of both products.
-proc bench_im3 {{tone_vpp ""}} {
-    lassign [ladder::search_code] code table hints
-    ladder::say "two-tone transient at code $code"
-    set text [ladder::compose im3 $code "" {} [ladder::hint $hints $code]]
-
-    # Scale both tones
+# Two-tone deck, its tones scaled where tone_vpp is given
+proc im3_deck {code hint {tone_vpp ""}} {
+    set text [ladder::compose im3 $code "" {} $hint]
     if {$tone_vpp ne ""} {
         set line ".param tone1_vpp=0.2 tone1_hz=17e6 tone2_vpp=0.2 tone2_hz=18e6"
         if {[string first $line $text] < 0} {
@@ -61,16 +62,29 @@ proc bench_im3 {{tone_vpp ""}} {
         }
         set text [string map [list $line ".param tone1_vpp=$tone_vpp tone1_hz=17e6 tone2_vpp=$tone_vpp tone2_hz=18e6"] $text]
     }
-    set deck [ladder::write_deck im3 $text]
-    ladder::run_spice $deck
-    lassign [ladder::read_wrdata [file join [file dirname $deck] im3.data] 2] times output input
-    lassign [ladder::im3_dbc $times $output 17e6 18e6 2e-6 1] worst lower upper
-    set gain [expr {[lindex [ladder::fourier $times $output 1e6 17 2e-6 1] 0] / [lindex [ladder::fourier $times $input 1e6 17 2e-6 1] 0]}]
-    figure code $code
+    return [ladder::write_deck im3 $text]
+}
+
+# IM3 figures from the written output and input
+# The tones are whole multiples of their 1 MHz spacing, so one period of the spacing holds whole
+# periods of both tones and of both products.
+proc im3_figures {data} {
+    lassign [ladder::read_wrdata $data 2] times output input
+    lassign [ladder::im3_dbc $times $output 17e6 18e6 1e-6 1] worst lower upper
+    set gain [expr {[lindex [ladder::fourier $times $output 1e6 17 1e-6 1] 0] / [lindex [ladder::fourier $times $input 1e6 17 1e-6 1] 0]}]
     figure im3_lower_dbc $lower
     figure im3_upper_dbc $upper
     figure im3_dbc $worst
     figure gain_17mhz_db [expr {20 * log10($gain)}]
+}
+
+# Band-edge IM3 alone
+proc bench_im3 {{tone_vpp ""}} {
+    lassign [ladder::search_code] code table hints
+    ladder::say "two-tone transient at code $code"
+    ladder::run_spice [im3_deck $code [ladder::hint $hints $code] $tone_vpp]
+    figure code $code
+    im3_figures [file join [ladder::run_dir] im3.data]
 }
 
 # Floor of the two-tone figure
@@ -457,7 +471,7 @@ proc bench_model {} {
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands bench_$bench] eq ""} {
-    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system|model|reset_high"
+    puts stderr "usage: bench.tcl trim|hd3|im3|im3_floor|psrr|noise|power|startup|cmfb|system|model|reset_high"
     exit 2
 }
 if {[catch {bench_$bench} message]} {
