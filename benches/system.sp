@@ -31,7 +31,7 @@ vtester tester 0 1.0
 
 .control
 save outp outn inp inn atb_p atb_n xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.n4p xdut.n4n vtester#branch @core@
-tran 1n @stop@ 0 2n
+tran 1n @stop@ 0 5n
 let outd = v(outp) - v(outn)
 let ind = v(inp) - v(inn)
 let busd = v(atb_p) - v(atb_n)
