@@ -468,10 +468,29 @@ proc bench_model {} {
     figure group_delay_max_ns [expr {$delay_max * 1e9}]
 }
 
+# Drawn node 1 alone, next node as its load
+# Newton and gmin stepping take minutes on the extracted cell from a cold guess, so the final state of
+# a supply ramp starts Newton, as a hint only.
+proc bench_node1 {} {
+    set dir [ladder::run_dir]
+    set raw [file join $dir start.ic]
+    ladder::say "supply ramp of node 1 for its hint"
+    ladder::run_spice [ladder::write_deck node1_start [string map [list @hint_out@ $raw] [ladder::compose integrator1_start 16]]]
+    set hint [ladder::nodeset_file $raw [file join $dir start.nodeset]]
+    ladder::say "response of node 1 at code 16"
+    set log [ladder::run_spice [ladder::write_deck node1 [ladder::compose integrator1 16 "" {} $hint]]]
+    foreach line [ladder::op_fallbacks $log] {
+        ladder::say "operating point not found directly from the hint: $line"
+    }
+    set values [ladder::values $log]
+    figure gain_db [ladder::need $values gain_db]
+    figure pole_mhz [ladder::need $values pole_mhz]
+}
+
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands bench_$bench] eq ""} {
-    puts stderr "usage: bench.tcl trim|hd3|im3|im3_floor|psrr|noise|power|startup|cmfb|system|model|reset_high"
+    puts stderr "usage: bench.tcl trim|hd3|im3|im3_floor|psrr|noise|power|startup|cmfb|system|model|reset_high|node1"
     exit 2
 }
 if {[catch {bench_$bench} message]} {

@@ -106,6 +106,28 @@ proc ladder::ic_values {text} {
     return $values
 }
 
+# Turn written node voltages into nodesets, as they are
+# Returns the file written. Thermal nodes and nets inside the trim DACs are left out, as in every hint.
+proc ladder::nodeset_file {raw clean} {
+    if {![file exists $raw]} {
+        error "no node voltages were written to $raw"
+    }
+    set values [ladder::ic_values [ladder::slurp $raw]]
+    if {[dict size $values] < 10} {
+        error "only [dict size $values] node voltages in $raw"
+    }
+    set lines {}
+    dict for {node value} $values {
+        if {![ladder::needs_no_hint $node]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    set handle [open $clean w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $clean
+}
+
 # Turn written node voltages into an operating-point hint
 # The voltages were found at code from, and the hint is for code. Where a trim bit differs, the
 # two nets of each pair in its path swap their values, so the level shifter's latch starts in its

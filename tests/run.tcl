@@ -363,6 +363,27 @@ check "load with its ends swapped keeps vcmfb" {regexp {X1 vdda vcmfb net_38_2} 
 check "CMFB diode beside unnamed loads moves" {regexp {X2 vdda vcmfb_drive xcmfb_ref_mid} $unnamed} 1
 check "unnamed NMOS on vcmfb is no load" {regexp {X3 net_7 vcmfb_drive vss} $unnamed} 1
 
+puts "nodesets from a start-up state"
+set raw [file join $folder start.ic]
+set lines {}
+for {set index 0} {$index < 10} {incr index} {
+    lappend lines ".ic v(xdut.net$index) = 1.$index"
+}
+lappend lines ".ic v(xdut.xload.dt) = 0" ".ic v(xdut.xin_xrdeg_a_main_bit3) = 0.2" ".ic v(outp) = 1.75"
+set handle [open $raw w]
+puts $handle [join $lines \n]
+close $handle
+set written [ladder::slurp [ladder::nodeset_file $raw [file join $folder start.nodeset]]]
+check "node voltage kept as a nodeset" {regexp {\.nodeset v\(outp\)=1\.75\n} $written} 1
+check "every plain net kept" {llength [regexp -all -inline {\.nodeset} $written]} 11
+check "thermal node left out" {string first xload.dt $written} -1
+check "net inside a trim DAC left out" {string first xrdeg $written} -1
+set handle [open $raw w]
+puts $handle ".ic v(outp) = 1.75\n.ic v(outn) 1.74"
+close $handle
+check "a few or garbled voltages fail" {ladder::nodeset_file $raw [file join $folder start.nodeset]} error
+check "missing state fails" {ladder::nodeset_file [file join $folder none.ic] [file join $folder start.nodeset]} error
+
 puts "hints for unnamed load drains"
 set env(SIGNOFF_NETLIST) [file join $cases cells_flat_unnamed.spice]
 set text [ladder::slurp $env(SIGNOFF_NETLIST)]
