@@ -225,6 +225,60 @@ Common-mode ringing at nodes 1 and 5
 Operating points of mismatch samples
    In the first clean-clone run with both repairs, psrr sample 9 had not finished its first trim point after 20 minutes and the run failed, and samples 1, 7, 8 and 10 each spent about 12 minutes there (``.ci/run``). Direct Newton from the block hint, gmin stepping and source stepping all fail on those samples, and ngspice falls back to a transient operating point. Shorting the phase-lead resistors, the low-pass chains or both did not change this, and the cause was not traced further. With ``.options rshunt=1e10`` in the filter's surroundings (benches/fixture.inc), which puts 10 GOhm from every node to ground, sample 9's transient operating point finished in about 2.5 minutes (its deck run alone with ngspice). At 1.7 V that is 0.17 nA per node, far below every current the benches measure.
 
+Operating points and supply rejection
+-------------------------------------
+
+These entries come from the work on the psrr row once every sample found its operating point by Newton. Figures are at typical, per volt of vdda at 10 MHz, with the extracted integrator1 in node 1 and schematics elsewhere, unless an entry names the schematic.
+
+Worst supply-rejection sample
+   ``signoff sim signoff/ladder.toml psrr -j 3 --out build/work/psrr`` at commit 8a1ce6d gave 48.11, 48.13, 47.25, 48.67, 38.86, 46.34, 36.58, 51.79, 40.81 and 44.83 dB for samples 1 to 10. Sample 7 (code 15) has 1.6 dB over the specification's 35 dB, and sample 8 (code 16) is the best. Each was traced in its own deck, copied from the run folder, with ``benches/psrr_nodes.sp``. That deck prints the differential and common-mode ripple at every node, every node's vcmfb and the bias lines, and then injects a unit differential AC current at each node in turn. The five injections give the ladder's transimpedance matrix, from which the differential current that each node's own devices inject is solved. In the table the numbers 7 and 8 name the sample. The injection sources leave sample 7 at 36.5785 dB, the bench's figure to every digit, so they move no mismatch draw. You run it in a copy of a sample's folder (header.spice, cells.spice, and its hint copied to hint.nodeset, with code set), with the start-up file of the signoff run, whose source path finds the project's files. Every run below converged by Newton, without gmin stepping, source stepping or a transient operating point, except the runs with the ideal common-mode gain (below), which fell back to gmin stepping (and once to a transient operating point) and gave the same signal gain to 4e-6.
+
+   ==========  ==============  ===================  ===========  ===============  ===========  ===============
+   Node        Common mode, 7  vdda minus vcmfb, 7  Injected, 7  Output share, 7  Injected, 8  Output share, 8
+   ==========  ==============  ===================  ===========  ===============  ===========  ===============
+   1           0.82 V          0.225 V              1.98 uA      10.1 mV          0.81 uA      4.1 mV
+   2           0.22 V          0.130 V              0.65 uA      3.5 mV           0.54 uA      2.8 mV
+   3           0.25 V          0.116 V              0.10 uA      0.5 mV           0.48 uA      2.7 mV
+   4           0.25 V          0.129 V              0.35 uA      0.9 mV           0.52 uA      1.4 mV
+   5 (output)  0.56 V          0.168 V              0.39 uA      1.0 mV           0.61 uA      1.5 mV
+   ==========  ==============  ===================  ===========  ===============  ===========  ===============
+
+   The shares are phasors and add to the output ripple, 14.66 mV in sample 7 and 2.56 mV in sample 8. The terminating OTAs of nodes 1 and 5 take vcmfb through their low-pass, whose end moves 0.165 V and 0.079 V against vdda. In sample 7 the supply ripple turns differential mostly at node 1 and then at node 2. In sample 8 every node injects about the same current and the shares largely cancel.
+
+Devices that set the worst sample
+   The kit's device subcircuits were copied with every mismatch draw still taken in its order but multiplied by zero where a group is to be matched, so every other device keeps its sample value. The copies with nothing matched give 36.5785 dB again, and the node 3 loads keep their threshold offsets to every digit. Each figure below is sample 7's deck with one group matched at every node unless a node is named, and the ripple removed is the phasor difference from the unchanged sample.
+
+   ========================================  =================  =================
+   Matched in sample 7                       PSRR               Ripple removed
+   ========================================  =================  =================
+   nothing                                   36.58 dB           0 (14.66 mV left)
+   every device                              47.82 dB           13.58 mV
+   OTA PMOS loads, every node                43.20 dB           11.45 mV
+   OTA PMOS loads, node 1                    39.64 dB           7.97 mV
+   OTA PMOS loads, node 2                    38.58 dB           3.12 mV
+   OTA PMOS loads, node 3, 4 or 5            36.78 to 36.87 dB  0.45 to 0.68 mV
+   trim DAC halves (rppd and switches)       37.93 dB           2.23 mV
+   OTA tails                                 36.91 dB           1.57 mV
+   OTA PMOS cascodes                         36.24 dB           0.61 mV
+   OTA NMOS cascodes                         36.84 dB           0.53 mV
+   OTA inputs                                36.69 dB           0.45 mV
+   CMFB devices                              36.57 dB           0.02 mV
+   node MIMs, lead and low-pass rppd         36.62 dB           0.07 mV
+   bias cell, VCM reference, level shifters  36.50 dB           0.24 mV
+   every device of node 1                    41.55 dB           9.11 mV
+   every device of node 2                    38.85 dB           3.93 mV
+   ========================================  =================  =================
+
+   The PMOS load pairs set the worst sample. Their gate, vcmfb, moves 0.12 to 0.23 V against vdda at 10 MHz, so the loads carry supply-borne common-mode current, and a gm mismatch between the two loads of a pair turns it into differential current. In node 1 the three pairs share it: the terminating OTA's loads (0.775 and 0.766 mS, 1.1 % apart) remove 3.90 mV, and the other two pairs (0.7 and 0.5 % apart) 2.94 and 2.38 mV (load gm from ``@n.xdut.xnode1.x45.nsg13_hv_pmos[gm]`` and its neighbours). In sample 8 every device matched gives 52.07 dB and the loads matched 55.52 dB. There the mismatch alone leaves 0.99 mV, less than the layout's 2.46 mV, and matching node 2 alone lowers the figure to 45.77 dB, because its share no longer cancels the others.
+
+Layout share and a symmetric integrator1
+   With every device matched, the extracted integrator1 leaves 4.05 mV at code 15 (47.82 dB) and 2.46 mV at code 16 (52.07 dB), all injected at node 1. Taken out of sample 7's ripple as a phasor, it leaves the mismatch's 13.58 mV, or 37.2 dB, so a symmetric redraw of integrator1 would raise sample 7 by about 0.7 dB. Sample 8 would rise from 51.8 to about 60 dB. How much a redraw gains depends on the phase between the layout's ripple and each sample's mismatch, and in sample 7 the two are nearly at right angles. The schematic integrator1 in the same deck, padded with 18 MIMs and one rppd on vss so that nodes 2 to 5 keep their draws (checked as above), gives 43.58 dB for sample 7 and 49.13 dB for sample 8. Node 1's own devices then draw other values, so these are other samples of node 1. With node 1's devices matched, the schematic gives 46.65 dB against 41.55 dB extracted. ``signoff sim signoff/ladder.toml psrr -j 3 --schematic --out build/work/psrr_schematic`` at commit 56224ae gives 44.85 to 57.58 dB at codes 16 and 17, worst at sample 7 (44.85 dB). The schematic node 1 takes 21 draws fewer than the extraction, so nodes 2 to 5 draw other values there too.
+
+Common-mode rejection of the CMFB loops
+   A stronger CMFB was modelled in sample 7's deck by an ideal gain of 10 and then 100 from each node's common-mode error (through a 160 Hz high-pass, so the operating point is unchanged) in series with the loads' gate. The node common modes then move 0.053 to 0.076 V, close to vcm's own 0.053 V, but the PSRR rises only to 37.53 and 37.59 dB, and with every device matched it falls from 47.82 to 44.75 dB. The loads' gates still move 0.12 V against vdda at nodes 2 to 4, because the loads must carry the common-mode current of the NMOS side, which does not come from the node capacitance. More common-mode rejection in the loops would therefore raise the worst sample by about 1 dB at most. A 10 nF capacitor added for diagnosis from vbn to vss gives 39.41 dB, from vbnc to vss 37.99 dB, from vbpc to vdda 36.85 dB, and all three 41.92 dB (56.03 dB with every device matched). With all three held, the load gates of nodes 2 to 4 move only 0.04 to 0.05 V against vdda, and node 1's still 0.15 V. What drives node 1's load gates with the bias lines held was not traced.
+
+   Not run: the other corners, sample 7's node 1 draws on the schematic integrator1 (the extraction orders its devices differently), a redraw of integrator1, any change to the CMFB or the bias lines, and group-by-group runs of sample 8 beyond the loads, tails, DAC and each node. The decks that match groups of devices were made in the build folder and are not kept.
+
 Records outside CI
 ------------------
 
