@@ -165,39 +165,57 @@ proc ladder::trimmed_code {} {
     return [list $code $table $hints]
 }
 
-# Successive-approximation search for the trimmed code
-# measure is a command prefix that returns the cutoff in MHz at a code. Bits are set from the top
-# while the cutoff stays at or below the target, and the result's two neighbours are measured too.
+# Search for the trimmed code
+# measure is a command prefix that returns the cutoff in MHz at a code. The search starts at the middle
+# code, steps by the cutoff's nominal rise per code (step_pct of the cutoff) and then by the secant
+# of its last two points, and ends with the neighbour on the far side of the target, so that the
+# chosen code is the nearest of two that bracket it. It measures three or four codes where the
+# sweep of 32 codes would measure all of them.
 # Returns the chosen code, the cutoffs by code in the order measured, and whether the search can be
 # trusted: its points rise with the code and the chosen cutoff lies within tolerance of the target.
-proc ladder::sar_search {measure target tolerance_pct codes} {
-    set bits [expr {int(round(log($codes) / log(2)))}]
-    if {$codes < 4 || (1 << $bits) != $codes} {
-        error "a search needs a power of two of at least 4 codes, not $codes"
+proc ladder::secant_search {measure target tolerance_pct codes {step_pct 1.9}} {
+    if {$codes < 4} {
+        error "a search needs at least 4 codes, not $codes"
     }
     set seen [dict create]
-    set code 0
-    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set cutoff [ladder::search_measure $measure $trial seen]
-        if {$cutoff <= $target} {
-            set code $trial
+    set code [expr {$codes / 2}]
+    set cutoff [ladder::search_measure $measure $code seen]
+    set slope [expr {$cutoff * $step_pct / 100.0}]
+    set rising 1
+
+    # Step towards the target
+    for {set tries 0} {$tries < $codes} {incr tries} {
+        set next [ladder::clamp_code [expr {$code + round(($target - $cutoff) / $slope)}] $codes]
+        if {$next == $code} {
+            break
+        }
+        set found [ladder::search_measure $measure $next seen]
+        set slope [expr {($found - $cutoff) / double($next - $code)}]
+        set code $next
+        set cutoff $found
+        if {$slope <= 0} {
+            set rising 0
+            break
         }
     }
 
-    # Measure both neighbours and take the nearest of the three
-    set candidates {}
-    foreach neighbour [list [expr {$code - 1}] $code [expr {$code + 1}]] {
-        if {$neighbour >= 0 && $neighbour < $codes} {
-            ladder::search_measure $measure $neighbour seen
-            lappend candidates $neighbour
+    # Walk to the neighbour across the target
+    set chosen $code
+    while {$rising} {
+        set next [expr {$cutoff <= $target ? $code + 1 : $code - 1}]
+        if {$next < 0 || $next >= $codes} {
+            break
         }
-    }
-    set chosen [lindex $candidates 0]
-    foreach candidate $candidates {
-        if {abs([dict get $seen $candidate] - $target) < abs([dict get $seen $chosen] - $target)} {
-            set chosen $candidate
+        set found [ladder::search_measure $measure $next seen]
+        if {($cutoff - $target) * ($found - $target) <= 0} {
+            if {abs($found - $target) < abs($cutoff - $target)} {
+                set chosen $next
+            }
+            break
         }
+        set code $next
+        set cutoff $found
+        set chosen $code
     }
 
     # Trust only a rising set of points and a cutoff near the target
@@ -206,8 +224,13 @@ proc ladder::sar_search {measure target tolerance_pct codes} {
         lappend ordered [dict get $seen $visited]
     }
     set error_pct [expr {100.0 * abs([dict get $seen $chosen] - $target) / $target}]
-    set trusted [expr {[ladder::monotonic $ordered] && $error_pct <= $tolerance_pct}]
+    set trusted [expr {$rising && [ladder::monotonic $ordered] && $error_pct <= $tolerance_pct}]
     return [list $chosen $seen $trusted]
+}
+
+# A code held within the range
+proc ladder::clamp_code {code codes} {
+    return [expr {max(0, min($codes - 1, int($code)))}]
 }
 
 # Measure one code once
@@ -266,7 +289,7 @@ proc ladder::search_code {} {
     variable search_rows [dict create]
     variable search_hints [dict create]
     ladder::say "trim search over $codes codes"
-    lassign [ladder::sar_search ladder::search_point $target_mhz 1.5 $codes] code seen trusted
+    lassign [ladder::secant_search ladder::search_point $target_mhz 1.5 $codes] code seen trusted
     if {!$trusted} {
         ladder::say "search points [lsort -integer -stride 2 -index 0 $seen] are not rising or miss the target by more than 1.5 %, so every code is swept"
         lassign [ladder::trimmed_code] code table hints

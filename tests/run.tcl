@@ -95,34 +95,43 @@ for {set code 0} {$code < 32} {incr code} {
     lappend bit3 [expr {15.0 * pow(1.022, $code ^ 8)}]
 }
 set table_calls 0
-lassign [ladder::sar_search [list table_cutoff $rising] 20.0 1.5 32] code seen trusted
+lassign [ladder::secant_search [list table_cutoff $rising] 20.0 1.5 32] code seen trusted
 check "search finds the code nearest 20 MHz" {set code} [ladder::nearest_code $rising 20.0]
 check "search is trusted on a rising table" {set trusted} 1
 check "search starts at the middle code" {lindex [dict keys $seen] 0} 16
-check "search measures seven codes at most" {expr {$table_calls <= 7}} 1
-check "search measures both neighbours" {expr {[dict exists $seen [expr {$code - 1}]] && [dict exists $seen [expr {$code + 1}]]}} 1
-lassign [ladder::sar_search [list table_cutoff $rising] 25.0 1.5 32] code seen trusted
-check "search into the upper half" {set code} [ladder::nearest_code $rising 25.0]
-lassign [ladder::sar_search [list table_cutoff $rising] 14.0 1.5 32] code seen trusted
+check "search measures four codes at most" {expr {$table_calls <= 4}} 1
+check "search brackets the target" {expr {[dict exists $seen [expr {$code - 1}]] || [dict exists $seen [expr {$code + 1}]]}} 1
+foreach target {16.3 18.05 21.9 24.4 25.0} {
+    lassign [ladder::secant_search [list table_cutoff $rising] $target 1.5 32] code seen trusted
+    check "search finds the nearest code to $target MHz" {list $code $trusted} [list [ladder::nearest_code $rising $target] 1]
+}
+set steep {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend steep [expr {12.0 * pow(1.04, $code)}]
+}
+lassign [ladder::secant_search [list table_cutoff $steep] 20.0 1.5 32] code seen trusted
+check "search on twice the nominal step" {list $code $trusted} [list [ladder::nearest_code $steep 20.0] 1]
+lassign [ladder::secant_search [list table_cutoff $rising] 14.0 1.5 32] code seen trusted
 check "target below code 0 gives code 0" {set code} 0
 check "target below code 0 is not trusted" {set trusted} 0
-lassign [ladder::sar_search [list table_cutoff $rising] 40.0 1.5 32] code seen trusted
+lassign [ladder::secant_search [list table_cutoff $rising] 40.0 1.5 32] code seen trusted
 check "target above code 31 gives code 31" {set code} 31
-lassign [ladder::sar_search [list table_cutoff $bit3] 20.0 1.5 32] code seen trusted
-check "inverted bit 3 misleads the search to code 15" {set code} 15
-check "inverted bit 3 search is not trusted" {set trusted} 0
+check "target above code 31 is not trusted" {set trusted} 0
+lassign [ladder::secant_search [list table_cutoff $bit3] 20.0 1.5 32] code seen trusted
+check "inverted bit 3 search lands on code 5 beside the carry" {list $code $trusted} {5 1}
 check "inverted bit 3 sweep finds code 5" {ladder::nearest_code $bit3 20.0} 5
-lassign [ladder::sar_search [list table_cutoff $falling] 20.0 1.5 32] code seen trusted
+lassign [ladder::secant_search [list table_cutoff $falling] 20.0 1.5 32] code seen trusted
 check "falling table is not trusted" {set trusted} 0
 set dip $rising
 lset dip 14 [lindex $rising 10]
-lassign [ladder::sar_search [list table_cutoff $dip] 20.0 1.5 32] code seen trusted
-check "a point out of order is not trusted" {list $code $trusted} {13 0}
+lassign [ladder::secant_search [list table_cutoff $dip] 20.0 1.5 32] code seen trusted
+check "a point out of order is not trusted" {set trusted} 0
 set garbled $rising
-lset garbled 8 nan?
-check "garbled cutoff fails the search" {ladder::sar_search [list table_cutoff $garbled] 20.0 1.5 32} error
-check "zero cutoff fails the search" {ladder::sar_search [list table_cutoff [lreplace $rising 16 16 0.0]] 20.0 1.5 32} error
-check "codes not a power of two fail" {ladder::sar_search [list table_cutoff $rising] 20.0 1.5 30} error
+lset garbled 13 nan?
+check "garbled cutoff fails the search" {ladder::secant_search [list table_cutoff $garbled] 20.0 1.5 32} error
+check "zero cutoff fails the search" {ladder::secant_search [list table_cutoff [lreplace $rising 16 16 0.0]] 20.0 1.5 32} error
+check "too few codes fail" {ladder::secant_search [list table_cutoff $rising] 20.0 1.5 3} error
+check "code held within the range" {list [ladder::clamp_code -3 32] [ladder::clamp_code 40 32] [ladder::clamp_code 7 32]} {0 31 7}
 check "nearest found code" {ladder::nearest_found {16 a 8 b 12 c} 10} 8
 check "nearest found code, other order" {ladder::nearest_found {12 c 8 b 16 a} 13} 12
 check "nearest of none fails" {ladder::nearest_found {} 10} error
