@@ -279,6 +279,28 @@ Common-mode rejection of the CMFB loops
 
    Not run: the other corners, sample 7's node 1 draws on the schematic integrator1 (the extraction orders its devices differently), a redraw of integrator1, any change to the CMFB or the bias lines, and group-by-group runs of sample 8 beyond the loads, tails, DAC and each node. The decks that match groups of devices were made in the build folder and are not kept.
 
+Operating points by Newton
+--------------------------
+
+These entries come from the work that made every full-filter run start by Newton and brought CI back inside its time with the fifth corner. Figures are with the extracted integrator1 in node 1 and schematics elsewhere.
+
+First hint with the unnamed load drains
+   The first hint (the block deck's voltages copied to every OTA, CMFB and node) named none of the extracted integrator1's load drains, which Magic leaves unnamed (net_135_21_325_82), because the match cannot tell the two loads of a pair apart. Each such drain is the far end of a PMOS from vdda gated by vcmfb, and the hint now gives it the block deck's load drain voltage. The same rule finds the loads for the CMFB loop probe. With this hint and without ``.options rshunt``, every one of the ten psrr samples at typical found its first operating point by Newton, where seven had fallen back to a transient operating point (8 to 20+ minutes each) and sample 7 had timed out. The ten samples took 4.5 minutes on three cores and gave 36.58 to 51.79 dB (``signoff sim signoff/ladder.toml psrr -j 3``, commit 8a1ce6d). The global 10 GOhm shunt is gone from the filter's surroundings, so no figure rests on it. The trim sweep at slow_cold, where naming the supplies had sent the first point into the fallback, ran all 32 codes by Newton (``signoff sim signoff/ladder.toml trim --corner slow_cold``, code 24, 19.79 MHz, span 30.91 %).
+
+Nodes hinted at VCM with the supplies at 0 V
+   The start-up and system decks ramp both supplies from 0 V, yet the filter's surroundings set every ladder node to 1.7 V as a nodeset, which contradicts a first point where every node sits near 0 V. The nodeset now lives with the steady supplies (benches/idle.inc), so only decks that start with the supplies up carry it.
+
+Node 1 bench on a transient operating point
+   integrator1's own bench found its operating point by ``optran``, a transient operating point, and it simulated Magic's whole extraction (1,738 gate fingers and 1e15 Ohm resistors on floating metal), not the reduced one that the filter's benches take. With a nodeset on its two nodes alone, dynamic gmin stepping ran for more than 6 minutes at slow_cold before it was stopped. The bench now runs the reduced extraction, first ramps both supplies from 0 V over 1 us in a 3 us transient, writes the final node voltages and gives them as nodesets to the AC deck, whose operating point Newton then finds directly. At slow_cold this takes 14 s for the ramp and a few seconds for the response, with 0.024 dB of gain and a 30.76 MHz pole at code 16 (``signoff sim signoff/integrator1.toml node1 --corner slow_cold``). The ramp's state is only a hint: the figures come from a true DC solution.
+
+Cheaper benches for CI
+   With the fifth corner, every run by Newton and the trim search repeated in each bench at each corner, CI would not fit 30 minutes or 180 processor-minutes. Timed one bench at a time at typical while other work shared the machine (``signoff sim signoff/ladder.toml BENCH --corner typical``), the longest runs were the system transient (10.5 minutes), the two-tone transient (10.5 minutes) and the three CMFB decks (4 minutes each). These changes were made, each checked against the run before it:
+
+   - HD3 and IM3 share one bench, one search and one run folder, and their transients run side by side. In the earlier two-tone run at typical the IM3 figure computed from windows starting at 0.5, 1, 1.5 and 2 us agrees within 0.0004 dB, and HD3 likewise within 0.0003 dB, so both transients now stop at 2 us and are read from 1 us. The merged bench gives -52.30 dBc at fast (code 4), as before (``signoff sim signoff/ladder.toml hd3 --corner fast``).
+   - The CMFB loop sweeps take 20 points a decade in place of 40. Every margin of the trimmed code at typical moved by 0.04 degrees or less, and the deck took 144 s in place of about 240 s.
+   - The system transient takes a largest step of 5 ns in place of 2 ns. Every gain and phase of the bus checks moved by less than 0.03 dB and 0.03 degrees, and no check changed. The two isolation figures, which read the numerical floor of a bus that is off, rose from -76.5 and -59.4 dB to -67.7 and -51.9 dB, against the check's -20 dB.
+   - The trim search starts at code 16, steps by the cutoff's nominal rise per code (1.9 %) and then by the secant of its last two points, and ends with the neighbour across the target. It measures three or four codes where the successive-approximation search measured six or seven, and it chose the same code at fast (code 4, ``signoff sim signoff/ladder.toml noise --corner fast``). Unit tests cover targets across the range, a table twice as steep, both ends, a falling table, a point out of order and an inverted trim bit. Where the points do not rise or the cutoff misses 20 MHz by more than 1.5 %, the bench still sweeps all 32 codes.
+
 Records outside CI
 ------------------
 
