@@ -288,7 +288,7 @@ First hint with the unnamed load drains
    The first hint (the block deck's voltages copied to every OTA, CMFB and node) named none of the extracted integrator1's load drains, which Magic leaves unnamed (net_135_21_325_82), because the match cannot tell the two loads of a pair apart. Each such drain is the far end of a PMOS from vdda gated by vcmfb, and the hint now gives it the block deck's load drain voltage. The same rule finds the loads for the CMFB loop probe. With this hint and without ``.options rshunt``, every one of the ten psrr samples at typical found its first operating point by Newton, where seven had fallen back to a transient operating point (8 to 20+ minutes each) and sample 7 had timed out. The ten samples took 4.5 minutes on three cores and gave 36.58 to 51.79 dB (``signoff sim signoff/ladder.toml psrr -j 3``, commit 8a1ce6d). The global 10 GOhm shunt is gone from the filter's surroundings, so no figure rests on it. The trim sweep at slow_cold, where naming the supplies had sent the first point into the fallback, ran all 32 codes by Newton (``signoff sim signoff/ladder.toml trim --corner slow_cold``, code 24, 19.79 MHz, span 30.91 %).
 
 Nodes hinted at VCM with the supplies at 0 V
-   The start-up and system decks ramp both supplies from 0 V, yet the filter's surroundings set every ladder node to 1.7 V as a nodeset, which contradicts a first point where every node sits near 0 V. The nodeset now lives with the steady supplies (benches/idle.inc), so only decks that start with the supplies up carry it.
+   The start-up and system decks ramp both supplies from 0 V, yet the filter's surroundings set every ladder node to 1.7 V as a nodeset, which contradicts a first point where every node sits near 0 V. The nodeset now lives with the steady supplies (benches/idle.inc), so only decks that start with the supplies up carry it. At slow_cold, where both benches had fallen back at commit 0aab564, every sweep point, the start-up and steady decks and the system transient found their operating points by Newton: start-up 1.600 us and no failed system check, at code 24 (``signoff sim signoff/ladder.toml startup system --corner slow_cold -j 2``). Only the block hint deck, a bias cell with one OTA and one CMFB, uses dynamic gmin stepping, as it always has.
 
 Node 1 bench on a transient operating point
    integrator1's own bench found its operating point by ``optran``, a transient operating point, and it simulated Magic's whole extraction (1,738 gate fingers and 1e15 Ohm resistors on floating metal), not the reduced one that the filter's benches take. With a nodeset on its two nodes alone, dynamic gmin stepping ran for more than 6 minutes at slow_cold before it was stopped. The bench now runs the reduced extraction, first ramps both supplies from 0 V over 1 us in a 3 us transient, writes the final node voltages and gives them as nodesets to the AC deck, whose operating point Newton then finds directly. At slow_cold this takes 14 s for the ramp and a few seconds for the response, with 0.024 dB of gain and a 30.76 MHz pole at code 16 (``signoff sim signoff/integrator1.toml node1 --corner slow_cold``). The ramp's state is only a hint: the figures come from a true DC solution.
