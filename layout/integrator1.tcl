@@ -303,14 +303,44 @@ puts "drawing ota"
 set ota_ports {vss inp outp vcmfb outn inn vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0
     trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
 # The inner nets sit in the same mirror, so that neither source node runs beside vdda.
+# The degenerated sources come last, beyond vdda, so that every port keeps its place.
 set ota_spines {vss inp outp source_p drain_p outp_load vcmfb outn_load drain_n source_n outn inn
-    vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
+    vbn vbnc vbpc trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda
+    load_source_p load_source_n tail_source_p tail_source_n}
 begin ota $ota_spines -23.5
 
-# Tails interdigitated, 8 fingers each of the vbn diode's 5 um
-set s vss; set a source_p; set b source_n
-set tails [list [list mt sg13_hv_nmos 1 5 0 \
-    [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] [concat off [lrepeat 16 vbn] off]]]
+# Tails in common centroid, 8 fingers each of the vbn diode's 5 um
+# Each side's sources are its own net for its degeneration, so the sides no longer share strips.
+set tails [list \
+    [list dummy_t1 sg13_hv_nmos 1 5 -20 {vss vss vss} {off off}] \
+    [list mtp1 sg13_hv_nmos 1 5 -13 {tail_source_p source_p tail_source_p source_p tail_source_p} {vbn vbn vbn vbn}] \
+    [list mtn1 sg13_hv_nmos 1 5 -4.5 {tail_source_n source_n tail_source_n source_n tail_source_n} {vbn vbn vbn vbn}] \
+    [list mtn2 sg13_hv_nmos 1 5 4.5 {tail_source_n source_n tail_source_n source_n tail_source_n} {vbn vbn vbn vbn}] \
+    [list mtp2 sg13_hv_nmos 1 5 13 {tail_source_p source_p tail_source_p source_p tail_source_p} {vbn vbn vbn vbn}] \
+    [list dummy_t2 sg13_hv_nmos 1 5 20 {vss vss vss} {off off}]]
+
+# Degeneration units right of the rows, alternating between the sides
+set degeneration_x 25.0
+set degeneration_pitch 3.0
+proc degeneration {row_y units} {
+    set x $::degeneration_x
+    set top -1e9
+    foreach unit $units {
+        lassign $unit name bottom top_net
+        set edge [res $name 1 9 $x [expr {$row_y + 5.64}] $bottom $top_net]
+        set top [expr {max($top, [lindex $edge 3])}]
+        set x [expr {$x + $::degeneration_pitch}]
+    }
+    return $top
+}
+set tail_units {}
+set load_units {}
+foreach k {1 2 3 4} side {p n n p} {
+    lappend tail_units [list rtail$k vss tail_source_$side]
+    lappend tail_units [list rtail[expr {$k + 4}] vss tail_source_[expr {$side eq "p" ? "n" : "p"}]]
+    lappend load_units [list rload$k vdda load_source_$side]
+    lappend load_units [list rload[expr {$k + 4}] vdda load_source_[expr {$side eq "p" ? "n" : "p"}]]
+}
 
 # Input pair in common centroid
 set inputs [list \
@@ -333,18 +363,23 @@ set cascodes_p [list \
     [list mpcn sg13_hv_pmos 0.5 8 9 {outp_load outp outp_load outp outp_load outp outp_load outp outp_load} [lrepeat 8 vbpc]] \
     [list dummy_pc2 sg13_hv_pmos 0.5 8 15.5 {vdda vdda vdda} {off off}]]
 
-# Loads interdigitated, 8 fingers each of the CMFB diode's 8 um
-set s vdda; set a outn_load; set b outp_load
-set loads [list [list ml sg13_hv_pmos 1 8 0 \
-    [list $s $s $a $s $b $s $b $s $a $s $a $s $b $s $b $s $a $s $s] \
-    [concat off [lrepeat 16 vcmfb] off]]]
+# Loads in common centroid, 8 fingers each of the CMFB diode's 8 um, sources apart as the tails'
+# Their wells abut as the cascodes' do, and the row sits off the middle so that the gate drops
+# clear the cascodes' body ties.
+set loads [list \
+    [list dummy_l1 sg13_hv_pmos 1 8 -18.04 {vdda vdda vdda} {off off}] \
+    [list mlp1 sg13_hv_pmos 1 8 -11.8 {load_source_n outn_load load_source_n outn_load load_source_n} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mln1 sg13_hv_pmos 1 8 -4.18 {load_source_p outp_load load_source_p outp_load load_source_p} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mln2 sg13_hv_pmos 1 8 3.44 {load_source_p outp_load load_source_p outp_load load_source_p} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mlp2 sg13_hv_pmos 1 8 11.06 {load_source_n outn_load load_source_n outn_load load_source_n} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list dummy_l2 sg13_hv_pmos 1 8 17.3 {vdda vdda vdda} {off off}]]
 
 # Stack the rows with a channel between each two
 # Supply-borne nets run beside both outputs or beside neither.
-set y [tracks 0 {vbn}]
-set top [row $tails $y]
+set y [tracks 0 {vbn vss}]
+set top [expr {max([row $tails $y], [degeneration $y $tail_units])}]
 route $::down; set ::down {}
-set y [channel $top {vss source_p source_n inp inn}]
+set y [channel $top {vss tail_source_p tail_source_n source_p source_n inp inn}]
 set top [row $inputs $y]
 route $::down; set ::down {}
 set y [channel $top {vss source_p source_n drain_p drain_n vbnc}]
@@ -354,20 +389,25 @@ set y [channel $top {vss drain_p drain_n outp outn vbpc}]
 set top [row $cascodes_p $y]
 route $::down; set ::down {}
 set y [channel $top {outp outn outp_load outn_load vcmfb vdda}]
-set top [row $loads $y]
+set top [expr {max([row $loads $y], [degeneration $y $load_units])}]
 route $::down; set ::down {}
-set cell_top(ota) [channel $top {outp_load vdda outn_load}]
+set cell_top(ota) [channel $top {vss load_source_p outp_load vdda outn_load load_source_n}]
 suspend ota
 
 # CMFB
 puts "drawing cmfb"
 set cmfb_ports {vss senp vcm senn vbn vcmfb vbpc vdda}
-begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid}] -15.5
+begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid
+    tail_source1 tail_source2 tail_source3 tail_source4 ref_source sense_source}] -15.5
 
-# Tails interdigitated with the source resistors beside them
-set s vss
-set tails [list [list mt sg13_hv_nmos 1 5 -3 \
-    [list $s $s source1 $s source2 $s source4 $s source3 $s $s] {off vbn vbn vbn vbn vbn vbn vbn vbn off}]]
+# Tails apart, each on its own degeneration unit, with the source resistors beside them
+set tails [list \
+    [list dummy_t1 sg13_hv_nmos 1 5 -12.6 {vss vss vss} {off off}] \
+    [list mt1 sg13_hv_nmos 1 5 -7.7 {tail_source1 source1 tail_source1} {vbn vbn}] \
+    [list mt2 sg13_hv_nmos 1 5 -2.8 {tail_source2 source2 tail_source2} {vbn vbn}] \
+    [list mt4 sg13_hv_nmos 1 5 2.1 {tail_source4 source4 tail_source4} {vbn vbn}] \
+    [list mt3 sg13_hv_nmos 1 5 7.0 {tail_source3 source3 tail_source3} {vbn vbn}] \
+    [list dummy_t2 sg13_hv_nmos 1 5 11.9 {vss vss vss} {off off}]]
 set inputs [list \
     [list dummy_in1 sg13_hv_nmos 1 4 -12.3 {vss vss vss} {off off}] \
     [list m1 sg13_hv_nmos 1 4 -7.4 {source1 sense_top source1} {senp senp}] \
@@ -382,28 +422,33 @@ set cascodes [list \
     [list dummy_c2 sg13_hv_pmos 0.5 8 8.2 {vdda vdda vdda} {off off}]]
 set diodes [list \
     [list dummy_d1 sg13_hv_pmos 1 8 -10.6 {vdda vdda vdda} {off off}] \
-    [list mdr sg13_hv_pmos 1 8 -4.4 {vdda ref_mid vdda ref_mid vdda} {vcmfb vcmfb vcmfb vcmfb}] \
-    [list mds sg13_hv_pmos 1 8 4.4 {vdda sense_mid vdda sense_mid vdda} {sense_top sense_top sense_top sense_top}] \
+    [list mdr sg13_hv_pmos 1 8 -4.4 {ref_source ref_mid ref_source ref_mid ref_source} {vcmfb vcmfb vcmfb vcmfb}] \
+    [list mds sg13_hv_pmos 1 8 4.4 {sense_source sense_mid sense_source sense_mid sense_source} {sense_top sense_top sense_top sense_top}] \
     [list dummy_d2 sg13_hv_pmos 1 8 10.6 {vdda vdda vdda} {off off}]]
 
 # Stack the rows
-set y [tracks 0 {vbn source2 source3}]
+set y [tracks 0 {vbn source2 source3 vss}]
 set top [row $tails $y]
-foreach {name x bottom top_net} {rd1 7 source2 source1 rd2 10 source3 source4} {
+foreach {name x bottom top_net} {rd1 16 source2 source1 rd2 19 source3 source4} {
     set edge [res $name 1 40 $x [expr {$y + 21.14}] $bottom $top_net]
     set top [expr {max($top, [lindex $edge 3])}]
 }
+set ::degeneration_x 22.0
+set top [expr {max($top, [degeneration $y {{rtail1 vss tail_source1} {rtail2 vss tail_source2}
+    {rtail4 vss tail_source4} {rtail3 vss tail_source3}}])}]
 route $::down; set ::down {}
-set y [channel $top {vss source1 source2 source3 source4 senp vcm senn}]
+set y [channel $top {vss tail_source1 tail_source2 tail_source3 tail_source4 source1 source2 source3 source4 senp vcm senn}]
 set top [row $inputs $y]
 route $::down; set ::down {}
 set y [channel $top {vss source1 source2 source3 source4 sense_top vcmfb vbpc}]
 set top [row $cascodes $y]
 route $::down; set ::down {}
 set y [channel $top {vdda ref_mid sense_mid vcmfb sense_top}]
-set top [row $diodes $y]
+set ::degeneration_x 16.0
+set top [expr {max([row $diodes $y], [degeneration $y {{rref1 vdda ref_source} {rsense1 vdda sense_source}
+    {rsense2 vdda sense_source} {rref2 vdda ref_source}}])}]
 route $::down; set ::down {}
-set cell_top(cmfb) [channel $top {vdda ref_mid sense_mid}]
+set cell_top(cmfb) [channel $top {vss vdda ref_mid sense_mid ref_source sense_source}]
 set cmfb_bottom -3
 spines $cmfb_bottom $cmfb_ports
 set cell_spine(cmfb) $::spine
@@ -712,7 +757,7 @@ set blocks [list \
     xin ota 50 {} \
     xterm ota 147 {inp outn inn outp vcmfb vcmfb_slow} \
     xfeedback ota 245 {inp fbn inn fbp} \
-    xcmfb cmfb 325 {senp outp senn outn} \
+    xcmfb cmfb 331 {senp outp senn outn} \
     xlowpass lowpass 292 {}]
 set cell_ports [dict create ota $ota_ports cmfb $cmfb_ports lowpass $lowpass_ports]
 set block_top 0

@@ -96,7 +96,7 @@ C {lab_pin.sym} 120 -450 0 1 {name=l53 lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -250 0 0 {name=M4 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -280 0 1 {name=l54 lab=vbn}
 C {lab_pin.sym} 80 -250 0 0 {name=l55 lab=vbn}
-C {lab_pin.sym} 120 -220 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 120 -220 0 1 {name=l56 lab=vbn_source}
 C {lab_pin.sym} 120 -250 0 1 {name=l57 lab=vss}
 T {vbn unit, two 5 um fingers that every tail repeats} 160 -260 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MP7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 520 -170 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 520 -200 0 1 {name=l69 lab=vss}
 T {sets the input drain level} 560 -210 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MP8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -630 0 1 {name=l70 lab=vdda}
+C {lab_pin.sym} 920 -630 0 1 {name=l70 lab=vbpc_source}
 C {lab_pin.sym} 880 -600 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 920 -570 0 1 {name=l72 lab=vbpc}
 C {lab_pin.sym} 920 -600 0 1 {name=l73 lab=vdda}
@@ -144,3 +144,11 @@ C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=C1 model=cap_cmim w=57.7e-6 l=57.
 C {lab_pin.sym} 1500 -280 0 1 {name=l86 lab=vbn}
 C {lab_pin.sym} 1500 -220 0 1 {name=l87 lab=vss}
 T {20 pF on vbn: the tail gates' ripple from the supply sets PSRR at 10 MHz} 1540 -260 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=RB4 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -180 0 0 {name=lr1a sig_type=std_logic lab=vbn_source}
+C {lab_pin.sym} 200 -120 0 0 {name=lr1b sig_type=std_logic lab=vss}
+T {one degeneration unit, as every tail} 220 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RP8 w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -730 0 0 {name=lr2a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1000 -670 0 0 {name=lr2b sig_type=std_logic lab=vbpc_source}
+T {lowers vbpc with the loads degeneration drop, about three quarters of it} 1020 -710 0 0 0.2 0.2 {}

@@ -13,7 +13,7 @@ C {ipin.sym} -1100 -520 0 0 {name=p8 lab=vbpc}
 C {iopin.sym} -1100 -500 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -1100 -460 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MDR l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=ref_source}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -570 0 0 {name=l3 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=vdda}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -280 -420 0 0 {name=l7 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -450 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {cascode: half the OTA cascode, gate on vbpc as in the OTA, so the diode runs at the OTA load Vsd at every code} -260 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MDS l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l11 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 -630 0 0 {name=l11 sig_type=std_logic lab=sense_source}
 C {lab_pin.sym} 280 -600 0 0 {name=l12 sig_type=std_logic lab=sense_top}
 C {lab_pin.sym} 320 -570 0 0 {name=l13 sig_type=std_logic lab=sense_mid}
 C {lab_pin.sym} 320 -600 0 0 {name=l14 sig_type=std_logic lab=vdda}
@@ -71,24 +71,45 @@ T {degeneration 10 kOhm, sets the loop bandwidth} 250 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -700 100 0 0 {name=MT1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 70 0 0 {name=l41 sig_type=std_logic lab=source1}
 C {lab_pin.sym} -720 100 0 0 {name=l42 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -680 130 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -680 130 0 0 {name=l43 sig_type=std_logic lab=tail_source1}
 C {lab_pin.sym} -680 100 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {tail: one vbn unit, its two 5 um fingers} -660 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -350 100 0 0 {name=MT2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 70 0 0 {name=l45 sig_type=std_logic lab=source2}
 C {lab_pin.sym} -370 100 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -330 130 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -330 130 0 0 {name=l47 sig_type=std_logic lab=tail_source2}
 C {lab_pin.sym} -330 100 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {tail: one vbn unit, its two 5 um fingers} -310 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT3 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l49 sig_type=std_logic lab=source3}
 C {lab_pin.sym} -20 100 0 0 {name=l50 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 130 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 130 0 0 {name=l51 sig_type=std_logic lab=tail_source3}
 C {lab_pin.sym} 20 100 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {tail: one vbn unit, its two 5 um fingers} 40 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 100 0 0 {name=MT4 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 70 0 0 {name=l53 sig_type=std_logic lab=source4}
 C {lab_pin.sym} 330 100 0 0 {name=l54 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 370 130 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 370 130 0 0 {name=l55 sig_type=std_logic lab=tail_source4}
 C {lab_pin.sym} 370 100 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {tail: one vbn unit, its two 5 um fingers} 390 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -680 0 0 {name=RDR w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} -500 -710 0 0 {name=lr1a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -500 -650 0 0 {name=lr1b sig_type=std_logic lab=ref_source}
+T {as the OTA load, one unit per two fingers} -480 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -680 0 0 {name=RDS w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 500 -710 0 0 {name=lr2a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 -650 0 0 {name=lr2b sig_type=std_logic lab=sense_source}
+T {as the OTA load, one unit per two fingers} 520 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 200 0 0 {name=RT1 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -800 170 0 0 {name=lr3a sig_type=std_logic lab=tail_source1}
+C {lab_pin.sym} -800 230 0 0 {name=lr3b sig_type=std_logic lab=vss}
+T {as the OTA tails, one unit per two fingers} -780 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -450 200 0 0 {name=RT2 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -450 170 0 0 {name=lr4a sig_type=std_logic lab=tail_source2}
+C {lab_pin.sym} -450 230 0 0 {name=lr4b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=RT3 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 170 0 0 {name=lr5a sig_type=std_logic lab=tail_source3}
+C {lab_pin.sym} -100 230 0 0 {name=lr5b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 250 200 0 0 {name=RT4 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 170 0 0 {name=lr6a sig_type=std_logic lab=tail_source4}
+C {lab_pin.sym} 250 230 0 0 {name=lr6b sig_type=std_logic lab=vss}

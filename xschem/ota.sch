@@ -26,13 +26,13 @@ C {iopin.sym} -900 20 0 0 {name=p19 lab=vdda}
 C {iopin.sym} -900 60 0 0 {name=p20 lab=vss}
 T {PMOS loads, gates on the node CMFB} -400 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MLP l=1u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=load_source_n}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} -280 -570 0 0 {name=l3 sig_type=std_logic lab=outn_load}
 C {lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=vdda}
 T {load: twice the CMFB diode, 8 of its 8 um fingers, 4 vbn units of current} -260 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -600 0 0 {name=MLN l=1u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -630 0 0 {name=l5 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 320 -630 0 0 {name=l5 sig_type=std_logic lab=load_source_p}
 C {lab_pin.sym} 280 -600 0 0 {name=l6 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 320 -570 0 0 {name=l7 sig_type=std_logic lab=outp_load}
 C {lab_pin.sym} 320 -600 0 0 {name=l8 sig_type=std_logic lab=vdda}
@@ -76,13 +76,13 @@ T {input: 8 fingers of 4 um at 4 units, narrow so that Gm and the trimmed codes 
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 100 0 0 {name=MTP l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 70 0 0 {name=l33 sig_type=std_logic lab=source_p}
 C {lab_pin.sym} -320 100 0 0 {name=l34 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -280 130 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 130 0 0 {name=l35 sig_type=std_logic lab=tail_source_p}
 C {lab_pin.sym} -280 100 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {tail: 8 fingers of the vbn diode, 4 units, so the low codes keep IM3 under -50 dBc} -260 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MTN l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l37 sig_type=std_logic lab=source_n}
 C {lab_pin.sym} 280 100 0 0 {name=l38 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 130 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 130 0 0 {name=l39 sig_type=std_logic lab=tail_source_n}
 C {lab_pin.sym} 320 100 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {tail: 8 fingers of the vbn diode, 4 units, so the low codes keep IM3 under -50 dBc} 340 110 0 0 0.2 0.2 {}
 C {trim_dac.sym} 0 100 0 0 {name=XRDEG}
@@ -100,3 +100,19 @@ C {lab_pin.sym} -100 140 0 0 {name=l51 sig_type=std_logic lab=trimb1}
 C {lab_pin.sym} -100 60 0 0 {name=l52 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} -100 160 0 0 {name=l53 sig_type=std_logic lab=trimb0}
 T {Rdeg, same code and unit as Rb} -60 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 -680 0 0 {name=RLP w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} -500 -710 0 0 {name=lr1a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -500 -650 0 0 {name=lr1b sig_type=std_logic lab=load_source_n}
+T {load degeneration, one unit per two fingers as in the CMFB diode} -480 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -680 0 0 {name=RLN w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 500 -710 0 0 {name=lr2a sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 500 -650 0 0 {name=lr2b sig_type=std_logic lab=load_source_p}
+T {load degeneration, one unit per two fingers as in the CMFB diode} 520 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 200 0 0 {name=RTP w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} -500 170 0 0 {name=lr3a sig_type=std_logic lab=tail_source_p}
+C {lab_pin.sym} -500 230 0 0 {name=lr3b sig_type=std_logic lab=vss}
+T {tail degeneration, one unit per two fingers as in the vbn diode} -480 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=RTN w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {lab_pin.sym} 500 170 0 0 {name=lr4a sig_type=std_logic lab=tail_source_n}
+C {lab_pin.sym} 500 230 0 0 {name=lr4b sig_type=std_logic lab=vss}
+T {tail degeneration, one unit per two fingers as in the vbn diode} 520 190 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ T {bias mirror size} -340 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} -420 0 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} -380 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -380 30 0 1 {name=l7 lab=vbn_source}
 C {lab_pin.sym} -380 0 0 1 {name=l8 lab=vss}
 T {one vbn unit, its two 5 um fingers} -340 -10 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -43,3 +43,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 -100 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 400 -130 0 1 {name=l21 lab=vcm}
 C {lab_pin.sym} 400 -70 0 1 {name=l22 lab=vss}
 T {about 2.4 pF} 440 -110 0 0 0.20 0.20 {}
+C {sg13g2_pr/rppd.sym} -300 100 0 0 {name=RB1 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 70 0 0 {name=lr1a sig_type=std_logic lab=vbn_source}
+C {lab_pin.sym} -300 130 0 0 {name=lr1b sig_type=std_logic lab=vss}
+T {degenerated as the vbn diode} -280 90 0 0 0.2 0.2 {}
