@@ -319,9 +319,10 @@ proc ladder::flat_cells {} {
 
 # Load drains that a flat level leaves unnamed
 # The match cannot tell a mirrored pair of load drains apart, so they keep generated names. Each is
-# the far end of a PMOS from vdda gated by vcmfb.
+# the far end of a PMOS gated by vcmfb from vdda, or from a net that an rppd ties to vdda (the
+# load's degeneration).
 proc ladder::unnamed_loads {text subckt} {
-    set drains {}
+    set lines {}
     set inside 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -330,10 +331,30 @@ proc ladder::unnamed_loads {text subckt} {
             set inside [expr {[lindex $words 1] eq $subckt}]
         } elseif {$first eq ".ends"} {
             set inside 0
-        } elseif {$inside && [string match -nocase {*pmos*} [lindex $words 5]] && [lindex $words 2] eq "vcmfb"} {
-            set ends [lsort [list [lindex $words 1] [lindex $words 3]]]
-            if {[lindex $ends 1] eq "vdda" && [regexp {^net_[0-9_]+$} [lindex $ends 0]]} {
-                lappend drains [lindex $ends 0]
+        } elseif {$inside} {
+            lappend lines $words
+        }
+    }
+
+    # Collect the degenerated load sources
+    set sources {vdda}
+    foreach words $lines {
+        if {[string match -nocase rppd [lindex $words 4]]} {
+            set ends [lrange $words 1 2]
+            if {"vdda" in $ends} {
+                lappend sources [lindex [lsearch -all -inline -not -exact $ends vdda] 0]
+            }
+        }
+    }
+
+    # Take the far end of each load
+    set drains {}
+    foreach words $lines {
+        if {[string match -nocase {*pmos*} [lindex $words 5]] && [lindex $words 2] eq "vcmfb"} {
+            foreach {source drain} [list [lindex $words 3] [lindex $words 1] [lindex $words 1] [lindex $words 3]] {
+                if {$source in $sources && $drain ni $sources && [regexp {^net_[0-9_]+$} $drain]} {
+                    lappend drains $drain
+                }
             }
         }
     }

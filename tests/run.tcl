@@ -368,6 +368,10 @@ set env(SIGNOFF_NETLIST) [file join $cases cells_flat_unnamed.spice]
 set text [ladder::slurp $env(SIGNOFF_NETLIST)]
 check "unnamed load drains found, either way round" {ladder::unnamed_loads $text integrator1} {net_135_21_325_82 net_38_2}
 check "no unnamed loads in another level" {ladder::unnamed_loads $text integrator9} {}
+set degenerated ".subckt integrator1 a b\nX0 net_1_2 vcmfb net_3_4 vdda sg13_hv_pmos w=8u l=1u\nX1 net_3_4 vdda vss rppd l=9u w=1u m=4\nX2 net_5 vcmfb net_6 vdda sg13_hv_pmos w=8u l=1u\nX3 vdda net_5 vss rppd l=9u w=1u m=4\nX4 net_7 vcmfb net_8 vdda sg13_hv_pmos w=8u l=1u\n.ends"
+check "degenerated load drains found, either way round" {ladder::unnamed_loads $degenerated integrator1} {net_1_2 net_6}
+check "degenerated load keeps vcmfb" {regexp {X0 net_1_2 vcmfb net_3_4} [ladder::tian_probe_flat $degenerated integrator1 1 {xin}]} 1
+check "PMOS with neither end on vdda is no load" {regexp {X4 net_7 vcmfb_drive net_8} [ladder::tian_probe_flat $degenerated integrator1 1 {xin}]} 1
 check "unnamed drains hinted in node 1" {ladder::unnamed_load_nodes $text 2.87} {{.ic v(xdut.xnode1.net_135_21_325_82) = 2.87} {.ic v(xdut.xnode1.net_38_2) = 2.87}}
 check "load drain voltage read from a block hint" {dict get [ladder::ic_values ".ic v(xota.outn_load) = 2.8793\n.ic v(xota.outp_load) = 2.88"] xota.outn_load} 2.8793
 check "garbled hint line is skipped" {dict size [ladder::ic_values ".ic v(xota.outn_load) 2.8793\n.ic v(a) = 1"]} 1

@@ -99,36 +99,36 @@ C {lab_pin.sym} 80 -250 0 0 {name=l55 lab=vbn}
 C {lab_pin.sym} 120 -220 0 1 {name=l56 lab=vbn_source}
 C {lab_pin.sym} 120 -250 0 1 {name=l57 lab=vss}
 T {vbn unit, two 5 um fingers that every tail repeats} 160 -260 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MP7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -600 0 0 {name=MP7 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -630 0 1 {name=l58 lab=vdda}
 C {lab_pin.sym} 480 -600 0 0 {name=l59 lab=pg}
 C {lab_pin.sym} 520 -570 0 1 {name=l60 lab=vbnc}
 C {lab_pin.sym} 520 -600 0 1 {name=l61 lab=vdda}
-T {no cascode, vbnc is too high for one} 560 -610 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {no cascode, vbnc is too high for one; one of the core fingers, half a unit} 560 -610 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -350 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -380 0 1 {name=l62 lab=vbnc}
 C {lab_pin.sym} 480 -350 0 0 {name=l63 lab=vbnc}
 C {lab_pin.sym} 520 -320 0 1 {name=l64 lab=nx}
 C {lab_pin.sym} 520 -350 0 1 {name=l65 lab=vss}
-T {OTA cascode replica} 560 -360 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {OTA cascode replica, half width at half a unit} 560 -360 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -200 0 0 {name=M6 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l66 lab=nx}
 C {lab_pin.sym} 480 -200 0 0 {name=l67 lab=nx}
 C {lab_pin.sym} 520 -170 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 520 -200 0 1 {name=l69 lab=vss}
 T {sets the input drain level} 560 -210 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MP8 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -600 0 0 {name=MP8 l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 1 {name=l70 lab=vbpc_source}
 C {lab_pin.sym} 880 -600 0 0 {name=l71 lab=vbpc}
 C {lab_pin.sym} 920 -570 0 1 {name=l72 lab=vbpc}
 C {lab_pin.sym} 920 -600 0 1 {name=l73 lab=vdda}
 T {weak diode, leaves the OTA load its Vsd} 960 -610 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -300 0 0 {name=M7 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l74 lab=vbpc}
-C {lab_pin.sym} 880 -300 0 0 {name=l75 lab=n1}
-C {lab_pin.sym} 920 -270 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 880 -300 0 0 {name=l75 lab=vbn}
+C {lab_pin.sym} 920 -270 0 1 {name=l76 lab=vbpc_tail}
 C {lab_pin.sym} 920 -300 0 1 {name=l77 lab=vss}
-T {copy of M1} 960 -310 0 0 0.20 0.20 {}
+T {one finger of the vbn diode, half a unit, on twice its degeneration} 960 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -600 0 0 {name=MP9 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l78 lab=vdda}
 C {lab_pin.sym} 1280 -600 0 0 {name=l79 lab=pg}
@@ -148,7 +148,13 @@ C {sg13g2_pr/rppd.sym} 200 -150 0 0 {name=RB4 w=1e-6 l=9e-6 model=rppd body=vss 
 C {lab_pin.sym} 200 -180 0 0 {name=lr1a sig_type=std_logic lab=vbn_source}
 C {lab_pin.sym} 200 -120 0 0 {name=lr1b sig_type=std_logic lab=vss}
 T {one degeneration unit, as every tail} 220 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RP8 w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -700 0 0 {name=RP8 w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -730 0 0 {name=lr2a sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1000 -670 0 0 {name=lr2b sig_type=std_logic lab=vbpc_source}
 T {lowers vbpc with the loads degeneration drop, about three quarters of it} 1020 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -150 0 0 {name=RP7A w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -180 0 0 {name=rp7aa sig_type=std_logic lab=vbpc_tail}
+C {lab_pin.sym} 1000 -120 0 0 {name=rp7ab sig_type=std_logic lab=vbpc_tail_mid}
+C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RP7B w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -180 0 0 {name=rp7ba sig_type=std_logic lab=vbpc_tail_mid}
+C {lab_pin.sym} 1100 -120 0 0 {name=rp7bb sig_type=std_logic lab=vss}

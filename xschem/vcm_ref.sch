@@ -8,24 +8,24 @@ C {opin.sym} -800 -400 0 0 {name=p1 lab=vcm}
 C {ipin.sym} -800 -360 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -800 -320 0 0 {name=p3 lab=vdda}
 C {iopin.sym} -800 -280 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=MP1 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} -380 -270 0 1 {name=l3 lab=pd}
 C {lab_pin.sym} -380 -300 0 1 {name=l4 lab=vdda}
-T {bias mirror size} -340 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one 10 um finger at half a unit, so MP2 copies it one to one} -340 -310 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=M1 l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l5 lab=pd}
 C {lab_pin.sym} -420 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} -380 30 0 1 {name=l7 lab=vbn_source}
 C {lab_pin.sym} -380 0 0 1 {name=l8 lab=vss}
-T {one vbn unit, its two 5 um fingers} -340 -10 0 0 0.20 0.20 {}
+T {half a vbn unit, one of its 5 um fingers} -340 -10 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MP2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=pd}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=vcm}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdda}
-T {half current} 60 -310 0 0 0.20 0.20 {}
+T {half a unit} 60 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l13 lab=vcm}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vcm}
@@ -45,5 +45,8 @@ C {lab_pin.sym} 400 -70 0 1 {name=l22 lab=vss}
 T {about 2.4 pF} 440 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} -300 100 0 0 {name=RB1 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 70 0 0 {name=lr1a sig_type=std_logic lab=vbn_source}
-C {lab_pin.sym} -300 130 0 0 {name=lr1b sig_type=std_logic lab=vss}
-T {degenerated as the vbn diode} -280 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -300 130 0 0 {name=lr1b sig_type=std_logic lab=vbn_source_mid}
+T {twice the vbn diode degeneration, for its one finger} -280 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 100 0 0 {name=RB2 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 70 0 0 {name=lr2a sig_type=std_logic lab=vbn_source_mid}
+C {lab_pin.sym} -200 130 0 0 {name=lr2b sig_type=std_logic lab=vss}
