@@ -42,9 +42,13 @@ build/layout/integrator1.gds: layout/integrator1.tcl
 
 # integrator1 as the whole-filter benches simulate it
 # Magic's extraction through signoff's extract command (flat, with the schematic's port order), then
-# its gate fingers and parallel resistor units merged and its floating metal taken out.
-build/extracted/integrator1_reduced.spice: build/layout/integrator1.gds scripts/reduce_extracted.tcl $(NETLISTS) spice/integrator1.spice
-	signoff extract signoff/integrator1.toml integrator1
+# its gate fingers and parallel resistor units merged and its floating metal taken out. The extract
+# command reads the cell's configuration without its extracted line, because that line names the
+# reduced netlist made here.
+build/extracted/integrator1_reduced.spice: build/layout/integrator1.gds scripts/reduce_extracted.tcl $(NETLISTS) spice/integrator1.spice signoff/integrator1.toml
+	@mkdir -p build/extracted
+	grep -v '^extracted = ' signoff/integrator1.toml >build/extracted/integrator1_magic.toml
+	signoff extract build/extracted/integrator1_magic.toml integrator1
 	tclsh scripts/reduce_extracted.tcl build/extracted/integrator1.spice $@
 
 doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py
