@@ -153,20 +153,112 @@ proc startup_settling {code hints {changes {}} {name startup}} {
         lappend decks [ladder::write_deck [string map [list startup $name] $deck] $text]
     }
     ladder::run_spice_all $decks
+    return [tcl::mathfunc::max {*}[dict values [settled_against_steady startup.data]]]
+}
+
+# Settling times of a start-up's data against the steady run's, both in the run folder
+proc settled_against_steady {data} {
     set dir [ladder::run_dir]
     lassign [ladder::read_wrdata [file join $dir startup_steady.data] 7] times core
     if {[ladder::tail_span $times $core 0.5e-6] > 0.001 * abs([lindex $core end])} {
         error "the steady run's core current moves by more than 0.1 % over its last 0.5 us"
     }
     set steady [ladder::window_mean $times $core [expr {[lindex $times end] - 0.5e-6}] 0.5e-6]
-    set columns [ladder::read_wrdata [file join $dir startup.data] 7]
+    set columns [ladder::read_wrdata [file join $dir $data] 7]
     lassign $columns times core reference
     set settled [ladder::startup_settle $times $core $reference [lrange $columns 3 end] $steady]
     ladder::say [format "steady core current %.2f uA" [expr {$steady * 1e6}]]
     dict for {signal time} $settled {
         ladder::say [format "%s settled at %.3f us" $signal [expr {$time * 1e6}]]
     }
-    return [tcl::mathfunc::max {*}[dict values $settled]]
+    return $settled
+}
+
+# Start-up with vddl 5 us behind vdda
+# While vddl is absent every level shifter must rest off: no select enable or trim bit driven up,
+# no inverted output pulled down from vdda, and the bus left open. The enables are judged from the
+# start of the vdda ramp. The inverted outputs are judged once vdda is up, because below a PMOS
+# threshold of vdda nothing can hold them at vdda. Once vddl has come, the trim outputs must hold
+# the code, every select must be off, and the filter must settle against the same steady run as
+# the ordinary start-up.
+proc bench_vddl_late {} {
+    set ramp 1e-6
+    set arrival 6e-6
+    set stop 9e-6
+    lassign [ladder::search_code] code table hints
+    ladder::say [format "start-up at code %d with vddl from %.1f us" $code [expr {$arrival * 1e6}]]
+
+    # Run the late start and the steady reference side by side
+    set marks [list @arrival@ $arrival @arrived@ [expr {$arrival + $ramp}] @stop@ $stop @core@ $ladder::core_current]
+    set late [string map $marks [ladder::compose vddl_late $code]]
+    set steady [string map $marks [ladder::compose startup_steady $code "" {} [ladder::hint $hints $code]]]
+    ladder::run_spice_all [list [ladder::write_deck vddl_late $late] [ladder::write_deck vddl_late_steady $steady]]
+    late_figures $code $ramp $arrival
+}
+
+# Figures of the late start from the data in the run folder
+proc late_figures {code ramp arrival} {
+    set settled [settled_against_steady vddl_late.data]
+    set settle [expr {max(0.0, [tcl::mathfunc::max {*}[dict values $settled]] - $arrival)}]
+
+    # Read every shifter output and both bus wires
+    set names {vdda atb_p atb_n en0 en1 en2 en3 en4 en5 enb0 enb1 enb2 enb3 enb4 enb5}
+    lappend names trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4
+    set columns [ladder::read_wrdata [file join [ladder::run_dir] vddl_late_gates.data] [llength $names]]
+    set times [lindex $columns 0]
+    foreach name $names column [lrange $columns 1 end] {
+        set wave($name) $column
+    }
+
+    # Turn inverted outputs into their drop from vdda, and the bus into magnitudes
+    set enables {}
+    set enables_b {}
+    set trims {}
+    set trims_b {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set enables en$bit $wave(en$bit)
+        dict set enables_b enb$bit [lmap supply $wave(vdda) level $wave(enb$bit) {expr {$supply - $level}}]
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set trims trim$bit $wave(trim$bit)
+        dict set trims_b trimb$bit [lmap supply $wave(vdda) level $wave(trimb$bit) {expr {$supply - $level}}]
+    }
+    set bus [dict create]
+    foreach wire {atb_p atb_n} {
+        dict set bus $wire [lmap level $wave($wire) {expr {abs($level)}}]
+    }
+
+    # Take the worst of each group while vdda ramps and once it is up
+    set figures [dict create]
+    foreach {label group start} [list \
+        ramp_en_max_v $enables 0 ramp_trim_max_v $trims 0 \
+        en_max_v $enables $ramp enb_drop_max_v $enables_b $ramp \
+        trim_max_v $trims $ramp trimb_drop_max_v $trims_b $ramp] {
+        lassign [ladder::peak_within $times $group $start $arrival] where value
+        ladder::say [format "%s %.3f V at %s" $label $value $where]
+        dict set figures $label $value
+    }
+    lassign [ladder::peak_within $times $bus 0 $arrival] where bus_max
+    ladder::say [format "bus %.3f mV at %s" [expr {$bus_max * 1e3}] $where]
+
+    # Check the code and the selects once vddl is up
+    set supply [lindex $wave(vdda) end]
+    set held [ladder::code_from_levels [lmap bit {0 1 2 3 4} {lindex $wave(trim$bit) end}] $supply]
+    if {$held != $code} {
+        error "the trim outputs hold code $held after vddl came, not $code"
+    }
+    set selected [ladder::code_from_levels [lmap bit {0 1 2 3 4 5} {lindex $wave(en$bit) end}] $supply]
+    if {$selected != 0} {
+        error "selects [format %06b $selected] are on after vddl came, with the register at reset"
+    }
+
+    figure code $code
+    dict for {label value} $figures {
+        figure $label $value
+    }
+    figure drive_max_v [tcl::mathfunc::max {*}[dict values [dict filter $figures key en_* enb_* trim_* trimb_*]]]
+    figure bus_max_mv [expr {$bus_max * 1e3}]
+    figure settle_us [expr {$settle * 1e6}]
 }
 
 # Start-up with the register never reset
@@ -443,7 +535,7 @@ proc bench_model {} {
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands bench_$bench] eq ""} {
-    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|cmfb|system|model|reset_high"
+    puts stderr "usage: bench.tcl trim|hd3|psrr|noise|power|startup|vddl_late|cmfb|system|model|reset_high"
     exit 2
 }
 if {[catch {bench_$bench} message]} {

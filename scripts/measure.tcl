@@ -429,3 +429,61 @@ proc ladder::im3_dbc {times samples low_hz high_hz start periods} {
     set upper [expr {20 * log10(max($upper_product, 1e-30) / $upper_tone)}]
     return [list [expr {max($lower, $upper)}] $lower $upper]
 }
+
+# Highest sample of a set of named signals within a window
+# signals holds the samples of each signal by name, matched to times. Returns the name and the value.
+proc ladder::peak_within {times signals start stop} {
+    if {![dict size $signals]} {
+        error "no signals to find a peak in"
+    }
+    if {$stop < $start} {
+        error "the window from $start to $stop s is empty"
+    }
+    set worst {}
+    dict for {name samples} $signals {
+        if {[llength $samples] != [llength $times]} {
+            error "$name has [llength $samples] samples against [llength $times] times"
+        }
+        foreach time $times value $samples {
+            if {![string is double -strict $time] || ![string is double -strict $value]} {
+                error "$name reads '$value' at '$time', not numbers"
+            }
+            if {$time > $stop} {
+                break
+            }
+            if {$time >= $start && ($worst eq "" || $value > [lindex $worst 1])} {
+                set worst [list $name $value]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "no samples from $start to $stop s"
+    }
+    return $worst
+}
+
+# Code held by the trim outputs, bit 0 first
+# A bit is set above 80 % of the supply and clear below 20 %. A level between the two is an error,
+# because a latch left there has not decided.
+proc ladder::code_from_levels {levels supply} {
+    if {![llength $levels]} {
+        error "no trim levels to read a code from"
+    }
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "supply '$supply' is not a positive number"
+    }
+    set code 0
+    set bit 0
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "bit $bit reads '$level', not a number"
+        }
+        if {$level > 0.8 * $supply} {
+            set code [expr {$code | (1 << $bit)}]
+        } elseif {$level >= 0.2 * $supply} {
+            error [format "bit %d rests at %.3f V, between the levels of a clear and a set bit" $bit $level]
+        }
+        incr bit
+    }
+    return $code
+}

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] .. scripts flow_read.tcl]
 
 source [file join [file dirname [info script]] .. scripts plot_data.tcl]
 source [file join [file dirname [info script]] .. scripts reduce_extracted.tcl]
+source [file join [file dirname [info script]] .. scripts load_table.tcl]
 
 set passed 0
 set failed 0
@@ -277,6 +278,28 @@ check "thermal noise of 1 kOhm at 27 C" {ladder::thermal_ratio 4.0732e-9 1000 27
 check "a factor of 2 in density shows" {ladder::thermal_ratio 8.1464e-9 1000 27} 2.0 0.002
 check "a temperature below absolute zero fails" {ladder::thermal_ratio 4.0732e-9 1000 -280} error
 check "temperature is taken in Celsius" {ladder::thermal_ratio 4.0732e-9 1000 300} 0.7235 0.001
+
+puts "level shifter rest"
+set instants {0 1e-6 2e-6 3e-6 4e-6}
+check "peak of one signal" {ladder::peak_within $instants {en0 {0 0.1 0.25 0.2 3.0}} 0 3e-6} {en0 0.25}
+check "later peak is outside the window" {lindex [ladder::peak_within $instants {en0 {0 0.1 0.25 0.2 3.0}} 0 4e-6] 1} 3.0
+check "earlier peak is outside the window" {ladder::peak_within $instants {en0 {0.9 0.1 0.25 0.2 3.0}} 1e-6 3e-6} {en0 0.25}
+check "worst of two, higher second" {ladder::peak_within $instants {en0 {0 0.1 0.1 0 0} en5 {0 0.3 0 0 0}} 0 3e-6} {en5 0.3}
+check "worst of two, higher first" {ladder::peak_within $instants {en5 {0 0.3 0 0 0} en0 {0 0.1 0.1 0 0}} 0 3e-6} {en5 0.3}
+check "a negative peak stays negative" {lindex [ladder::peak_within $instants {atb {-0.4 -0.2 -0.3 -0.5 -0.6}} 0 3e-6] 1} -0.2 1e-12
+check "no signals fail" {ladder::peak_within $instants {} 0 3e-6} error
+check "a garbled sample fails" {ladder::peak_within $instants {en0 {0 0.1 nan? 0 0}} 0 3e-6} error
+check "a short signal fails" {ladder::peak_within $instants {en0 {0 0.1 0}} 0 3e-6} error
+check "a window before the samples fails" {ladder::peak_within {1e-6 2e-6} {en0 {0 0}} 0 0.5e-6} error
+check "a window between samples fails" {ladder::peak_within $instants {en0 {0 0 0 0 0}} 1.2e-6 1.8e-6} error
+check "a reversed window fails" {ladder::peak_within $instants {en0 {0 0 0 0 0}} 3e-6 1e-6} error
+check "code 16 from its levels" {ladder::code_from_levels {0.01 0 0.02 0 3.29} 3.3} 16
+check "bit 0 is the first level" {ladder::code_from_levels {3.3 0 0 0 0} 3.3} 1
+check "code 0 and code 31" {list [ladder::code_from_levels {0 0 0 0 0} 3.0] [ladder::code_from_levels {3 3 3 3 3} 3.0]} {0 31}
+check "a level between fails" {ladder::code_from_levels {0 1.6 0 0 0} 3.3} error
+check "a garbled level fails" {ladder::code_from_levels {0 0 x 0 0} 3.3} error
+check "no levels fail" {ladder::code_from_levels {} 3.3} error
+check "a missing supply fails" {ladder::code_from_levels {0 0} {}} error
 
 puts "worst of figures"
 check "worst margin" {ladder::worst_min {node1 62.0 node2 48.5 node3 70.1}} {node2 48.5}
@@ -707,6 +730,55 @@ puts $handle "* broken\nv1 a 0 1\nr1 a b 1k\n.control\nop\nlet vb = v(nowhere)\n
 close $handle
 check "a failing deck beside a good one fails" {ladder::run_spice_all [list [lindex $decks 0] $broken]} error
 check "a missing deck fails" {ladder::run_spice_all [list [file join $scratch absent.sp]]} error
+
+puts "output load of a composed deck"
+set saved [array get ::env SIGNOFF_*]
+foreach {name text} [list header.spice "* header\n" load_header.spice "* header\n.param cload=0.8p\n" netlist.spice "* cells\n"] {
+    set handle [open [file join $scratch $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+set ::env(SIGNOFF_HEADER) [file join $scratch header.spice]
+set ::env(SIGNOFF_NETLIST) [file join $scratch netlist.spice]
+set composed [ladder::compose power 15]
+check "default load comes before the header" {expr {[string first ".param cload=1p" $composed] < [string first "header.spice" $composed]}} 1
+check "the fixture takes the load as a parameter" {regexp {cloadp outp 0 \{cload\}} [ladder::slurp [file join $ladder::root benches fixture.inc]]} 1
+# Run the same order in ngspice, with and without a load in the header
+set loads {}
+foreach {name header} {plain header.spice at load_header.spice} {
+    set deck [file join $scratch load_$name.sp]
+    set handle [open $deck w]
+    puts $handle "* load\n.param cload=1p\n.include [file join $scratch $header]\nc1 outp 0 {cload}\nv1 outp 0 1\n.control\nop\nlet load = @c1\[capacitance\]\necho \"load = \$&load\"\n.endc\n.end"
+    close $handle
+    lappend loads $deck
+}
+set logs {}
+catch {set logs [ladder::run_spice_all $loads]}
+check "load is 1 pF by default" {ladder::need [ladder::values [lindex $logs 0]] load} 1e-12 1e-18
+check "the header's load wins" {ladder::need [ladder::values [lindex $logs 1]] load} 0.8e-12 1e-18
+array unset ::env SIGNOFF_*
+array set ::env $saved
+
+puts "load range table"
+set log [file join $scratch load_run.log]
+set handle [open $log w]
+puts $handle "\[20:00:00\] trim search\ncode = 15\nf3db_mhz = 20.045\natten60_db = 46.9"
+close $handle
+check "figures of a run" {dict get [lindex [load::run_figures $log {code f3db_mhz}] 1] f3db_mhz} 20.045
+check "a missing figure marks the run failed" {lindex [load::run_figures $log {code span_pct}] 0} failed
+set handle [open $log a]
+puts $handle "bench trim failed: ngspice failed on sweep16.sp"
+close $handle
+check "a failed run gives the bench's message" {load::run_figures $log {span_pct}} {failed {bench trim failed: ngspice failed on sweep16.sp}}
+check "a missing log marks the run failed" {lindex [load::run_figures [file join $scratch none.log] {code}] 0} failed
+check "shift of a lighter load" {load::shift_pct {19.0 20.8 21.5} {18.5 20.0 21.0} 1} 4.0 1e-9
+check "shift of a heavier load is negative" {load::shift_pct {18.5 20.0 21.0} {19.0 20.8 21.5} 1} -3.8462 1e-3
+check "a code outside the tables fails" {load::shift_pct {19.0 20.8} {18.5 20.0} 2} error
+check "a garbled cutoff fails" {load::shift_pct {19.0 x} {18.5 20.0} 1} error
+check "CMFB5's worst, code 0 lowest" {load::node5_margin {pm_node5_trimmed 70.1 pm_node5_code0 61.2 pm_node5_code31 66.0}} 61.2
+check "CMFB5's worst, code 31 lowest" {load::node5_margin {pm_node5_code31 58.4 pm_node5_trimmed 70.1 pm_node5_code0 61.2}} 58.4
+check "CMFB5 without code 31 fails" {load::node5_margin {pm_node5_trimmed 70.1 pm_node5_code0 61.2}} error
+check "a garbled margin fails" {load::node5_margin {pm_node5_trimmed 70.1 pm_node5_code0 x pm_node5_code31 66.0}} error
 
 puts "reducing an extraction"
 # A device line of the reduced text by its first field

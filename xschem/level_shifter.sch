@@ -54,4 +54,25 @@ C {lab_pin.sym} 420 370 0 1 {name=l29 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 420 430 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 400 0 0 {name=l31 sig_type=std_logic lab=latch}
 C {lab_pin.sym} 420 400 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {vddl is a port only, so the symbol carries the input domain} -600 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=latch}
+C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 0 0 0 {name=l35 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 820 0 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {holds latch low whenever in is low, vddl or not; 0.3u/0.45u is many times the pull-up} 870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=M10 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -230 0 1 {name=l37 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1320 -170 0 1 {name=l38 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1280 -200 0 0 {name=l39 sig_type=std_logic lab=vddl}
+C {lab_pin.sym} 1320 -200 0 1 {name=l40 sig_type=std_logic lab=vdda}
+T {0.3u/100u: under 0.2 uA against M11 while out is high (ff, -20 C, 3.6 V), nothing while it is low} 1370 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M11 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l41 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1320 30 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 0 0 0 {name=l43 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1320 0 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {clears hold within a few ns of in rising, so M9 only delays the weak pull-up} 1370 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 1 {name=l45 sig_type=std_logic lab=latch}
+C {lab_pin.sym} 800 330 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {20 fF outweighs the gate of M8 to vdda, so latch stays low while vdda rises and hold is still low} 850 290 0 0 0.2 0.2 {}

@@ -18,9 +18,24 @@ xgate node bus out out_b vdda vss atb_switch
 vnode node 0 1.7
 cbus bus 0 2p
 
-* Run 400 ns with one pulse
+* Ramp vdda in 1 us with vddl absent, which leaves both inputs at 0
+vdda_late vdda_late 0 pwl(0 0 1u {vdd})
+xshift_late vss vss out_late out_b_late vss vdda_late vss level_shifter
+cwire_late out_late 0 50f
+cwire_late_b out_b_late 0 50f
+
+* Lose vddl at 1.5 us with the output high
+vdda_lost vdda_lost 0 {vdd}
+vddl_lost vddl_lost 0 pwl(0 {vddl} 1.5u {vddl} 1.6u 0)
+xinv_lost in_b_lost vddl_lost vddl_lost vss sg13g2_inv_1
+xbuf_lost in_lost in_b_lost vddl_lost vss sg13g2_inv_1
+xshift_lost in_lost in_b_lost out_lost out_b_lost vddl_lost vdda_lost vss level_shifter
+cwire_lost out_lost 0 50f
+cwire_lost_b out_b_lost 0 50f
+
+* Run 3 us, the pulse within the first 400 ns
 .options method=gear reltol=1e-4
-.tran 20p 400n
+.tran 20p 3u
 
 * Measure delay from the shifter input to each output
 .meas tran delay_rise trig v(in) val={vddl/2} rise=1 targ v(out) val={vdd/2} rise=1
@@ -37,6 +52,15 @@ cbus bus 0 2p
 .meas tran out_low_v find v(out) at=390n
 .meas tran out_b_low_v find v(out_b) at=200n
 .meas tran out_b_high_v find v(out_b) at=390n
+
+* Read both rests without vddl and the current drawn after the loss
+.meas tran late_out_max_v max v(out_late) from=0 to=3u
+.meas tran late_out_b_drop_max_v max par('v(vdda_late) - v(out_b_late)') from=1u to=3u
+.meas tran lost_out_v find v(out_lost) at=3u
+.meas tran lost_out_b_v find v(out_b_lost) at=3u
+.meas tran held_out_v find v(out_lost) at=1.4u
+.meas tran idd_lost avg i(vdda_lost) from=2.5u to=3u
+.meas tran idd_lost_na param='1e9*abs(idd_lost)'
 
 * Report the worst delay in ns and the static current in uA
 .meas tran delay_max_ns param='1e9*max(max(delay_rise, delay_fall), max(delay_rise_b, delay_fall_b))'
