@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl layout test unit register flow signoff response plots records model-records clean
-.PHONY: record-hd3 record-trim record-crossings record-headroom
+.PHONY: record-hd3 record-trim record-crossings record-headroom record-load
 
 all: netlist rtl build/layout/integrator1.gds build/extracted/integrator1_reduced.spice
 
@@ -167,6 +167,22 @@ record-crossings: all
 
 record-headroom: all
 	signoff sim $(RECORDS) ladder_op --corner slow --samples 0 --schematic --out build/records/headroom
+
+# Trim and CMFB at the ends of the output load range, at every corner, into doc/load_range.md
+# The 1 pF trim runs come last, as the reference for the cutoff shift. A run that fails still
+# leaves the others, so only the table's own check stops the target. The trim bench runs two
+# decks at once and the cmfb bench three, so one run at a time keeps to three cores.
+LOAD_RECORDS := benches/load_records.toml
+LOAD_CORNERS := typical,slow,fast,slow_cold,slow_smallcap
+RECORD_LOAD_JOBS ?= 1
+
+record-load: all
+	@mkdir -p build/records
+	git describe --always --dirty >build/records/load_commit
+	-signoff sim $(LOAD_RECORDS) trim --corner $(LOAD_CORNERS) --at cload=0.8p,1.2p --samples 0 -j $(RECORD_LOAD_JOBS) --out build/records/load_trim
+	-signoff sim $(LOAD_RECORDS) cmfb --corner $(LOAD_CORNERS) --at cload=0.8p,1.2p --samples 0 -j $(RECORD_LOAD_JOBS) --out build/records/load_cmfb
+	-signoff sim $(LOAD_RECORDS) trim --corner $(LOAD_CORNERS) --at cload=1p --samples 0 -j $(RECORD_LOAD_JOBS) --out build/records/load_reference
+	tclsh scripts/load_table.tcl build/records/load_trim build/records/load_cmfb build/records/load_reference doc/load_range.md "make record-load" $$(cat build/records/load_commit)
 
 clean:
 	rm -rf build

@@ -20,8 +20,9 @@ rsourcep sp2 inp 200
 rsourcen sn2 inn 200
 
 * next stage and probe loads
-cloadp outp 0 1p
-cloadn outn 0 1p
+* cload is 1 pF unless the run sets it (see ladder::compose).
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
 cbusp atb_p 0 2p
 cbusn atb_n 0 2p
 

@@ -1,7 +1,8 @@
 # Decks and operating-point hints
 
 # Compose a deck from a bench file
-# The bench's first line is its title, and $ROOT and the trim code are filled in here.
+# The bench's first line is its title, and $ROOT and the trim code are filled in here. The output
+# load per side is 1 pF unless the run's header sets cload.
 # A level named in swaps is read from the path given there in place of spice/, and a hint file
 # of node voltages starts the operating point search.
 proc ladder::compose {bench code {extra ""} {swaps {}} {hint ""}} {
@@ -38,7 +39,8 @@ proc ladder::compose {bench code {extra ""} {swaps {}} {hint ""}} {
     if {$hint ne ""} {
         lappend includes ".include $hint"
     }
-    return "$title\n[join $includes \n]\n.param code=$code\n$extra\n$body\n.end\n"
+    # Set the default load ahead of the header, whose own cload (signoff's --at) then wins
+    return "$title\n.param cload=1p\n[join $includes \n]\n.param code=$code\n$extra\n$body\n.end\n"
 }
 
 # Levels that the sign-off netlist already holds
