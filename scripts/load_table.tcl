@@ -8,7 +8,7 @@ namespace eval load {
     variable corners {typical slow fast slow_cold slow_smallcap}
     variable trim_loads {0.8p 1p 1.2p}
     variable cmfb_loads {0.8p 1.2p}
-    variable trim_names {code f3db_mhz atten60_db span_pct step_max_pct}
+    variable trim_names {code f3db_mhz atten60_db peaking_db span_pct step_max_pct}
     variable cmfb_names {code pm_min_deg cm_error_max_mv pm_node5_trimmed pm_node5_code0 pm_node5_code31}
 }
 
@@ -99,14 +99,15 @@ proc load::write_table {trim_folder cmfb_folder reference_folder path command co
             lassign [load::run_figures [file join $dir command.log] $trim_names] status figures
             if {$status ne "ok"} {
                 lappend failures "trim at $corner, $load: $figures"
-                lappend row - - - - - -
+                lappend row - - - - - - -
             } else {
                 set shift -
                 if {$reference_code ne ""} {
                     set shift [format %+.2f [load::shift_pct [load::cutoffs [file join $dir cutoff.data]] $reference $reference_code]]
                 }
                 lappend row [expr {int([dict get $figures code])}] [format %.3f [dict get $figures f3db_mhz]] $shift \
-                    [format %.1f [dict get $figures atten60_db]] [format %.2f [dict get $figures span_pct]] \
+                    [format %.1f [dict get $figures atten60_db]] [format %.3f [dict get $figures peaking_db]] \
+                    [format %.2f [dict get $figures span_pct]] \
                     [format %.2f [dict get $figures step_max_pct]]
             }
 
@@ -130,9 +131,9 @@ proc load::write_table {trim_folder cmfb_folder reference_folder path command co
 
     # Write the table
     set lines [list "# Output load range" ""]
-    lappend lines "These records were made by `$command` on commit $commit, with the drawn integrator1 extracted in node 1 and the schematics of the other levels and cells, as in CI. Each row is one corner and one load on each output (the next stage's capacitance per side, 1 pF in every other testbench). The trim bench sweeps all 32 codes and gives the trimmed code, its cutoff and attenuation at 60 MHz, the trim span and the largest step. The shift is the cutoff at the code trimmed with 1 pF, against the 1 pF cutoff at that code, so it is how far a part trimmed with 1 pF moves with this load. The CMFB bench gives the worst phase margin of the five loops and of CMFB5 alone, each over codes 0, 31 and the trimmed code, and the largest node common-mode error from VCM. It was run at 0.8 and 1.2 pF only." ""
-    lappend lines "| Corner | Load (pF) | Code | Cutoff (MHz) | Shift at the 1 pF code (%) | Attenuation at 60 MHz (dB) | Trim span (%) | Largest step (%) | CMFB phase margin (deg) | CMFB5 phase margin (deg) | Common-mode error (mV) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "These records were made by `$command` on commit $commit, with the drawn integrator1 extracted in node 1 and the schematics of the other levels and cells, as in CI. Each row is one corner and one load on each output (the next stage's capacitance per side, 1 pF in every other testbench). The trim bench sweeps all 32 codes and gives the trimmed code, its cutoff, attenuation at 60 MHz and passband peaking, the trim span and the largest step. The shift is the cutoff at the code trimmed with 1 pF, against the 1 pF cutoff at that code, so it is how far a part trimmed with 1 pF moves with this load. The CMFB bench gives the worst phase margin of the five loops and of CMFB5 alone, each over codes 0, 31 and the trimmed code, and the largest node common-mode error from VCM. It was run at 0.8 and 1.2 pF only." ""
+    lappend lines "| Corner | Load (pF) | Code | Cutoff (MHz) | Shift at the 1 pF code (%) | Attenuation at 60 MHz (dB) | Peaking (dB) | Trim span (%) | Largest step (%) | CMFB phase margin (deg) | CMFB5 phase margin (deg) | Common-mode error (mV) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         lappend lines "| [join $row { | }] |"
     }
