@@ -225,6 +225,20 @@ Common-mode ringing at nodes 1 and 5
 Operating points of mismatch samples
    In the first clean-clone run with both repairs, psrr sample 9 had not finished its first trim point after 20 minutes and the run failed, and samples 1, 7, 8 and 10 each spent about 12 minutes there (``.ci/run``). Direct Newton from the block hint, gmin stepping and source stepping all fail on those samples, and ngspice falls back to a transient operating point. Shorting the phase-lead resistors, the low-pass chains or both did not change this, and the cause was not traced further. With ``.options rshunt=1e10`` in the filter's surroundings (benches/fixture.inc), which puts 10 GOhm from every node to ground, sample 9's transient operating point finished in about 2.5 minutes (its deck run alone with ngspice). At 1.7 V that is 0.17 nA per node, far below every current the benches measure.
 
+Power-up with vddl late
+-----------------------
+
+These entries come from the work on supplies that come up out of order. Full-filter figures are taken with the extracted integrator1 in node 1 and schematics elsewhere. The level shifter's own figures come from its block bench (benches/blocks/level_shifter.sp) on the schematic.
+
+Level shifters on without vddl
+   With vdda ramped in 1 us and vddl held at 0 for 5 us after it, every select enable came up at 3.30 V with every enb at 0 V, every trim bit at 3.30 V (code 31), and atb_p at 2.62 V, so all five nodes and the bias copy were joined to the bus and atb_n was tied to vss (``signoff sim signoff/ladder.toml vddl_late --corner typical`` on the cell before the fix, read from the bench's written data). With both inputs at 0 neither NMOS of the latch conducts, both latch nodes rise together with vdda through the pull-ups and the gate of the output stage's PMOS, and the output inverter's trip point takes out high. Once vddl came the register's reset turned every select off again, so the fault lasts exactly as long as vddl is late. Each shifter now has a hold node: a 0.3 by 100 um PMOS from vdda with its gate on vddl pulls it up, an NMOS on in pulls it down, and an NMOS on hold pulls the latch low. Hold is high whenever in is low, with vddl or without, so the latch rests with out low and out_b high. The PMOS draws current only while out is high, against the NMOS on in: 0.10 uA at typical and 0.16 uA at fast (``signoff sim benches/records.toml level_shifter --corner typical,slow,fast,slow_cold --schematic``). At typical, code 15, the power row moved from 18.8149 to 18.8162 mW (``signoff sim signoff/ladder.toml power --corner typical``), and the start-up from 1.458 to 1.462 us (``signoff sim signoff/ladder.toml startup --corner typical``).
+
+Hold too late for a fast vdda ramp
+   With the hold path alone, out followed vdda to 1.64 V during a 1 us ramp before hold reached the NMOS threshold, 0.97 V with a 10 us ramp and 0.68 V with 100 us (ngspice on a deck of the cell alone with two kit inverters, tt, 27 C, not kept). The long pull-up draws part of its channel charge from hold as its channel forms, so hold first dipped to -0.38 V. A 20 fF cap_cmim from the latch node to vss now outweighs the gate of the output stage's PMOS, so the latch node stays low while vdda rises. The same deck then gave 0.12 to 0.26 V on out for ramps of 0.1 to 100 us at tt, ss and ff, at -20 and 85 C, and 10 fF still left 0.48 V at typical. The capacitor slows the turn-on (out rising) from 3.0 to 7.0 ns at typical, 3.1 to 8.8 ns at slow_cold and 2.2 to 4.6 ns at fast, and the turn-off stays under 1.4 ns (the block bench). The turn-on was already the slower edge, so break-before-make at the test gates is kept.
+
+Rest judged from the ramp
+   The first cut of the vddl_late bench took the drop of enb and trimb below vdda from the start of the ramp, and read 0.86 V on trimb3 at typical (``signoff sim signoff/ladder.toml vddl_late --corner typical``). Below a PMOS threshold of vdda no output can be held at vdda, and the heavily loaded trimb nets follow vdda about one threshold behind until vdda passes 1.4 V. The bench now judges the enables (en and trim) from the start of the ramp, because an enable pulled high there would turn a gate on, and the inverted outputs once vdda is up. The trim bits still reach 0.54 V while vdda passes 1.3 V, because their output stage drives the gates of five trim DACs; the bench prints that figure without a row, because the filter does not run at that supply.
+
 Records outside CI
 ------------------
 

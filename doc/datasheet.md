@@ -38,6 +38,8 @@ Drive inp and inn from a stage whose output common mode is the vcm pin. The vcm 
 
 Power-up needs one rule. rst_n must be held low until both vdda and vddl are valid, because the register's state is unknown until it has been reset. A register that comes up selecting a node joins that node to the 2 pF test bus, which detunes the cutoff by about 16 %. With the register reset, the bias and every node's common mode settle within 2 us of the start of a 1 us supply ramp.
 
+The supplies may come up in either order. While vddl is absent, every level shifter holds its output off, so every test gate stays open and every trim bit reads 0, and the filter runs at code 0. When vddl arrives with rst_n low, the trim pins take effect and the filter settles as after an ordinary start-up. Each shifter draws about 0.1 uA from vdda while its output is high and nothing while it is low.
+
 ## Trim
 
 Every OTA is a copy of one unit cell, and its transconductance is set by resistors. The bias core is a K = 4 beta multiplier whose 16 um device runs at gm1 = 1/(n Rb), with n about 1.25 for the body effect of the second device. Each input device of the OTA is two core units wide (32 um) and carries four units of current, so its gm is about sqrt(8)/(n Rb), 2.8/(n Rb). With gm_in = a/(n Rb), the split degeneration Rdeg between the two tail sources then gives
@@ -87,7 +89,7 @@ A node's two sides go to atb_p and atb_n. The bias copy, a 1:1 copy of the bias 
 | trim_dac | xschem | Two mirrored halves of rppd units from each end to a middle node, as described under Trim. |
 | bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a diode unit held by 20 pF of MIM, replica-made vbnc and vbpc, and a 1:1 copy of the core current for the test bus. |
 | vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
-| level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. |
+| level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. A weak pull-up gated by vddl and a 20 fF MIM on the latch hold the output low while the input is low or vddl is absent. |
 | atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
 | integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its grounded capacitors, with a phase-lead rppd in series with C2 to C4. At nodes 1 and 5 the terminating OTA takes its loads' gate through 100 kOhm of rppd, a low-pass near 2.5 MHz that keeps a third of the load gm out of the CMFB loop at its crossover. integrator1 is also drawn (layout/integrator1.tcl). |
 | ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim and 6 select level shifters, and 12 test gates. |
@@ -142,6 +144,19 @@ The model's parameters in the same run, from block simulations at the trimmed co
 The in-band group delay in the same run is 27.5 ns at 100 kHz and at most 47.7 ns up to the cutoff at typical (26.5 to 27.7 ns and at most 44.5 to 49.1 ns over the four corners).
 
 Over temperature, from -20 to 85 C in 5 C steps, the trimmed code moves from 14 to 17 at tt, 24 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives; the trimmed cutoff stays between 19.76 and 20.22 MHz, the model stays within 0.61 % of the transistors, and the group delay at 100 kHz lies between 26.4 and 28.1 ns with at most 50.0 ns up to the cutoff (`make model-records`, run once on the sources of the commit that holds the table, with the extracted integrator1; listed in full in the model records beside this datasheet).
+
+With vdda ramped in 1 us and vddl held at 0 for 5 us after it, the level shifters rest off. The figures below come from `signoff sim signoff/ladder.toml vddl_late --corner CORNER` with the extracted integrator1 in node 1 and the schematics elsewhere. The enable figures are the highest en or trim level from the start of the ramp, and the rest figure is the largest drive toward on of any shifter output (en or trim, or vdda less enb or trimb) once vdda is up. The settling is taken from the start of the vddl ramp, against the same steady run as the start-up row. At typical and slow_cold the simulations ran once, before the bench took its rest window from the end of the ramp, and these figures were read again from their written data by the bench's final figures; fast was run with the final bench. slow was not run.
+
+| Figure | Unit | Limit | typical | fast | slow_cold |
+|---|---|---|---|---|---|
+| code |  |  | 15 | 4 | 24 |
+| select enable during the ramp (ramp_en_max_v) | V | at most 0.3 | 0.086 | 0.085 | 0.110 |
+| trim bit during the ramp (ramp_trim_max_v) | V |  | 0.525 | 0.538 | 0.536 |
+| rest drive, vdda up (drive_max_v) | V | at most 0.3 | 0.133 | 0.115 | 0.129 |
+| bus wires (bus_max_mv) | mV |  | 64.4 | 68.0 | 60.1 |
+| settling after vddl (settle_us) | us | at most 2 | 0.937 | 0.645 | 1.128 |
+
+The largest rest drive is trimb3's dip while the bias comes up, and the bus wires rise only by leakage. The trim bits pass 0.5 V while vdda is near 1.3 V, below the level at which the filter runs, because their output stages drive the gates of five trim DACs.
 
 The register's routed layout has no route violation, and its worst sel-mask race leaves 0.31 ns at the slow Liberty corner and 0.14 ns at the fast one between the mask and the shadow at the rising edge of sle.
 
