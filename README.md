@@ -110,7 +110,7 @@ The pins, operating conditions, trim, register map and results are in `doc/datas
 | model/ | real-number model of the ladder |
 | flow/ | the register's OpenROAD flow configuration and constraints |
 | benches/ | ngspice testbenches, the shared filter surroundings, and records.toml for the runs outside CI (crossings of the ranges, start-up with the register never reset, HD3 and trim under mismatch, the headroom listing) |
-| scripts/ | Tcl bench driver (bench.tcl) and the library that ladder.tcl loads: spice_run.tcl (running ngspice and reading its logs), deck.tcl (decks and operating-point hints), trim_search.tcl (trim sweep and search), measure.tcl (Fourier, distortion, settling, peaking), loop_probe.tcl (CMFB loop probes), stimulus.tcl (register waveforms and sources) and model_params.tcl (model parameters and records); the register flow scripts, the extraction reducer and the plot scripts |
+| scripts/ | Tcl bench driver (bench.tcl) and the library that ladder.tcl loads: spice_run.tcl (running ngspice and reading its logs), deck.tcl (decks and operating-point hints), trim_search.tcl (trim sweep and search), measure.tcl (Fourier, distortion, settling, peaking), loop_probe.tcl (CMFB loop probes), stimulus.tcl (register waveforms and sources) and model_params.tcl (model parameters and records); the register flow scripts, the extraction reducer, the plot scripts and the load range table (load_table.tcl) |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | tests/ | measurement tests, register testbenches, test cases and planted faults |
 | doc/ | design review, design notes and plots |
