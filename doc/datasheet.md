@@ -27,18 +27,29 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 | vddl | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | Input drive | 200 Ohm per side from a stage centred on vcm |
-| Output load | 1 pF per side (the next stage, counted in C5) |
+| Output load | 0.8 to 1.2 pF per side (the next stage; C5 counts 1 pF of it) |
 | Test bus load | 2 pF per wire |
 
 Every figure in this document is held at four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives), with vddl at 1.2, 1.08, 1.32 and 1.08 V.
 
 ## Using the filter
 
-Drive inp and inn from a stage whose output common mode is the vcm pin. The vcm pin is the level that every node of the ladder holds, about 1.65 V at typical, and it must see only a gate load. Load outp and outn with the next stage, at most 1 pF per side.
+Drive inp and inn from a stage whose output common mode is the vcm pin. The vcm pin is the level that every node of the ladder holds, about 1.65 V at typical, and it must see only a gate load. Load outp and outn with the next stage, 0.8 to 1.2 pF per side.
 
 Power-up needs one rule. rst_n must be held low until both vdda and vddl are valid, because the register's state is unknown until it has been reset. A register that comes up selecting a node joins that node to the 2 pF test bus, which detunes the cutoff by about 16 %. With the register reset, the bias and every node's common mode settle within 2 us of the start of a 1 us supply ramp.
 
 The supplies may come up in either order. While vddl is absent, every level shifter holds its output off, so every test gate stays open and every trim bit reads 0, and the filter runs at code 0. When vddl arrives with rst_n low, the trim pins take effect and the filter settles as after an ordinary start-up. Each shifter draws about 0.1 uA from vdda while its output is high and nothing while it is low.
+
+### Output load
+
+C5 counts 1 pF of next-stage load on each side, so the load is part of node 5. A lighter load makes node 5 lighter, which lowers the cutoff at a given code and the attenuation at 60 MHz, and a heavier one raises both. The trim search absorbs the shift, so a part trimmed with its own load meets every trim row from 0.8 to 1.2 pF per side. A part trimmed with 1 pF and then used with another load moves by the shift in the table below. The CMFB loops keep their margin over the range, CMFB5 being the most affected. Loads outside 0.8 to 1.2 pF were not simulated.
+
+| Load per side (pF) | Cutoff after trim (MHz) | Shift at the 1 pF code (%) | Attenuation at 60 MHz (dB) | Trim span (%) | Largest step (%) | CMFB phase margin (deg) | Common-mode error (mV) |
+|---|---|---|---|---|---|---|---|
+| 0.8 | 19.85 to 20.09 | -0.78 to -0.68 | 44.2 to 47.4 | 30.24 to 30.90 | 2.61 | 64.2 | 1.91 |
+| 1.2 | 19.93 to 20.16 | +0.54 to +0.72 | 46.2 to 49.0 | 30.21 to 30.92 | 2.69 | 64.2 | 1.91 |
+
+The table gives the range over the five corners (the four above and slow_smallcap), with the worst for the step, margin and error. It comes from `make record-load` (extracted integrator1 in node 1, schematics elsewhere), run once on the commit named in the output load range records beside this datasheet, which list each corner. CMFB5's own margin is at least 66.8 degrees.
 
 ## Trim
 
