@@ -266,7 +266,7 @@ Cascode headroom with the band-edge tones
    With two tones of 200 mVpp at 17 and 18 MHz through the schematic ladder (benches/blocks/ladder_swing.sp), the smallest Vds - Vdsat of any OTA cascode over 1 us is 0.150 V at slow, code 27, and 0.085 V at fast_hot_low, code 7, both in the NMOS cascode of node 5's terminating OTA (``signoff sim benches/records.toml ladder_swing --corner slow --samples 0 --schematic --at code=27``, then ``--corner fast_hot_low --at code=7``). The review had read 0.06 to 0.08 V at rest at these corners with three tail units. The nodes peak at 0.10 to 0.17 V per side.
 
 Output load range
-   The next stage's load per side is a parameter of the filter's surroundings (cload, 1 pF unless a run sets it). ``make record-load`` runs the trim bench at 0.8, 1 and 1.2 pF and the cmfb bench at 0.8 and 1.2 pF at all five corners of the specification, with the extracted integrator1, and writes the output load range records. Every row of the specification that these benches give (cutoff, stopband, trim span and step, peaking, CMFB phase margin and common-mode error) is met at both ends and at every corner. A lighter load lowers the cutoff at a given code, by 0.68 to 0.78 % at 0.8 pF, and a heavier one raises it by 0.54 to 0.72 % at 1.2 pF, because node 5 of the doubly terminated ladder then sets a higher Q, which also adds 0.7 to 2.4 dB at 60 MHz. The trim search takes up the shift within one code. The smallest trim span is 30.21 % (slow and slow_smallcap at 1.2 pF), and the smallest CMFB margin 64.2 degrees (fast, node 2 side of the loops as at 1 pF), with CMFB5 at 66.8 degrees or more.
+   The next stage's load per side is a parameter of the filter's surroundings (cload, 1 pF unless a run sets it). ``make record-load`` runs the trim bench at 0.8, 1 and 1.2 pF and the cmfb bench at 0.8 and 1.2 pF at all five corners of the specification, with the extracted integrator1, and writes the output load range records. Every row of the specification that these benches give (cutoff, stopband, trim span and step, peaking, CMFB phase margin and common-mode error) is met at both ends and at every corner. A lighter load lowers the cutoff at a given code, by 0.68 to 0.78 % at 0.8 pF, and a heavier one raises it by 0.54 to 0.72 % at 1.2 pF, with 1.4 to 2.4 dB more attenuation at 60 MHz at 1.2 pF than at 0.8 pF. The trim search takes up the shift within one code. The smallest trim span is 30.21 % (slow and slow_smallcap at 1.2 pF), and the smallest CMFB margin 64.2 degrees (fast), with CMFB5 at 66.8 degrees or more. Loads outside this range were not run.
 
 Numerical floor of the im3 bench
    Tones of 20 mVpp give -95.7 dBc at typical, code 15, against -55.6 dBc with the bench's 200 mVpp tones, so the products fall 40.1 dB for a tenfold smaller input, as third-order products must (``signoff sim benches/records.toml im3_floor --corner typical``, and ``signoff sim signoff/ladder.toml im3 --corner typical``). Both were run before the low-pass of node 1's terminating OTA and the rppd chain at node 5, which act on the common mode only.
