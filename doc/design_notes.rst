@@ -346,6 +346,20 @@ vbpc shift against the two PMOS margins
 Rows that bear on the change
    With the final circuit the two-tone test gives -51.64 dBc at fast, code 4 (``signoff sim signoff/ladder.toml im3 --corner fast``), against -52.3 dBc before and -52.62 dBc with the degeneration alone. The trim bench at slow gives code 27 at 20.00 MHz, a span of 30.31 %, a largest step of 2.56 % and no peaking (``signoff sim signoff/ladder.toml trim --corner slow``). The degenerated CMFB diode puts the pole at vcmfb lower, and the worst loop keeps 63.3 degrees at slow and 59.2 degrees at fast, with common-mode errors of 1.51 and 1.29 mV (``signoff sim signoff/ladder.toml cmfb --corner slow``, then ``--corner fast``), against 64.2 degrees at fast before. The psrr, startup, hd3, system and model benches were not run on this circuit, and no bench was run at typical other than power.
 
+Power-up with vddl late
+-----------------------
+
+These entries come from the work on supplies that come up out of order. Full-filter figures are taken with the extracted integrator1 in node 1 and schematics elsewhere. The level shifter's own figures come from its block bench (benches/blocks/level_shifter.sp) on the schematic.
+
+Level shifters on without vddl
+   With vdda ramped in 1 us and vddl held at 0 for 5 us after it, every select enable came up at 3.30 V with every enb at 0 V, every trim bit at 3.30 V (code 31), and atb_p at 2.62 V, so all five nodes and the bias copy were joined to the bus and atb_n was tied to vss (``signoff sim signoff/ladder.toml vddl_late --corner typical`` on the cell before the fix, read from the bench's written data). With both inputs at 0 neither NMOS of the latch conducts, both latch nodes rise together with vdda through the pull-ups and the gate of the output stage's PMOS, and the output inverter's trip point takes out high. Once vddl came the register's reset turned every select off again, so the fault lasts exactly as long as vddl is late. Each shifter now has a hold node: a 0.3 by 100 um PMOS from vdda with its gate on vddl pulls it up, an NMOS on in pulls it down, and an NMOS on hold pulls the latch low. Hold is high whenever in is low, with vddl or without, so the latch rests with out low and out_b high. The PMOS draws current only while out is high, against the NMOS on in: 0.10 uA at typical and 0.16 uA at fast (``signoff sim benches/records.toml level_shifter --corner typical,slow,fast,slow_cold --schematic``). At typical, code 15, the power row moved from 18.8149 to 18.8162 mW (``signoff sim signoff/ladder.toml power --corner typical``), and the start-up from 1.458 to 1.462 us (``signoff sim signoff/ladder.toml startup --corner typical``).
+
+Hold too late for a fast vdda ramp
+   With the hold path alone, out followed vdda to 1.64 V during a 1 us ramp before hold reached the NMOS threshold, 0.97 V with a 10 us ramp and 0.68 V with 100 us (ngspice on a deck of the cell alone with two kit inverters, tt, 27 C, not kept). The long pull-up draws part of its channel charge from hold as its channel forms, so hold first dipped to -0.38 V. A 20 fF cap_cmim from the latch node to vss now outweighs the gate of the output stage's PMOS, so the latch node stays low while vdda rises. The same deck then gave 0.12 to 0.26 V on out for ramps of 0.1 to 100 us at tt, ss and ff, at -20 and 85 C, and 10 fF still left 0.48 V at typical. The capacitor slows the turn-on (out rising) from 3.0 to 7.0 ns at typical, 3.1 to 8.8 ns at slow_cold and 2.2 to 4.6 ns at fast, and the turn-off stays under 1.4 ns (the block bench). The turn-on was already the slower edge, so break-before-make at the test gates is kept.
+
+Rest judged from the ramp
+   The first cut of the vddl_late bench took the drop of enb and trimb below vdda from the start of the ramp, and read 0.86 V on trimb3 at typical (``signoff sim signoff/ladder.toml vddl_late --corner typical``). Below a PMOS threshold of vdda no output can be held at vdda, and the heavily loaded trimb nets follow vdda about one threshold behind until vdda passes 1.4 V. The bench now judges the enables (en and trim) from the start of the ramp, because an enable pulled high there would turn a gate on, and the inverted outputs once vdda is up. The trim bits still reach 0.54 V while vdda passes 1.3 V, because their output stage drives the gates of five trim DACs; the bench prints that figure without a row, because the filter does not run at that supply.
+
 Records outside CI
 ------------------
 
@@ -371,6 +385,9 @@ Supply rejection with the extracted integrator1
 
 Cascode headroom with the band-edge tones
    With two tones of 200 mVpp at 17 and 18 MHz through the schematic ladder (benches/blocks/ladder_swing.sp), the smallest Vds - Vdsat of any OTA cascode over 1 us is 0.150 V at slow, code 27, and 0.085 V at fast_hot_low, code 7, both in the NMOS cascode of node 5's terminating OTA (``signoff sim benches/records.toml ladder_swing --corner slow --samples 0 --schematic --at code=27``, then ``--corner fast_hot_low --at code=7``). The review had read 0.06 to 0.08 V at rest at these corners with three tail units. The nodes peak at 0.10 to 0.17 V per side.
+
+Output load range
+   The next stage's load per side is a parameter of the filter's surroundings (cload, 1 pF unless a run sets it). ``make record-load`` runs the trim bench at 0.8, 1 and 1.2 pF and the cmfb bench at 0.8 and 1.2 pF at all five corners of the specification, with the extracted integrator1, and writes the output load range records. Every row of the specification that these benches give (cutoff, stopband, trim span and step, peaking, CMFB phase margin and common-mode error) is met at both ends and at every corner. A lighter load lowers the cutoff at a given code, by 0.68 to 0.78 % at 0.8 pF, and a heavier one raises it by 0.54 to 0.72 % at 1.2 pF, with 1.4 to 2.4 dB more attenuation at 60 MHz at 1.2 pF than at 0.8 pF. The trim search takes up the shift within one code. The smallest trim span is 30.21 % (slow and slow_smallcap at 1.2 pF), and the smallest CMFB margin 64.2 degrees (fast), with CMFB5 at 66.8 degrees or more. Loads outside this range were not run.
 
 Numerical floor of the im3 bench
    Tones of 20 mVpp give -95.7 dBc at typical, code 15, against -55.6 dBc with the bench's 200 mVpp tones, so the products fall 40.1 dB for a tenfold smaller input, as third-order products must (``signoff sim benches/records.toml im3_floor --corner typical``, and ``signoff sim signoff/ladder.toml im3 --corner typical``). Both were run before the low-pass of node 1's terminating OTA and the rppd chain at node 5, which act on the common mode only.
