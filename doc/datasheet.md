@@ -95,11 +95,11 @@ A node's two sides go to atb_p and atb_n. The bias copy, a 1:1 copy of the bias 
 
 | Cell | View | Design |
 |---|---|---|
-| ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Four tail units per side, so the current follows the core's. Every tail repeats the vbn diode's 5 um finger and every load the CMFB diode's 8 um finger. |
-| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn; the reference diode is half an OTA load, for two units against four. |
+| ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Four tail units per side, so the current follows the core's. Every tail repeats the vbn diode's 5 um finger and every load the CMFB diode's 8 um finger. Each load and each tail sits on rppd units of its own (about 0.12 V at slow_smallcap), which lowers their noise current at the same bias, and every reference device carries the same resistance per finger. |
+| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn; the reference diode is half an OTA load, for two units against four. Its diode, sense copy and tails carry the OTA's source resistors, finger for finger. |
 | trim_dac | xschem | Two mirrored halves of rppd units from each end to a middle node, as described under Trim. |
-| bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a diode unit held by 20 pF of MIM, replica-made vbnc and vbpc, and a 1:1 copy of the core current for the test bus. |
-| vcm_ref | xschem | Replica of the OTA bottom stack at the core current, decoupled with MIM. |
+| bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a degenerated diode unit held by 20 pF of MIM, replica-made vbnc and vbpc at half a unit of current, and a 1:1 copy of the core current for the test bus. |
+| vcm_ref | xschem | Replica of the OTA bottom stack at half a unit of current and the OTA's current density, decoupled with MIM. |
 | level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. A weak pull-up gated by vddl and a 20 fF MIM on the latch hold the output low while the input is low or vddl is absent. |
 | atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
 | integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its grounded capacitors, with a phase-lead rppd in series with C2 to C4. At nodes 1 and 5 the terminating OTA takes its loads' gate through 100 kOhm of rppd, a low-pass near 2.5 MHz that keeps a third of the load gm out of the CMFB loop at its crossover. integrator1 is also drawn (layout/integrator1.tcl). |
