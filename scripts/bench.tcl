@@ -532,7 +532,7 @@ proc bench_model {} {
     lassign [ladder::search_code] code rows hints
     set transistors [expr {[lindex [dict get $rows $code] 0] / 1e6}]
     ladder::say "block measurements at code $code"
-    set params [ladder::model_blocks $code]
+    set params [ladder::model_blocks $code [ladder::hint $hints $code]]
     ladder::say [format "unit OTA Gm %.2f uS, go %.3f uS, delay %.1f ps" [expr {[dict get $params gm] * 1e6}] [expr {[dict get $params go] * 1e6}] [expr {[dict get $params gm_delay] * 1e12}]]
     ladder::say "model tones"
     set model [expr {[ladder::model_cutoff $params] / 1e6}]

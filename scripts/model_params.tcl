@@ -64,9 +64,12 @@ proc ladder::block_params {values probe_hz} {
 }
 
 # Measure the model's parameters at a code
-proc ladder::model_blocks {code} {
+proc ladder::model_blocks {code {hint ""}} {
     set probe_hz 20e6
-    set text [ladder::compose model_blocks $code]
+    if {$hint ne ""} {
+        set hint [ladder::block_deck_hint $hint [file join [ladder::run_dir] model_blocks.nodeset]]
+    }
+    set text [ladder::compose model_blocks $code "" {} $hint]
     set text [string map [list "* measurements" [ladder::block_control $probe_hz]] $text]
     set values [ladder::values [ladder::run_spice [ladder::write_deck model_blocks $text]]]
     set params [ladder::node_leads [ladder::block_params $values $probe_hz] $probe_hz]
@@ -222,4 +225,34 @@ proc ladder::node_leads {params probe_hz} {
         dict set params lead$node $lead
     }
     return $params
+}
+
+# Filter hint renamed for the block deck
+# The block deck holds the five levels, the bias cells and one more OTA with its CMFB at the top
+# level, so the filter's nets lose their xdut prefix and node 2's forward OTA and CMFB lend their
+# voltages to the lone pair. Without it the deck's operating points fell back to a transient one
+# at fast. Returns the file written.
+proc ladder::block_deck_hint {nodeset clean} {
+    set lines {}
+    foreach line [split [ladder::slurp $nodeset] \n] {
+        if {![regexp {^\.nodeset v\(xdut\.([^)]+)\)=(\S+)$} $line -> node value]} {
+            continue
+        }
+        lappend lines ".nodeset v($node)=$value"
+        foreach {from to} {xnode2.xforward. xota. xnode2.xcmfb. xota_cmfb.} {
+            if {[string first $from $node] == 0} {
+                lappend lines ".nodeset v($to[string range $node [string length $from] end])=$value"
+            }
+        }
+        if {$node eq "xnode2.vcmfb"} {
+            lappend lines ".nodeset v(ota_vcmfb)=$value"
+        }
+    }
+    if {[llength $lines] < 10} {
+        error "only [llength $lines] filter nets in $nodeset"
+    }
+    set handle [open $clean w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $clean
 }

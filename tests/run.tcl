@@ -416,6 +416,25 @@ close $handle
 check "a few or garbled voltages fail" {ladder::nodeset_file $raw [file join $folder start.nodeset]} error
 check "missing state fails" {ladder::nodeset_file [file join $folder none.ic] [file join $folder start.nodeset]} error
 
+puts "block deck hint from the filter's"
+set lines {".nodeset v(outp)=1.7" ".nodeset v(xdut.vbn)=0.8" ".nodeset v(xdut.xnode2.xforward.outn_load)=2.9" ".nodeset v(xdut.xnode2.xcmfb.tail)=0.3" ".nodeset v(xdut.xnode2.vcmfb)=2.2"}
+for {set index 0} {$index < 8} {incr index} {
+    lappend lines ".nodeset v(xdut.xnode1.net_$index)=1.$index"
+}
+set handle [open [file join $folder filter.nodeset] w]
+puts $handle [join $lines \n]
+close $handle
+set written [ladder::slurp [ladder::block_deck_hint [file join $folder filter.nodeset] [file join $folder block.nodeset]]]
+check "filter net loses its prefix" {regexp {\.nodeset v\(vbn\)=0\.8} $written} 1
+check "top-level fixture net left out" {regexp {v\(outp\)} $written} 0
+check "node 2's OTA lends the lone OTA its voltage" {regexp {\.nodeset v\(xota\.outn_load\)=2\.9} $written} 1
+check "node 2's CMFB lends the lone CMFB its voltage" {regexp {\.nodeset v\(xota_cmfb\.tail\)=0\.3} $written} 1
+check "node 2's vcmfb lends the lone OTA's" {regexp {\.nodeset v\(ota_vcmfb\)=2\.2} $written} 1
+set handle [open [file join $folder filter.nodeset] w]
+puts $handle ".nodeset v(outp)=1.7\n.nodeset v(xdut.vbn) 0.8"
+close $handle
+check "a hint with no filter nets fails" {ladder::block_deck_hint [file join $folder filter.nodeset] [file join $folder block.nodeset]} error
+
 puts "hints for unnamed load drains"
 set env(SIGNOFF_NETLIST) [file join $cases cells_flat_unnamed.spice]
 set text [ladder::slurp $env(SIGNOFF_NETLIST)]
