@@ -301,6 +301,12 @@ Cheaper benches for CI
    - The system transient takes a largest step of 5 ns in place of 2 ns. Every gain and phase of the bus checks moved by less than 0.03 dB and 0.03 degrees, and no check changed. The two isolation figures, which read the numerical floor of a bus that is off, rose from -76.5 and -59.4 dB to -67.7 and -51.9 dB, against the check's -20 dB.
    - The trim search starts at code 16, steps by the cutoff's nominal rise per code (1.9 %) and then by the secant of its last two points, and ends with the neighbour across the target. It measures three or four codes where the successive-approximation search measured six or seven, and it chose the same code at fast (code 4, ``signoff sim signoff/ladder.toml noise --corner fast``). Unit tests cover targets across the range, a table twice as steep, both ends, a falling table, a point out of order and an inverted trim bit. Where the points do not rise or the cutoff misses 20 MHz by more than 1.5 %, the bench still sweeps all 32 codes.
 
+Model block deck without a hint
+   In the clean-clone run at commit 1d86f8b the model bench's block deck (bias cells, one OTA with its CMFB, and the five levels with every node held at VCM) went through dynamic and true gmin stepping and then a transient operating point at fast, and in the planted node 3 fault at typical and slow (code 25) it spent more than 8 minutes so. The deck had no hint of its own. It now takes the trimmed code's filter hint with the xdut prefix taken off, and node 2's forward OTA and CMFB lend their voltages to the lone OTA and CMFB. At fast its operating points then came by Newton, with a model error of 0.51 % at code 4 (``signoff sim signoff/ladder.toml model --corner fast``).
+
+CI still over its budget
+   The clean-clone ``.ci/run`` at commit 1d86f8b took 46 min 37 s and 263.1 processor-minutes, against 30 minutes and 180: the ladder's rows took 28.5 minutes with eight cores oversubscribed (a load average near 16), and the three planted faults 15.3 minutes after them. The cuts above and the search of three or four points were not enough. The largest costs left are the system transient (about 9 minutes a corner), the three CMFB decks (about 2.5 minutes each a corner), the two-tone transient (about 6 minutes a corner) and the faults' own trim and model runs at four corners. The item stays open in ``signoff/pending``.
+
 Noise at the hot corner with the smallest capacitors
 ---------------------------------------------------
 
