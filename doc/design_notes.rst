@@ -305,7 +305,7 @@ Model block deck without a hint
    In the clean-clone run at commit 1d86f8b the model bench's block deck (bias cells, one OTA with its CMFB, and the five levels with every node held at VCM) went through dynamic and true gmin stepping and then a transient operating point at fast, and in the planted node 3 fault at typical and slow (code 25) it spent more than 8 minutes so. The deck had no hint of its own. It now takes the trimmed code's filter hint with the xdut prefix taken off, and node 2's forward OTA and CMFB lend their voltages to the lone OTA and CMFB. At fast its operating points then came by Newton, with a model error of 0.51 % at code 4 (``signoff sim signoff/ladder.toml model --corner fast``).
 
 CI still over its budget
-   The clean-clone ``.ci/run`` at commit 1d86f8b took 46 min 37 s and 263.1 processor-minutes, against 30 minutes and 180: the ladder's rows took 28.5 minutes with eight cores oversubscribed (a load average near 16), and the three planted faults 15.3 minutes after them. The cuts above and the search of three or four points were not enough. The largest costs left are the system transient (about 9 minutes a corner), the three CMFB decks (about 2.5 minutes each a corner), the two-tone transient (about 6 minutes a corner) and the faults' own trim and model runs at four corners. The item stays open in ``signoff/pending``.
+   The clean-clone ``.ci/run`` at commit 1d86f8b took 46 min 37 s and 263.1 processor-minutes, against 30 minutes and 180: the ladder's rows took 28.5 minutes with eight cores oversubscribed (a load average near 16), and the three planted faults 15.3 minutes after them. The cuts above and the search of three or four points were not enough. The largest costs left are the system transient (about 9 minutes a corner), the three CMFB decks (about 2.5 minutes each a corner), the two-tone transient (about 6 minutes a corner) and the faults' own trim and model runs at four corners. With the model block deck's hint the next clean-clone run, at commit f459475, took 41 min 04 s and 252.6 processor-minutes (rows 30.4 minutes, faults 7.5 minutes), and no run of a sign-off row or a planted fault fell back to source stepping or a transient operating point. The item stays open in ``signoff/pending``.
 
 Noise at the hot corner with the smallest capacitors
 ---------------------------------------------------

@@ -172,3 +172,58 @@ The landed design was read (leaf cells, levels, benches and their Tcl, layout sc
      - unreachable rows
      - IM3 row at -50 dBc, and the peaking's cause found before the lead was sized.
      - ``im3`` and ``trim`` benches, as above
+
+Review of the linearity and passband repairs
+--------------------------------------------
+
+The landed design was read and CI was run once on a clean clone (42 min 18 s, 234 processor-minutes, psrr open on one sample). Noise, trim, the CMFB loops and the two-tone test were also run at combinations of the ranges that no corner held, which added the fifth locked corner slow_smallcap (ss, 3.0 V, 85 C, wcs rppd, bcs MIM). Every figure in the last column is from the clean-clone run of ``.ci/run`` at commit f459475, with the extracted integrator1 in node 1 and schematics elsewhere, unless the entry names another command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - Noise rose to 290.4 uVrms at slow with the fourth tail unit, and gave 318.9 uVrms at slow_smallcap against 300. The PMOS loads gave about a third of the output noise power and the tails about a fifth.
+     - fails the noise row inside the ranges
+     - Each OTA load and tail sits on rppd units of its own (about 0.12 V), and every reference device carries the same resistance per finger, so the loads and tails give less noise current at the same bias. The contributions before and after are listed in the design notes (Noise at the hot corner with the smallest capacitors).
+     - ``noise`` bench at five corners: 237.8 uVrms at typical, 234.2 uVrms at slow, 239.4 uVrms at fast, 198.2 uVrms at slow_cold, 267.6 uVrms at slow_smallcap (318.9 before, at slow_smallcap)
+   * - G2
+     - Power followed the code: 18.82 mW at typical (code 15) and 20.10 mW at code 17, so a tuned code two above the tester's would fail the power row.
+     - blocks the power row once tuning is in
+     - The bias core's replica branches and the VCM replica run at half a unit of current at the OTA's current density. The power bench prints the trimmed code and the two codes above it, and a project row holds the second at 20 mW.
+     - ``power`` bench at typical: 18.62 mW at code 15, 19.33 and 19.89 mW one and two codes above
+   * - G3
+     - In power-down as planned the start-up device's gate floats and feeds the core.
+     - blocks the planned power-down rows
+     - None yet: power-down is not built. The fix (pcas and vbn to vss, pg to vdda, code held through power-down) belongs to the power-down mode.
+     - not covered yet
+   * - G4
+     - psrr sample 7 never found its first operating point and sample 3 took 8 min 41 s in the transient fallback, because the first hint left out the extracted integrator1's unnamed load drains.
+     - blocks the psrr row and much of CI's time
+     - The first hint gives every unnamed load drain of the extracted level the block deck's load drain voltage, the global 10 GOhm shunt is gone, decks that ramp their supplies from 0 V carry no nodeset at VCM, and integrator1's own bench starts Newton from a supply ramp's final state in place of a transient operating point. Before the OTA's source resistors, the worst sample (7, 36.58 dB) was traced to the mismatch of the OTAs' PMOS load pairs at nodes 1 and 2 (design notes, Devices that set the worst sample), where a symmetric integrator1 would have added about 0.7 dB and more CMFB rejection about 1 dB. The source resistors raised every sample, and the new worst sample was not traced.
+     - ``psrr`` bench, 10 samples: 40.52 to 56.71 dB, worst typical sample 4, every sample by Newton. No run of a sign-off row fell back to source stepping or a transient operating point (its logs read for both). Gmin stepping shows only in block decks that hold no whole filter: block_hint.log, the cmfb_op deck (run.log).
+   * - G5
+     - C5 counts exactly the 1 pF next stage, so a lighter load lowers the cutoff and moves CMFB5's crossover.
+     - cutoff and stability in ordinary use
+     - The datasheet states 0.8 to 1.2 pF per side, and the fixture takes the load as a parameter.
+     - ``make record-load`` (doc/load_range.md), run once at commit e073e9f, before the OTA's source resistors: every row met at both ends at all five corners, trim span 30.21 % at worst (1.2 pF, slow and slow_smallcap), CMFB5 at least 66.8 degrees. Not run again on the final circuit.
+   * - G6
+     - With vdda up and vddl absent, every level shifter latch took any state; at typical every select came up on and every trim bit at 1.
+     - power-up out of order
+     - A hold path in each level shifter (a long PMOS from vdda gated by vddl, cleared by the input) pulls the latch low while the input is low or vddl is absent, and a 20 fF MIM keeps the latch low while vdda ramps.
+     - ``vddl_late`` bench at four corners: select enable at most 0.110 V during the ramp, rest drive at most 0.144 V, settling at most 1.24 us after vddl arrives
+   * - G7
+     - CI took 42 min 18 s and 234 processor-minutes, and would take more with the fifth corner.
+     - blocks the 30-minute CI
+     - HD3 and IM3 share one bench and one search, the distortion transients stop at 2 us, the CMFB loop sweeps take 20 points a decade, the system transient a 5 ns largest step, and the trim search three or four points. Only the noise row runs at slow_smallcap.
+     - ``.ci/run``: 41 minutes 04 s and 252.6 processor-minutes (rows 30.4 minutes, faults 7.5 minutes), still over the budget and listed in signoff/pending
+   * - G8
+     - The README's and the datasheet's results were those of commit 7933a7f.
+     - documents
+     - Both now give the figures of the clean-clone run at commit f459475.
+     - README and datasheet

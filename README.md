@@ -17,45 +17,53 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit 7933a7f (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 20 minutes 20 s on 8 cores: the ladder's rows took 14.7 minutes and its three planted faults 4.1 minutes, with integrator1's configuration running beside them. An earlier run at commit d7435d6 (24 minutes 17 s) and a later one at b335743 (20 minutes 53 s), which differ from it only in documents, plot titles and the records target, gave the same figures to the last digit. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
+The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit f459475 (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 41 minutes 04 s on 8 cores and 252.6 processor-minutes: the ladder's rows took 30.4 minutes and its three planted faults 7.5 minutes, with integrator1's configuration running beside them. Both exceed CI's budget of 30 minutes and 180 processor-minutes, which stays listed in `signoff/pending`. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
 
-Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow.
+Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow. The noise row runs at all five corners and every other row at the four where its worst case lies. Rows marked "project" are the project's own, beyond the specification.
 
-| Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
-|---|---|---|---|---|---|---|---|
-| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.22 | 20.08 | 19.86 | extracted integrator1 |
-| stopband | dB | at least 40 | 50.98 | 49.19 | 51.66 | 49.85 | extracted integrator1 |
-| trim_span | % | at least 30 | 31.72 | 31.49 | 31.78 | 31.87 | extracted integrator1 |
-| trim_step | % | at most 3 | 2.702 | 2.656 | 2.716 | 2.680 | extracted integrator1 |
-| hd3 | dBc | at most -40 | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
-| hd3_stretch | dBc | at most -50 (stretch) | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
-| psrr | dB | at least 35 | 39.79 to 49.20 (10 samples) |  |  |  | extracted integrator1 |
-| cmfb_phase_margin | deg | at least 55 | 67.97 | 68.80 | 66.93 | 69.62 | extracted integrator1 |
-| startup | us | at most 2 | 1.436 | 1.373 | 1.471 | 1.572 | extracted integrator1 |
-| noise | uVrms | at most 300 | 257.4 | 262.2 | 251.0 | 223.2 | extracted integrator1 |
-| power | mW | at most 20 | 15.41 |  |  |  | extracted integrator1 |
-| function_typical |  | 0 | 0 |  |  |  | extracted integrator1 |
-| function |  | 0 | 0 | 0 | 0 | 0 | extracted integrator1 |
-| model_cutoff | % | at most 3 | 0.433 | 0.550 | 0.531 | 0.471 | model against extracted integrator1 |
-| logic_bench |  | 0 | 0 |  |  |  | RTL and model |
-| logic_reset |  | 0 | 0 |  |  |  | RTL |
-| logic_routed |  | 0 | 0 |  |  |  | routed register |
-| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  | routed register |
-| logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
-| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
-| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
-| cmfb_common_mode | mV | at most 20 | 2.528 | 15.57 | 9.225 | 8.008 | extracted integrator1 |
-| cmfb_saturation | V | at least 0 | 0.08929 | 0.08019 | 0.09885 | 0.06248 | schematic (node 1's OTAs and CMFB alone) |
+| Row | Unit | Limit | typical | slow | fast | slow_cold | slow_smallcap | Source |
+|---|---|---|---|---|---|---|---|---|
+| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.00 | 19.87 | 20.10 |  | extracted integrator1 |
+| stopband | dB | at least 40 | 47.19 | 45.65 | 48.56 | 45.28 |  | extracted integrator1 |
+| trim_span | % | at least 30 | 30.80 | 30.31 | 30.92 | 30.87 |  | extracted integrator1 |
+| trim_step | % | at most 3 | 2.627 | 2.559 | 2.610 | 2.575 |  | extracted integrator1 |
+| hd3 | dBc | at most -40 | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
+| hd3_stretch | dBc | at most -50 (stretch) | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
+| psrr | dB | at least 35 | 40.52 to 56.71 (10 samples) |  |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 62.32 | 63.35 | 59.17 | 64.03 |  | extracted integrator1 |
+| startup | us | at most 2 | 1.521 | 1.521 | 1.565 | 1.695 |  | extracted integrator1 |
+| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.2 | 267.6 | extracted integrator1 |
+| power | mW | at most 20 | 18.62 |  |  |  |  | extracted integrator1 |
+| function_typical |  | 0 | 0 |  |  |  |  | extracted integrator1 |
+| function |  | 0 | 0 | 0 | 0 | 0 |  | extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.399 | 0.444 | 0.508 | 0.539 |  | model against extracted integrator1 |
+| logic_bench |  | 0 | 0 |  |  |  |  | RTL and model |
+| logic_reset |  | 0 | 0 |  |  |  |  | RTL |
+| logic_routed |  | 0 | 0 |  |  |  |  | routed register |
+| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  |  | routed register |
+| logic_hold_slow | ns | at least 0 | 0.276 |  |  |  |  | routed register |
+| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  |  | routed register |
+| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  |  | routed register |
+| im3 | dBc | at most -50 (project) | -55.28 | -58.86 | -51.64 | -55.41 |  | extracted integrator1 |
+| peaking | dB | at most 0.2 (project) | 0.00922 | 0 | 0.0239 | 0 |  | extracted integrator1 |
+| power_near_codes | mW | at most 20 (project) | 19.89 |  |  |  |  | extracted integrator1 |
+| cmfb_common_mode | mV | at most 20 (project) | 0.845 | 1.510 | 1.293 | 0.445 |  | extracted integrator1 |
+| cmfb_saturation | V | at least 0 (project) | 0.0579 | 0.0485 | 0.0691 | 0.0408 |  | schematic (node 1's OTAs and CMFB alone) |
+| shifter_rest | V | at most 0.3 (project) | 0.124 | 0.144 | 0.104 | 0.118 |  | extracted integrator1 |
+| select_ramp | V | at most 0.3 (project) | 0.0855 | 0.0808 | 0.0851 | 0.11 |  | extracted integrator1 |
+| vddl_late_settle | us | at most 2 (project) | 0.913 | 1.238 | 0.644 | 1.198 |  | extracted integrator1 |
 
-The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 135,722 um2 (same run). On its own bench, its extracted netlist fed by the schematic bias cells and loaded by integrator2, the first node's gain at 100 kHz is within 0.03 dB of 0 dB at every corner and its pole lies between 21.14 MHz (slow) and 30.89 MHz (fast). The gain row stays open, because the blocks around integrator1 in that bench are not drawn.
+No run of a sign-off row fell back to source stepping or a transient operating point (its logs read for both). Gmin stepping shows only in block decks that hold no whole filter: block_hint.log, the cmfb_op deck (run.log).
 
-The planted faults were each caught in the same run: trim bit 3 inverted by trim_step (42.5 % at slow_cold), node 3's test-bus enables swapped by model_cutoff (19.9 % at fast), the register's node field one bit low by logic_bench (65 failed checks), and an input gate drawn on the wrong net in integrator1 by LVS.
+The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 147,320 um2 (same run). On its own bench, its extracted netlist fed by the schematic bias cells and loaded by integrator2, the first node's gain at 100 kHz is within 0.04 dB of 0 dB at every corner, and its pole lies between 28.97 and 41.62 MHz, outside its stretch row's 32.4 MHz at fast since the OTA's loads and tails took source resistors. The gain row stays open, because the blocks around integrator1 in that bench are not drawn.
+
+The planted faults were each caught in the same run: the register's node field one bit low (caught by spec:logic_bench: 65 (at most 0) at typical); trim bit 3 inverted (caught by spec:trim_step: 40.5567 % (at most 3) at slow_cold; 4 values from 39.968 to 40.557, 4 outside); node 3's test-bus enables swapped (caught by spec:model_cutoff: 22.9596 % (at most 3) at fast; 4 values from 21.211 to 22.96, 4 outside); and in integrator1 an input gate drawn on the wrong net, caught by LVS.
 
 ![Trimmed response at every corner](doc/response_corners.png)
 
 ![integrator1 layout](doc/integrator1_layout.png)
 
-The layout of integrator1 (`make layout`): three OTAs with their trim DACs, C1 as a row of unit MIMs, and CMFB1.
+The layout of integrator1 (`make layout`): three OTAs with their trim DACs and their load and tail resistors, C1 as a row of unit MIMs, and CMFB1. The response plot was made at commit e1a1645, before the OTA's source resistors, and was not made again.
 
 ## Setting up
 

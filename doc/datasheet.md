@@ -30,7 +30,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 | Output load | 0.8 to 1.2 pF per side (the next stage; C5 counts 1 pF of it) |
 | Test bus load | 2 pF per wire |
 
-Every figure in this document is held at four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives), with vddl at 1.2, 1.08, 1.32 and 1.08 V.
+Every figure in this document is held at four corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 85 C, wcs passives), fast (ff, 3.6 V, -20 C, bcs passives) and slow_cold (ss, 3.0 V, -20 C, wcs passives), with vddl at 1.2, 1.08, 1.32 and 1.08 V. The output noise is also held at slow_smallcap (ss, 3.0 V, 85 C, wcs rppd, bcs MIM, vddl 1.08 V), hot with the smallest capacitors, where it is largest.
 
 ## Using the filter
 
@@ -61,7 +61,7 @@ Rb and every Rdeg are the same trim_dac cell on the same code, so Rdeg = Rb and 
 
 The trim_dac is two mirrored halves from its ends to a middle node, so supply ripple on its switch gates stays common mode. In each half, bits 0 to 3 choose a graded segment or an equal bypass switch, so the number of conducting switches never changes, and bit 4 switches in a parallel copy string at the ends. Code 0 gives the highest resistance and the lowest cutoff. Over the 32 codes the cutoff spans at least plus and minus 30 % of its centre in steps of at most 3 %.
 
-To trim a part, sweep the code on trim_in[4:0], measure the -3 dB frequency of each code, and keep the code whose cutoff lies nearest 20 MHz. A successive-approximation search that sets the bits from the top and then measures both neighbours of its result finds the same code, provided its points rise with the code. The filter's benches use that search, and fall back to the sweep when its points do not rise or its cutoff misses 20 MHz by more than 1.5 %.
+To trim a part, sweep the code on trim_in[4:0], measure the -3 dB frequency of each code, and keep the code whose cutoff lies nearest 20 MHz. A shorter search finds the same code, provided its points rise with the code: measure code 16, step by the cutoff's nominal rise of about 1.9 % a code and then by the secant of the last two points, and finish with the neighbour on the far side of 20 MHz. It takes three or four measurements. The filter's benches use that search, and fall back to the sweep when its points do not rise or its cutoff misses 20 MHz by more than 1.5 %. A tuned code may land one or two codes above the tester's, and the power stays within 20 mW there (Results).
 
 The trimmed code moves with process and temperature. The records below give it over the temperature range at each process corner.
 
@@ -69,7 +69,7 @@ The trimmed code moves with process and temperature. The records below give it o
 
 The unit OTA's Gm lags its input by a near-constant delay, about 100 ps below code 16 and 40 ps from code 16 up at typical, mostly from the input devices' gate capacitance against their degeneration. Left alone it peaks the passband near 14 MHz. An rppd in series with the capacitor of each of nodes 2 to 4 gives R C = 90 ps, so these nodes lead by about as much as the OTAs lag, and the trimmed passband rises at most 0.03 dB above its 100 kHz gain. Nodes 1 and 5 carry no lead, because C1 sits inside the drawn integrator1 and most of C5 is the load.
 
-Two tones of 200 mVpp each at 17 and 18 MHz (400 mVpp composite peak) give third-order products at least 52 dB below the tones at every corner, worst at the low trimmed codes, where the OTA current is lowest.
+Two tones of 200 mVpp each at 17 and 18 MHz (400 mVpp composite peak) give third-order products at least 51.6 dB below the tones at every corner, worst at the low trimmed codes, where the OTA current is lowest (fast, code 4).
 
 ## Test register
 
@@ -113,67 +113,73 @@ model/ladder_model.sv integrates the node equations per side with fourth-order R
 
 ## Results
 
-Each figure below is from the last clean-clone run of `.ci/run` (commit 7933a7f; the run at d7435d6 gave the same figures), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, and power at typical only.
+Each figure below is from the last clean-clone run of `.ci/run` (commit f459475), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, power at typical only, and noise at the five corners. Rows marked "project" are the project's own, beyond the specification.
 
-| Row | Unit | Limit | typical | slow | fast | slow_cold | Source |
+| Row | Unit | Limit | typical | slow | fast | slow_cold | slow_smallcap | Source |
+|---|---|---|---|---|---|---|---|---|
+| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.00 | 19.87 | 20.10 |  | extracted integrator1 |
+| stopband | dB | at least 40 | 47.19 | 45.65 | 48.56 | 45.28 |  | extracted integrator1 |
+| trim_span | % | at least 30 | 30.80 | 30.31 | 30.92 | 30.87 |  | extracted integrator1 |
+| trim_step | % | at most 3 | 2.627 | 2.559 | 2.610 | 2.575 |  | extracted integrator1 |
+| hd3 | dBc | at most -40 | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
+| hd3_stretch | dBc | at most -50 (stretch) | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
+| psrr | dB | at least 35 | 40.52 to 56.71 (10 samples) |  |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 62.32 | 63.35 | 59.17 | 64.03 |  | extracted integrator1 |
+| startup | us | at most 2 | 1.521 | 1.521 | 1.565 | 1.695 |  | extracted integrator1 |
+| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.2 | 267.6 | extracted integrator1 |
+| power | mW | at most 20 | 18.62 |  |  |  |  | extracted integrator1 |
+| function_typical |  | 0 | 0 |  |  |  |  | extracted integrator1 |
+| function |  | 0 | 0 | 0 | 0 | 0 |  | extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.399 | 0.444 | 0.508 | 0.539 |  | model against extracted integrator1 |
+| logic_bench |  | 0 | 0 |  |  |  |  | RTL and model |
+| logic_reset |  | 0 | 0 |  |  |  |  | RTL |
+| logic_routed |  | 0 | 0 |  |  |  |  | routed register |
+| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  |  | routed register |
+| logic_hold_slow | ns | at least 0 | 0.276 |  |  |  |  | routed register |
+| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  |  | routed register |
+| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  |  | routed register |
+| im3 | dBc | at most -50 (project) | -55.28 | -58.86 | -51.64 | -55.41 |  | extracted integrator1 |
+| peaking | dB | at most 0.2 (project) | 0.00922 | 0 | 0.0239 | 0 |  | extracted integrator1 |
+| power_near_codes | mW | at most 20 (project) | 19.89 |  |  |  |  | extracted integrator1 |
+| cmfb_common_mode | mV | at most 20 (project) | 0.845 | 1.510 | 1.293 | 0.445 |  | extracted integrator1 |
+| cmfb_saturation | V | at least 0 (project) | 0.0579 | 0.0485 | 0.0691 | 0.0408 |  | schematic (node 1's OTAs and CMFB alone) |
+| shifter_rest | V | at most 0.3 (project) | 0.124 | 0.144 | 0.104 | 0.118 |  | extracted integrator1 |
+| select_ramp | V | at most 0.3 (project) | 0.0855 | 0.0808 | 0.0851 | 0.11 |  | extracted integrator1 |
+| vddl_late_settle | us | at most 2 (project) | 0.913 | 1.238 | 0.644 | 1.198 |  | extracted integrator1 |
+
+At typical the power is 18.62 mW at the trimmed code (15), 19.33 mW one code above and 19.89 mW two codes above (same run).
+
+The model's parameters in the same run, from block simulations at the trimmed code with the extracted integrator1, and the in-band group delay of the transistors:
+
+| Corner | Code | Gm (uS) | go (uS) | Model cutoff (MHz) | Transistor cutoff (MHz) | Group delay at 100 kHz (ns) | Largest group delay to the cutoff (ns) |
 |---|---|---|---|---|---|---|---|
-| cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.22 | 20.08 | 19.86 | extracted integrator1 |
-| stopband | dB | at least 40 | 50.98 | 49.19 | 51.66 | 49.85 | extracted integrator1 |
-| trim_span | % | at least 30 | 31.72 | 31.49 | 31.78 | 31.87 | extracted integrator1 |
-| trim_step | % | at most 3 | 2.702 | 2.656 | 2.716 | 2.680 | extracted integrator1 |
-| hd3 | dBc | at most -40 | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
-| hd3_stretch | dBc | at most -50 (stretch) | -66.39 | -69.23 | -63.54 | -66.04 | extracted integrator1 |
-| psrr | dB | at least 35 | 39.79 to 49.20 (10 samples) |  |  |  | extracted integrator1 |
-| cmfb_phase_margin | deg | at least 55 | 67.97 | 68.80 | 66.93 | 69.62 | extracted integrator1 |
-| startup | us | at most 2 | 1.436 | 1.373 | 1.471 | 1.572 | extracted integrator1 |
-| noise | uVrms | at most 300 | 257.4 | 262.2 | 251.0 | 223.2 | extracted integrator1 |
-| power | mW | at most 20 | 15.41 |  |  |  | extracted integrator1 |
-| function_typical |  | 0 | 0 |  |  |  | extracted integrator1 |
-| function |  | 0 | 0 | 0 | 0 | 0 | extracted integrator1 |
-| model_cutoff | % | at most 3 | 0.433 | 0.550 | 0.531 | 0.471 | model against extracted integrator1 |
-| logic_bench |  | 0 | 0 |  |  |  | RTL and model |
-| logic_reset |  | 0 | 0 |  |  |  | RTL |
-| logic_routed |  | 0 | 0 |  |  |  | routed register |
-| logic_setup_slow | ns | at least 0 | 29.46 |  |  |  | routed register |
-| logic_hold_slow | ns | at least 0 | 0.2763 |  |  |  | routed register |
-| logic_setup_fast | ns | at least 0 | 29.78 |  |  |  | routed register |
-| logic_hold_fast | ns | at least 0 | 0.117 |  |  |  | routed register |
-| cmfb_common_mode | mV | at most 20 | 2.528 | 15.57 | 9.225 | 8.008 | extracted integrator1 |
-| cmfb_saturation | V | at least 0 | 0.08929 | 0.08019 | 0.09885 | 0.06248 | schematic (node 1's OTAs and CMFB alone) |
+| typical | 15 | 387.4 | 0.371 | 20.031 | 19.951 | 25.6 | 40.3 |
+| slow | 27 | 436.6 | 1.213 | 20.088 | 20.000 | 24.8 | 37.8 |
+| fast | 4 | 346.0 | 0.273 | 19.973 | 19.872 | 26.2 | 42.2 |
+| slow_cold | 25 | 438.4 | 0.533 | 20.211 | 20.102 | 24.6 | 37.4 |
 
-On its own bench, integrator1's extracted node gain is within 0.03 dB of 0 dB at every corner (same run).
+Over temperature, from -20 to 85 C in 5 C steps, the trimmed code moves from 14 to 17 at tt, 24 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives; the trimmed cutoff stays between 19.76 and 20.22 MHz, the model stays within 0.61 % of the transistors, and the group delay at 100 kHz lies between 26.4 and 28.1 ns with at most 50.0 ns up to the cutoff (`make model-records`, run once on the sources of the commit that holds the table, before the OTA's source resistors, with the extracted integrator1; listed in full in the model records beside this datasheet). It was not run again on the present circuit.
 
-The model's parameters in the same run, from block simulations at the trimmed code with the extracted integrator1:
+With vdda ramped in 1 us and vddl held at 0 for 5 us after it, the level shifters rest off (vddl_late bench, same run). The enable figures are the highest en or trim level from the start of the ramp, and the rest figure is the largest drive toward on of any shifter output (en or trim, or vdda less enb or trimb) once vdda is up. The settling is taken from the start of the vddl ramp, against the same steady run as the start-up row.
 
-| Corner | Code | Gm (uS) | go (uS) | Model cutoff (MHz) | Transistor cutoff (MHz) |
-|---|---|---|---|---|---|
-| typical | 15 | 391.9 | 0.275 | 20.040 | 19.954 |
-| slow | 27 | 442.8 | 0.645 | 20.331 | 20.219 |
-| fast | 5 | 355.5 | 0.206 | 20.186 | 20.080 |
-| slow_cold | 24 | 434.8 | 0.332 | 19.952 | 19.858 |
-
-The in-band group delay in the same run is 27.5 ns at 100 kHz and at most 47.7 ns up to the cutoff at typical (26.5 to 27.7 ns and at most 44.5 to 49.1 ns over the four corners).
-
-Over temperature, from -20 to 85 C in 5 C steps, the trimmed code moves from 14 to 17 at tt, 24 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives; the trimmed cutoff stays between 19.76 and 20.22 MHz, the model stays within 0.61 % of the transistors, and the group delay at 100 kHz lies between 26.4 and 28.1 ns with at most 50.0 ns up to the cutoff (`make model-records`, run once on the sources of the commit that holds the table, with the extracted integrator1; listed in full in the model records beside this datasheet).
-
-With vdda ramped in 1 us and vddl held at 0 for 5 us after it, the level shifters rest off. The figures below come from `signoff sim signoff/ladder.toml vddl_late --corner CORNER` with the extracted integrator1 in node 1 and the schematics elsewhere. The enable figures are the highest en or trim level from the start of the ramp, and the rest figure is the largest drive toward on of any shifter output (en or trim, or vdda less enb or trimb) once vdda is up. The settling is taken from the start of the vddl ramp, against the same steady run as the start-up row. At typical and slow_cold the simulations ran once, before the bench took its rest window from the end of the ramp, and these figures were read again from their written data by the bench's final figures; fast was run with the final bench. slow was not run.
-
-| Figure | Unit | Limit | typical | fast | slow_cold |
-|---|---|---|---|---|---|
-| code |  |  | 15 | 4 | 24 |
-| select enable during the ramp (ramp_en_max_v) | V | at most 0.3 | 0.086 | 0.085 | 0.110 |
-| trim bit during the ramp (ramp_trim_max_v) | V |  | 0.525 | 0.538 | 0.536 |
-| rest drive, vdda up (drive_max_v) | V | at most 0.3 | 0.133 | 0.115 | 0.129 |
-| bus wires (bus_max_mv) | mV |  | 64.4 | 68.0 | 60.1 |
-| settling after vddl (settle_us) | us | at most 2 | 0.937 | 0.645 | 1.128 |
+| Figure | Unit | Limit | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| code |  |  | 15 | 27 | 4 | 25 |
+| select enable during the ramp (ramp_en_max_v) | V | at most 0.3 | 0.0855 | 0.0808 | 0.0851 | 0.11 |
+| trim bit during the ramp (ramp_trim_max_v) | V |  | 0.525 | 0.504 | 0.538 | 0.536 |
+| rest drive, vdda up (drive_max_v) | V | at most 0.3 | 0.124 | 0.144 | 0.104 | 0.118 |
+| bus wires (bus_max_mv) | mV |  | 64.4 | 61.2 | 68 | 60.1 |
+| settling after vddl (settle_us) | us | at most 2 | 0.913 | 1.24 | 0.644 | 1.2 |
 
 The largest rest drive is trimb3's dip while the bias comes up, and the bus wires rise only by leakage. The trim bits pass 0.5 V while vdda is near 1.3 V, below the level at which the filter runs, because their output stages drive the gates of five trim DACs.
+
+No run of a sign-off row fell back to source stepping or a transient operating point (its logs read for both). Gmin stepping shows only in block decks that hold no whole filter: block_hint.log, the cmfb_op deck (run.log).
 
 The register's routed layout has no route violation, and its worst sel-mask race leaves 0.31 ns at the slow Liberty corner and 0.14 ns at the fast one between the mask and the shadow at the rising edge of sle.
 
 ## Figures
 
-The plots come from runs made by `make plots` at commit e1a1645, with the extracted integrator1 in node 1 and the schematics elsewhere, as in the results table; each title names its run. Their trimmed codes and cutoffs are those of the clean-clone run (typical code 15, 19.95 MHz).
+The plots come from runs made by `make plots` at commit e1a1645, with the extracted integrator1 in node 1 and the schematics elsewhere; each title names its run. They were made before the OTA took its load and tail resistors and were not made again, so the noise density shows the earlier, higher noise (257 uVrms at typical against 237.8 uVrms in the results table). The layout picture is of the present integrator1.
 
 ![Trimmed response at every corner](response_corners.png)
 
