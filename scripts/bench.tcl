@@ -202,6 +202,54 @@ proc settled_against_steady {data} {
     return $settled
 }
 
+# Power-down current and wake-up
+# pd rises on steady supplies, the supply current is the mean over 0.5 us from 2 us later, and pd
+# falls at the end of that window. The wake-up is judged as a start-up, against a steady run.
+proc bench_power_down {} {
+    set rise 0.1e-6
+    set measure [expr {$rise + 2e-6}]
+    set fall [expr {$measure + 0.5e-6}]
+    set stop [expr {$fall + 3e-6}]
+    lassign [ladder::search_code] code table hints
+    ladder::say [format "power-down from %.1f us to %.1f us at code %d" [expr {$rise * 1e6}] [expr {$fall * 1e6}] $code]
+
+    # Run the power-down and the steady reference side by side
+    set level $::env(SIGNOFF_VDDL)
+    set pd [ladder::pwl_line vpd pd_drive [list 0 0 $rise 0 [expr {$rise + 1e-9}] $level $fall $level [expr {$fall + 1e-9}] 0]]
+    set hint [ladder::hint $hints $code]
+    set marks [list @stop@ $stop @core@ $ladder::core_current]
+    set down [string map $marks [ladder::compose power_down $code "" {} $hint]]
+    set fixture [file join $ladder::root benches fixture.inc]
+    set down [string map [list ".include $fixture" [ladder::slurp $fixture]] $down]
+    if {[string first "vpd pd_drive 0 0\n" $down] < 0} {
+        error "the power_down deck has no line 'vpd pd_drive 0 0'"
+    }
+    set down [string map [list "vpd pd_drive 0 0\n" "$pd\n"] $down]
+    set steady [string map $marks [ladder::compose startup_steady $code "" {} $hint]]
+    set logs [ladder::run_spice_all [list [ladder::write_deck power_down $down] [ladder::write_deck startup_steady $steady]]]
+    foreach log $logs {
+        foreach line [ladder::op_fallbacks $log] {
+            ladder::say "operating point not found directly from the hint: $line"
+        }
+    }
+
+    # Take the supply currents
+    set columns [ladder::read_wrdata [file join [ladder::run_dir] power_down_supply.data] 2]
+    lassign $columns times analog logic
+    set analog [ladder::window_mean $times $analog $measure 0.5e-6]
+    set logic [ladder::window_mean $times $logic $measure 0.5e-6]
+    ladder::say [format "vdda %.4f uA, vddl %.4f uA" [expr {$analog * 1e6}] [expr {$logic * 1e6}]]
+
+    # Judge the wake-up against the steady run
+    set settled [settled_against_steady power_down.data]
+    set wake [expr {[tcl::mathfunc::max {*}[dict values $settled]] - $fall}]
+    figure code $code
+    figure vdda_ua [expr {$analog * 1e6}]
+    figure vddl_ua [expr {$logic * 1e6}]
+    figure current_ua [expr {($analog + $logic) * 1e6}]
+    figure wake_us [expr {$wake * 1e6}]
+}
+
 # Start-up with vddl 5 us behind vdda
 # While vddl is absent every level shifter must rest off: no select enable or trim bit driven up,
 # no inverted output pulled down from vdda, and the bus left open. The enables are judged from the
@@ -471,7 +519,12 @@ proc bench_system {} {
     ladder::say "system transient to [format %.1f [expr {$stop * 1e6}]] us at code $code"
     set deck [ladder::write_deck system $text]
     ladder::run_spice $deck
-    set columns [ladder::read_wrdata [file join [file dirname $deck] system.data] 9]
+    system_figures $code $labels $windows
+}
+
+# Figures of the whole-circuit run from the data in the run folder
+proc system_figures {code labels windows} {
+    set columns [ladder::read_wrdata [file join [ladder::run_dir] system.data] 9]
     lassign $columns times output input bus node1 node2 node3 node4 bus_current core_current
     set node5 $output
     set failures 0
