@@ -1,7 +1,7 @@
 * First integrator
 
 .subckt integrator1 inp inn fbp fbn outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pd_b vdda vss
 
 * input transconductor
 xin inp inn outp outn vcmfb vbn vbnc vbpc
@@ -28,7 +28,7 @@ xterm outn outp outp outn vcmfb_slow vbn vbnc vbpc
 xfeedback fbn fbp outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
-xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc pd pd_b vdda vss cmfb
 
 * C1, 1.89 pF per side: 1.02 pF grounded in 8.25 um unit MIMs, the rest the drawn wiring and devices
 * The extracted node 1 carried 0.87 pF besides its MIMs, so the schematic alone is light by that much.

@@ -1,7 +1,7 @@
 * Third integrator
 
 .subckt integrator3 ap an bp bn outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pd_b vdda vss
 
 * from node 2
 xforward ap an outp outn vcmfb vbn vbnc vbpc
@@ -11,7 +11,7 @@ xforward ap an outp outn vcmfb vbn vbnc vbpc
 xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
-xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc pd pd_b vdda vss cmfb
 
 * C3, 6.11 pF per side: 0.3 pF of parasitics and 5.81 pF grounded
 * Every capacitor is grounded, because the whole of C3 then sets the CMFB loop's dominant pole.

@@ -1,7 +1,7 @@
 * Fourth integrator
 
 .subckt integrator4 ap an bp bn outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pd_b vdda vss
 
 * from node 3, twice
 * Node 5 runs at twice the ladder's voltage, so node 4 is scaled by two as well.
@@ -14,7 +14,7 @@ xforward2 ap an outp outn vcmfb vbn vbnc vbpc
 xfeedback bn bp outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
-xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc pd pd_b vdda vss cmfb
 
 * C4, 9.89 pF per side: 0.3 pF of parasitics and 9.59 pF grounded
 * Every capacitor is grounded, because the whole of C4 then sets the CMFB loop's dominant pole.

@@ -1,7 +1,7 @@
 * Output integrator
 
 .subckt integrator5 ap an outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 pd pd_b vdda vss
 
 * from node 4, twice
 xforward1 ap an outp outn vcmfb vbn vbnc vbpc
@@ -26,7 +26,7 @@ xslow10 slow9 vcmfb_slow vss rppd w=1u l=40u
 xterm outn outp outp outn vcmfb_slow vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda vss ota
 
-xcmfb outp outn vcm vcmfb vbn vbpc vdda vss cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc pd pd_b vdda vss cmfb
 
 * C5, 1.89 pF per side: the 1 pF next stage, 0.3 pF of parasitics and 0.59 pF grounded
 * The share is grounded rather than floating, because it then adds to the CMFB loop's dominant pole.

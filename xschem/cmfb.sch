@@ -10,8 +10,10 @@ C {ipin.sym} -1100 -620 0 0 {name=p3 lab=vcm}
 C {opin.sym} -1100 -580 0 0 {name=p4 lab=vcmfb}
 C {ipin.sym} -1100 -540 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -1100 -520 0 0 {name=p8 lab=vbpc}
-C {iopin.sym} -1100 -500 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -1100 -460 0 0 {name=p7 lab=vss}
+C {ipin.sym} -1100 -510 0 0 {name=p9 lab=pd}
+C {ipin.sym} -1100 -490 0 0 {name=p10 lab=pd_b}
+C {iopin.sym} -1100 -470 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -1100 -450 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -600 0 0 {name=MDR l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=ref_source}
 C {lab_pin.sym} -320 -600 0 0 {name=l2 sig_type=std_logic lab=vcmfb}
@@ -113,3 +115,28 @@ C {lab_pin.sym} -100 230 0 0 {name=lr5b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 250 200 0 0 {name=RT4 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 170 0 0 {name=lr6a sig_type=std_logic lab=tail_source4}
 C {lab_pin.sym} 250 230 0 0 {name=lr6b sig_type=std_logic lab=vss}
+T {power-down: pd high (pd_b low) holds every gate and the sensed node pair at a rail} -800 300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 400 0 0 {name=MPD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -680 370 0 0 {name=lp1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -720 400 0 0 {name=lp2 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -680 430 0 0 {name=lp3 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} -680 400 0 0 {name=lp4 sig_type=std_logic lab=vdda}
+T {vcmfb to vdda: the loads off; small, since the tails are off and nothing fights it} -660 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -350 400 0 0 {name=MPD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -330 370 0 0 {name=lp5 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -370 400 0 0 {name=lp6 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -330 430 0 0 {name=lp7 sig_type=std_logic lab=sense_top}
+C {lab_pin.sym} -330 400 0 0 {name=lp8 sig_type=std_logic lab=vdda}
+T {sense_top to vdda: the gate of MDS, left open by the off cascode MCS} -310 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MPD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=lp9 sig_type=std_logic lab=senp}
+C {lab_pin.sym} -20 400 0 0 {name=lp10 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 430 0 0 {name=lp11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=lp12 sig_type=std_logic lab=vss}
+T {sensed node to vss: with every OTA off nothing else holds it} 40 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 400 0 0 {name=MPD4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 370 370 0 0 {name=lp13 sig_type=std_logic lab=senn}
+C {lab_pin.sym} 330 400 0 0 {name=lp14 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 370 430 0 0 {name=lp15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 370 400 0 0 {name=lp16 sig_type=std_logic lab=vss}
+T {as MPD3, for the other side} 390 410 0 0 0.2 0.2 {}
