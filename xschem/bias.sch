@@ -18,8 +18,10 @@ C {opin.sym} -1400 -360 0 0 {name=p11 lab=vbn}
 C {opin.sym} -1400 -320 0 0 {name=p12 lab=vbnc}
 C {opin.sym} -1400 -280 0 0 {name=p13 lab=vbpc}
 C {opin.sym} -1400 -240 0 0 {name=p14 lab=itest}
-C {iopin.sym} -1400 -200 0 0 {name=p15 lab=vdda}
-C {iopin.sym} -1400 -160 0 0 {name=p16 lab=vss}
+C {ipin.sym} -1400 -200 0 0 {name=p17 lab=pd}
+C {ipin.sym} -1400 -160 0 0 {name=p18 lab=pd_b}
+C {iopin.sym} -1400 -120 0 0 {name=p15 lab=vdda}
+C {iopin.sym} -1400 -80 0 0 {name=p16 lab=vss}
 T {K = 4 beta multiplier, Rb is one trim_dac so gm(M1) = 1/(n Rb) tracks every Rdeg} -1000 -820 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1000 -600 0 0 {name=MP1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -630 0 1 {name=l1 lab=vdda}
@@ -75,7 +77,7 @@ C {lab_pin.sym} -280 -600 0 1 {name=l37 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -450 0 0 {name=MP4 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 1 {name=l38 lab=pk}
 C {lab_pin.sym} -320 -450 0 0 {name=l39 lab=pcas}
-C {lab_pin.sym} -280 -420 0 1 {name=l40 lab=pcas}
+C {lab_pin.sym} -280 -420 0 1 {name=l40 lab=pstring}
 C {lab_pin.sym} -280 -450 0 1 {name=l41 lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -250 0 0 {name=M3 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -280 0 1 {name=l42 lab=pcas}
@@ -158,3 +160,58 @@ C {lab_pin.sym} 1000 -120 0 0 {name=rp7ab sig_type=std_logic lab=vbpc_tail_mid}
 C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RP7B w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 -180 0 0 {name=rp7ba sig_type=std_logic lab=vbpc_tail_mid}
 C {lab_pin.sym} 1100 -120 0 0 {name=rp7bb sig_type=std_logic lab=vss}
+T {power-down: pd high (pd_b low) stops the core and the start-up and holds every bias at its off rail} -1000 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1000 600 0 0 {name=MPD1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -980 570 0 0 {name=lpd1 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -1020 600 0 0 {name=lpd2 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -980 630 0 0 {name=lpd3 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -980 600 0 0 {name=lpd4 sig_type=std_logic lab=vdda}
+T {pg to vdda: every mirror copy off} -940 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 600 0 0 {name=MPD2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 570 0 0 {name=lpd5 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -220 600 0 0 {name=lpd6 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -180 630 0 0 {name=lpd7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 600 0 0 {name=lpd8 sig_type=std_logic lab=vss}
+T {n1 to vss: M1 to M3 off, and MS1 has no source to pull pg into} -140 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MPD3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=lpd9 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 580 600 0 0 {name=lpd10 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 630 0 0 {name=lpd11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 600 0 0 {name=lpd12 sig_type=std_logic lab=vss}
+T {pcas to vss: MS1 off, so start-up cannot fight MPD1} 660 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 800 0 0 {name=MPD4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 770 0 0 {name=lpd13 sig_type=std_logic lab=pstring}
+C {lab_pin.sym} -1020 800 0 0 {name=lpd14 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -980 830 0 0 {name=lpd15 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} -980 800 0 0 {name=lpd16 sig_type=std_logic lab=vss}
+T {opens the MP3 MP4 string, else MPD3 draws tens of uA through it. Running, it drops about 23 mV on the MP4 drain only, which moves pcas by under 0.1 mV} -940 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 800 0 0 {name=MPD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 770 0 0 {name=lpd17 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -220 800 0 0 {name=lpd18 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -180 830 0 0 {name=lpd19 sig_type=std_logic lab=pstring}
+C {lab_pin.sym} -180 800 0 0 {name=lpd20 sig_type=std_logic lab=vdda}
+T {holds the opened string at vdda, so MP3 and MP4 carry nothing} -140 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=MPD6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=lpd21 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 800 0 0 {name=lpd22 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 830 0 0 {name=lpd23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=lpd24 sig_type=std_logic lab=vss}
+T {vbn to vss: every tail off, C1 drained} 660 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 1000 0 0 {name=MPD7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 970 0 0 {name=lpd25 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} -1020 1000 0 0 {name=lpd26 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -980 1030 0 0 {name=lpd27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -980 1000 0 0 {name=lpd28 sig_type=std_logic lab=vss}
+T {vbnc to vss: every NMOS cascode off} -940 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 1000 0 0 {name=MPD8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 970 0 0 {name=lpd29 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -220 1000 0 0 {name=lpd30 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -180 1030 0 0 {name=lpd31 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -180 1000 0 0 {name=lpd32 sig_type=std_logic lab=vdda}
+T {vbpc to vdda: every PMOS cascode off} -140 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=MPD9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=lpd33 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 580 1000 0 0 {name=lpd34 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 620 1030 0 0 {name=lpd35 sig_type=std_logic lab=itest}
+C {lab_pin.sym} 620 1000 0 0 {name=lpd36 sig_type=std_logic lab=vdda}
+T {itest to vdda behind the off test gate, and MP10 takes pt there too} 660 1010 0 0 0.2 0.2 {}
