@@ -8,7 +8,7 @@
 .param tone1_vpp=0 tone1_hz=1e6 tone2_vpp=0 tone2_hz=1e6 input_ac=0 supply_ac=0
 
 xdut inp inn outp outn vcm trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
-+ sel5 sel4 sel3 sel2 sel1 sel0 atb_p atb_n vdda vddl 0 ladder_filter
++ sel5 sel4 sel3 sel2 sel1 sel0 pd atb_p atb_n vdda vddl 0 ladder_filter
 
 * driving stage centred on vcm, 200 Ohm per side
 ecentre centre 0 vcm 0 1
@@ -50,3 +50,7 @@ rsel3 sel_drive3 sel3 1k
 rsel2 sel_drive2 sel2 1k
 rsel1 sel_drive1 sel1 1k
 rsel0 sel_drive0 sel0 1k
+
+* power-down pin through 1 kOhm, low unless a bench drives it
+vpd pd_drive 0 0
+rpd pd_drive pd 1k

@@ -1,8 +1,8 @@
 * integrator1 between its bias and the next node
 
 * Bias and common-mode reference
-xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest vdda 0 bias
-xvcm vcm vbn vdda 0 vcm_ref
+xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest 0 vdda vdda 0 bias
+xvcm vcm vbn 0 vdda vdda 0 vcm_ref
 
 * Code 16 at vddl levels through 1 kOhm into the level shifters
 .param bit4=1 bit3=0 bit2=0 bit1=0 bit0=0
@@ -40,8 +40,8 @@ rsourcep sp inp 200
 rsourcen sn inn 200
 
 xdut inp inn centre centre outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator1
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator1
 
 * Load node 1 with the next node, its own neighbour held at rest
 xnext outp outn centre centre next_p next_n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator2
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator2

@@ -17,14 +17,14 @@ vtrimb2 trimb2 0 {(1-bit2)*vdd}
 vtrimb1 trimb1 0 {(1-bit1)*vdd}
 vtrimb0 trimb0 0 {(1-bit0)*vdd}
 
-xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest vdda 0 bias
-xvcm vcm vbn vdda 0 vcm_ref
+xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest 0 vdda vdda 0 bias
+xvcm vcm vbn 0 vdda vdda 0 vcm_ref
 ecentre centre 0 vcm 0 1
 
 * Hold one OTA's outputs at VCM, with its own CMFB
 xota ota_inp ota_inn ota_outp ota_outn ota_vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 ota
-xota_cmfb ota_outp ota_outn vcm ota_vcmfb vbn vbpc vdda 0 cmfb
+xota_cmfb ota_outp ota_outn vcm ota_vcmfb vbn vbpc 0 vdda vdda 0 cmfb
 vota_inp ota_inp centre dc 0 ac {gm_ac/2}
 vota_inn ota_inn centre dc 0 ac {gm_ac/2} 180
 vota_outp ota_outp centre dc 0 ac {go_ac/2}
@@ -32,15 +32,15 @@ vota_outn ota_outn centre dc 0 ac {go_ac/2} 180
 
 * Wire the five levels as in the filter, every node held at VCM
 xnode1 inp inn n2p n2n n1p n1n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator1
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator1
 xnode2 n1p n1n n3p n3n n2p n2n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator2
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator2
 xnode3 n2p n2n n4p n4n n3p n3n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator3
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator3
 xnode4 n3p n3n n5p n5n n4p n4n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator4
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator4
 xnode5 n4p n4n n5p n5n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator5
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator5
 vinp inp centre dc 0 ac {in_ac/2}
 vinn inn centre dc 0 ac {in_ac/2} 180
 vnode1p n1p centre dc 0 ac {node1_ac/2}

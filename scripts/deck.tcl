@@ -274,7 +274,7 @@ proc ladder::ota_paths {} {
 
 # Copy block node voltages onto the filter
 # Returns .ic lines for the filter from the block deck's own, with every ladder node at VCM and
-# the select path off.
+# the select and power-down paths off.
 proc ladder::block_nodes {text otas vcm vdd vddl {flat {}}} {
     set lines {}
     set cmfb_nodes [lsort -unique [lmap path $otas {file rootname $path}]]
@@ -306,6 +306,9 @@ proc ladder::block_nodes {text otas vcm vdd vddl {flat {}}} {
         lappend lines ".ic v(xdut.xsel_shift$bit.latch) = 0" ".ic v(xdut.xsel_shift$bit.latch_b) = $vdd"
         lappend lines ".ic v(xdut.en$bit) = 0" ".ic v(xdut.enb$bit) = $vdd"
     }
+    lappend lines ".ic v(xdut.pd_low) = 0" ".ic v(xdut.pd_low_b) = $vddl"
+    lappend lines ".ic v(xdut.xpd_shift.latch) = 0" ".ic v(xdut.xpd_shift.latch_b) = $vdd"
+    lappend lines ".ic v(xdut.pd_hv) = 0" ".ic v(xdut.pd_hv_b) = $vdd"
     return $lines
 }
 

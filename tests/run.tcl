@@ -330,7 +330,7 @@ check "missing file fails" {ladder::read_wrdata [file join $folder none.data] 2}
 
 puts "Tian probe"
 set probed [ladder::tian_probe [ladder::slurp [file join $cases integrator_probe.spice]] integrator9 9]
-check "CMFB output renamed" {regexp {xcmfb outp outn vcm vcmfb_drive vbn vbpc vdda vss cmfb} $probed} 1
+check "CMFB output renamed" {regexp {xcmfb outp outn vcm vcmfb_drive vbn vbpc pd pd_b vdda vss cmfb} $probed} 1
 check "probe inside its subcircuit" {regexp {vtian vcmfb vcmfb_drive dc 0 ac \{tian_v_9\}\nitian 0 vcmfb dc 0 ac \{tian_i_9\}\n\.ends integrator9} $probed} 1
 check "other subcircuit untouched" {regexp {\.subckt other.*vcmfb_drive} $probed} 0
 check "missing subcircuit fails" {ladder::tian_probe [ladder::slurp [file join $cases integrator_probe.spice]] integrator7 7} error

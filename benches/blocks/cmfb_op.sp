@@ -16,8 +16,8 @@ vtrimb2 trimb2 0 {(1-bit2)*vdd}
 vtrimb1 trimb1 0 {(1-bit1)*vdd}
 vtrimb0 trimb0 0 {(1-bit0)*vdd}
 
-xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest vdda 0 bias
-xvcm vcm vbn vdda 0 vcm_ref
+xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest 0 vdda vdda 0 bias
+xvcm vcm vbn 0 vdda vdda 0 vcm_ref
 
 * Close the node through its own CMFB, inputs at VCM
 xin vcm vcm outp outn vcmfb vbn vbnc vbpc
@@ -26,7 +26,7 @@ xterm outn outp outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 ota
 xfeedback vcm vcm outp outn vcmfb vbn vbnc vbpc
 + trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 ota
-xcmfb outp outn vcm vcmfb vbn vbpc vdda 0 cmfb
+xcmfb outp outn vcm vcmfb vbn vbpc 0 vdda vdda 0 cmfb
 .nodeset v(outp)=1.7 v(outn)=1.7
 
 .options method=gear reltol=1e-4

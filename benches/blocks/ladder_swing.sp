@@ -21,8 +21,8 @@ vtrimb2 trimb2 0 {(1-bit2)*vdd}
 vtrimb1 trimb1 0 {(1-bit1)*vdd}
 vtrimb0 trimb0 0 {(1-bit0)*vdd}
 
-xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest vdda 0 bias
-xvcm vcm vbn vdda 0 vcm_ref
+xbias trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vbn vbnc vbpc itest 0 vdda vdda 0 bias
+xvcm vcm vbn 0 vdda vdda 0 vcm_ref
 
 * Drive two tones at 17 and 18 MHz, 200 mVpp differential each, through the source resistance
 .param tone_vpp=0.2
@@ -35,15 +35,15 @@ rsourcen tn2 inn 200
 
 * Connect the five nodes as in the filter
 xnode1 inp inn n2p n2n n1p n1n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator1
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator1
 xnode2 n1p n1n n3p n3n n2p n2n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator2
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator2
 xnode3 n2p n2n n4p n4n n3p n3n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator3
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator3
 xnode4 n3p n3n outp outn n4p n4n vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator4
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator4
 xnode5 n4p n4n outp outn vcm vbn vbnc vbpc
-+ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdda 0 integrator5
++ trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 0 vdda vdda 0 integrator5
 cloadp outp 0 1p
 cloadn outn 0 1p
 .nodeset v(n1p)=1.7 v(n1n)=1.7 v(n2p)=1.7 v(n2n)=1.7 v(n3p)=1.7 v(n3n)=1.7
