@@ -184,7 +184,7 @@ C {lab_pin.sym} -980 770 0 0 {name=lpd13 sig_type=std_logic lab=pstring}
 C {lab_pin.sym} -1020 800 0 0 {name=lpd14 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} -980 830 0 0 {name=lpd15 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} -980 800 0 0 {name=lpd16 sig_type=std_logic lab=vss}
-T {opens the MP3 MP4 string, else MPD3 draws tens of uA through it. Running, it drops about 23 mV on the MP4 drain only, which moves pcas by under 0.1 mV} -940 810 0 0 0.2 0.2 {}
+T {opens the MP3 MP4 string, else MPD3 draws tens of uA through it. Running, it drops 15 to 30 mV on the MP4 drain only, which moves pcas by under 0.1 mV} -940 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 800 0 0 {name=MPD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 770 0 0 {name=lpd17 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -220 800 0 0 {name=lpd18 sig_type=std_logic lab=pd_b}
