@@ -16,6 +16,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 | trim_in[4:0] | vddl | cutoff trim, code 0 gives the lowest cutoff |
 | sclk, sdi, sle, rst_n | vddl | register shift clock (10 MHz maximum), data, load strobe, asynchronous reset |
 | sdo | vddl | register serial out |
+| pd | vddl | power-down, asserted high |
 | sel[5:0] | vddl | register outputs into the analog top level (node 1 to 5, bias copy), joined to the register inside the IP |
 | atb_p, atb_n | analog | test bus, left open in use and probed at wafer sort |
 
@@ -37,6 +38,8 @@ Every figure in this document is held at four corners: typical (tt, 3.3 V, 27 C)
 Drive inp and inn from a stage whose output common mode is the vcm pin. The vcm pin is the level that every node of the ladder holds, about 1.65 V at typical, and it must see only a gate load. Load outp and outn with the next stage, 0.8 to 1.2 pF per side.
 
 Power-up needs one rule. rst_n must be held low until both vdda and vddl are valid, because the register's state is unknown until it has been reset. A register that comes up selecting a node joins that node to the 2 pF test bus, which detunes the cutoff by about 16 %. With the register reset, the bias and every node's common mode settle within 2 us of the start of a 1 us supply ramp.
+
+Assert pd to power the filter down. The bias core and its start-up circuit, every OTA and every CMFB stop, vcm and every ladder node including outp and outn are pulled to vss, and the test gates are held off whatever the register holds. Release pd and the bias and the nodes settle again as they do at power-up. While vddl is absent pd reads as low, so the filter runs.
 
 The supplies may come up in either order. While vddl is absent, every level shifter holds its output off, so every test gate stays open and every trim bit reads 0, and the filter runs at code 0. When vddl arrives with rst_n low, the trim pins take effect and the filter settles as after an ordinary start-up. Each shifter draws about 0.1 uA from vdda while its output is high and nothing while it is low.
 
