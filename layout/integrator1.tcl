@@ -396,7 +396,7 @@ suspend ota
 
 # CMFB
 puts "drawing cmfb"
-set cmfb_ports {vss senp vcm senn vbn vcmfb vbpc vdda}
+set cmfb_ports {vss senp vcm senn vbn vcmfb vbpc vdda pd pd_b}
 begin cmfb [concat $cmfb_ports {source1 source2 source3 source4 sense_top sense_mid ref_mid
     tail_source1 tail_source2 tail_source3 tail_source4 ref_source sense_source}] -15.5
 
@@ -415,19 +415,31 @@ set inputs [list \
     [list m4 sg13_hv_nmos 1 4 2.5 {source4 vcmfb source4} {vcm vcm}] \
     [list m3 sg13_hv_nmos 1 4 7.4 {source3 sense_top source3} {senn senn}] \
     [list dummy_in2 sg13_hv_nmos 1 4 12.3 {vss vss vss} {off off}]]
+# Cascodes, and right of the source resistors the power-down pull-ups of vcmfb and sense_top
 set cascodes [list \
     [list dummy_c1 sg13_hv_pmos 0.5 8 -8.2 {vdda vdda vdda} {off off}] \
     [list mcr sg13_hv_pmos 0.5 8 -3.5 {ref_mid vcmfb ref_mid vcmfb ref_mid} {vbpc vbpc vbpc vbpc}] \
     [list mcs sg13_hv_pmos 0.5 8 3.5 {sense_mid sense_top sense_mid sense_top sense_mid} {vbpc vbpc vbpc vbpc}] \
-    [list dummy_c2 sg13_hv_pmos 0.5 8 8.2 {vdda vdda vdda} {off off}]]
+    [list dummy_c2 sg13_hv_pmos 0.5 8 8.2 {vdda vdda vdda} {off off}] \
+    [list mpd1_2 sg13_hv_pmos 0.5 1 27 {vcmfb vdda sense_top} {pd_b pd_b}]]
 set diodes [list \
     [list dummy_d1 sg13_hv_pmos 1 8 -10.6 {vdda vdda vdda} {off off}] \
     [list mdr sg13_hv_pmos 1 8 -4.4 {ref_source ref_mid ref_source ref_mid ref_source} {vcmfb vcmfb vcmfb vcmfb}] \
     [list mds sg13_hv_pmos 1 8 4.4 {sense_source sense_mid sense_source sense_mid sense_source} {sense_top sense_top sense_top sense_top}] \
     [list dummy_d2 sg13_hv_pmos 1 8 10.6 {vdda vdda vdda} {off off}]]
 
+# Power-down pull-downs of the sensed pair, one device of two fingers on a shared vss strip
+# The pair sits under the tails' left dummy, beside the spines, with senn on its left strip and
+# senp on its right, so that the two tracks are equally long to within 0.2 um. The senn track
+# and spine run beside vbn, because outp already sees about 23 fF more of vbn than outn does.
+set pulldowns [list \
+    [list mpd4_3 sg13_hv_nmos 0.5 1 -13.1 {senn vss senp} {pd pd}]]
+
 # Stack the rows
-set y [tracks 0 {vbn source2 source3 vss}]
+set y [tracks 0 {pd}]
+set top [row $pulldowns $y]
+route $::down; set ::down {}
+set y [channel $top {senp vss senn vbn source2 source3}]
 set top [row $tails $y]
 foreach {name x bottom top_net} {rd1 16 source2 source1 rd2 19 source3 source4} {
     set edge [res $name 1 40 $x [expr {$y + 21.14}] $bottom $top_net]
@@ -440,7 +452,7 @@ route $::down; set ::down {}
 set y [channel $top {vss tail_source1 tail_source2 tail_source3 tail_source4 source1 source2 source3 source4 senp vcm senn}]
 set top [row $inputs $y]
 route $::down; set ::down {}
-set y [channel $top {vss source1 source2 source3 source4 sense_top vcmfb vbpc}]
+set y [channel $top {vss source1 source2 source3 source4 sense_top vcmfb vbpc pd_b}]
 set top [row $cascodes $y]
 route $::down; set ::down {}
 set y [channel $top {vdda ref_mid sense_mid vcmfb sense_top}]
@@ -728,7 +740,7 @@ set cell_bottom(ota) $ota_bottom
 puts "drawing integrator1"
 # Buses in mirror order about vcm, with quiet nets beside the outer ones
 set buses {vss fbp inp outp vcm outn inn fbn vbn vcmfb vcmfb_slow vbnc vbpc trim4 trim3 trim2 trim1 trim0
-    trimb4 trimb3 trimb2 trimb1 trimb0 vdda}
+    trimb4 trimb3 trimb2 trimb1 trimb0 pd pd_b vdda}
 begin integrator1 {} 0
 
 # C1 below the buses
