@@ -1,7 +1,11 @@
 * Whole filter with its register
 .include $ROOT/benches/fixture.inc
 .param tone1_vpp=0.2 tone1_hz=2e6 tone2_vpp=0.1 tone2_hz=18e6
-.options method=gear reltol=1e-4
+* Looser tolerance than the other transients
+* The checks here are coarse (1 dB, 20 degrees, 10 %, -20 dB). Against reltol=1e-4 it took a
+* quarter fewer steps, and every figure moved by less than 0.03 dB or 1.1 dB of isolation;
+* reltol=1e-3 stopped with a timestep too small.
+.options method=gear reltol=3e-4
 
 * both supplies ramp together
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -30,7 +34,7 @@ vtester tester 0 1.0
 * register stimulus
 
 .control
-save outp outn inp inn atb_p atb_n xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.n4p xdut.n4n vtester#branch @core@
+save outp outn inp inn atb_p atb_n xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.n4p xdut.n4n vtester#branch @core@ xdut.en2 xdut.enb2
 tran 1n @stop@ 0 5n
 let outd = v(outp) - v(outn)
 let ind = v(inp) - v(inn)
@@ -41,6 +45,8 @@ let node3 = v(xdut.n3p) - v(xdut.n3n)
 let node4 = v(xdut.n4p) - v(xdut.n4n)
 let bus_current = i(vtester)
 let core_current = @core@
-wrdata system.data outd ind busd node1 node2 node3 node4 bus_current core_current
+let enable = v(xdut.en2)
+let enable_b = v(xdut.enb2)
+wrdata system.data outd ind busd node1 node2 node3 node4 bus_current core_current enable enable_b
 .endc
 .end

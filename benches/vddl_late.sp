@@ -17,6 +17,7 @@ save outp outn vcm xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.n4
 save vdda atb_p atb_n
 save xdut.en0 xdut.en1 xdut.en2 xdut.en3 xdut.en4 xdut.en5 xdut.enb0 xdut.enb1 xdut.enb2 xdut.enb3 xdut.enb4 xdut.enb5
 save xdut.trim0 xdut.trim1 xdut.trim2 xdut.trim3 xdut.trim4 xdut.trimb0 xdut.trimb1 xdut.trimb2 xdut.trimb3 xdut.trimb4
+save xdut.pd_hv xdut.pd_hv_b
 tran 1n @stop@ 0 5n
 
 let core = @core@
@@ -34,5 +35,6 @@ wrdata vddl_late_gates.data v(vdda) v(atb_p) v(atb_n)
 + v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3) v(xdut.enb4) v(xdut.enb5)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4)
 + v(xdut.trimb0) v(xdut.trimb1) v(xdut.trimb2) v(xdut.trimb3) v(xdut.trimb4)
++ v(xdut.pd_hv) v(xdut.pd_hv_b)
 .endc
 .end

@@ -215,16 +215,10 @@ proc bench_power_down {} {
 
     # Run the power-down and the steady reference side by side
     set level $::env(SIGNOFF_VDDL)
-    set pd [ladder::pwl_line vpd pd_drive [list 0 0 $rise 0 [expr {$rise + 1e-9}] $level $fall $level [expr {$fall + 1e-9}] 0]]
+    set pd [list 0 0 $rise 0 [expr {$rise + 1e-9}] $level $fall $level [expr {$fall + 1e-9}] 0]
     set hint [ladder::hint $hints $code]
     set marks [list @stop@ $stop @core@ $ladder::core_current]
-    set down [string map $marks [ladder::compose power_down $code "" {} $hint]]
-    set fixture [file join $ladder::root benches fixture.inc]
-    set down [string map [list ".include $fixture" [ladder::slurp $fixture]] $down]
-    if {[string first "vpd pd_drive 0 0\n" $down] < 0} {
-        error "the power_down deck has no line 'vpd pd_drive 0 0'"
-    }
-    set down [string map [list "vpd pd_drive 0 0\n" "$pd\n"] $down]
+    set down [with_power_down [string map $marks [ladder::compose power_down $code "" {} $hint]] $pd]
     set steady [string map $marks [ladder::compose startup_steady $code "" {} $hint]]
     set logs [ladder::run_spice_all [list [ladder::write_deck power_down $down] [ladder::write_deck startup_steady $steady]]]
     foreach log $logs {
@@ -251,12 +245,12 @@ proc bench_power_down {} {
 }
 
 # Start-up with vddl 5 us behind vdda
-# While vddl is absent every level shifter must rest off: no select enable or trim bit driven up,
-# no inverted output pulled down from vdda, and the bus left open. The enables are judged from the
-# start of the vdda ramp. The inverted outputs are judged once vdda is up, because below a PMOS
-# threshold of vdda nothing can hold them at vdda. Once vddl has come, the trim outputs must hold
-# the code, every select must be off, and the filter must settle against the same steady run as
-# the ordinary start-up.
+# While vddl is absent every level shifter must rest off: no select enable, trim bit or power-down
+# driven up, no inverted output pulled down from vdda, and the bus left open. The enables are
+# judged from the start of the vdda ramp. The inverted outputs are judged once vdda is up, because
+# below a PMOS threshold of vdda nothing can hold them at vdda. Once vddl has come, the trim outputs
+# must hold the code, every select must be off, and the filter must settle against the same steady
+# run as the ordinary start-up.
 proc bench_vddl_late {} {
     set ramp 1e-6
     set arrival 6e-6
@@ -279,7 +273,7 @@ proc late_figures {code ramp arrival} {
 
     # Read every shifter output and both bus wires
     set names {vdda atb_p atb_n en0 en1 en2 en3 en4 en5 enb0 enb1 enb2 enb3 enb4 enb5}
-    lappend names trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4
+    lappend names trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 pd_hv pd_hv_b
     set columns [ladder::read_wrdata [file join [ladder::run_dir] vddl_late_gates.data] [llength $names]]
     set times [lindex $columns 0]
     foreach name $names column [lrange $columns 1 end] {
@@ -295,6 +289,8 @@ proc late_figures {code ramp arrival} {
         dict set enables en$bit $wave(en$bit)
         dict set enables_b enb$bit [lmap supply $wave(vdda) level $wave(enb$bit) {expr {$supply - $level}}]
     }
+    dict set enables pd_hv $wave(pd_hv)
+    dict set enables_b pd_hv_b [lmap supply $wave(vdda) level $wave(pd_hv_b) {expr {$supply - $level}}]
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set trims trim$bit $wave(trim$bit)
         dict set trims_b trimb$bit [lmap supply $wave(vdda) level $wave(trimb$bit) {expr {$supply - $level}}]
@@ -488,20 +484,29 @@ proc bench_system {} {
     set step 0.93e-6
     set first 2.2e-6
     set release 1.5e-6
+    set wake 1.6e-6
     set words {0x90 0xA0 0xB0 0xC0 0xD0 0xE0 0x00}
     set labels {node1 node2 node3 node4 node5 bias off}
 
     # Shift each word while the previous selection is measured
     # A selection takes effect when sle falls, 0.925 us after its word starts, and is measured
-    # from 0.3 us to 0.8 us later, before the next word's sle.
+    # from 0.3 us to 0.8 us later, before the next word's sle. After node 3's window pd is high for
+    # 0.8 us, and node 3 is measured again once the filter has had 1.6 us to wake.
     set starts {}
     set windows {}
-    set index 0
-    foreach word $words {
-        set start [expr {$first + $index * $step}]
+    set start $first
+    foreach word $words label $labels {
         lappend starts $start
-        lappend windows [expr {$start + 1.225e-6}]
-        incr index
+        set window [expr {$start + 1.225e-6}]
+        lappend windows $window
+        set next [expr {$window + $step - 1.225e-6}]
+        if {$label eq "node3"} {
+            set pd_rise [expr {$window + 0.55e-6}]
+            set pd_fall [expr {$pd_rise + 0.8e-6}]
+            set awake [expr {$pd_fall + $wake}]
+            set next [expr {$awake + $step - 1.225e-6}]
+        }
+        set start $next
     }
     set stop [expr {[lindex $windows end] + 0.5e-6}]
     set relay_on [expr {[lindex $starts 5] + 0.8e-6}]
@@ -514,19 +519,21 @@ proc bench_system {} {
         [ladder::pwl_line vsle sle_drive [dict get $waves sle]] \
         [ladder::pwl_line vrst rst_drive [list 0 0 $release 0 [expr {$release + 1e-9}] $level]] \
         [ladder::pwl_line vtester_control tester_control [list 0 0 $relay_on 0 [expr {$relay_on + 1e-9}] 1 $relay_off 1 [expr {$relay_off + 1e-9}] 0]]]
-    set text [ladder::compose system $code]
+    set pd [list 0 0 $pd_rise 0 [expr {$pd_rise + 1e-9}] $level $pd_fall $level [expr {$pd_fall + 1e-9}] 0]
+    set text [with_power_down [ladder::compose system $code] $pd]
     set text [string map [list "* register stimulus" [join $stimulus \n] @stop@ $stop @core@ $ladder::core_current] $text]
     ladder::say "system transient to [format %.1f [expr {$stop * 1e6}]] us at code $code"
     set deck [ladder::write_deck system $text]
     ladder::run_spice $deck
-    system_figures $code $labels $windows
+    system_figures $code [concat $labels node3_awake] [concat $windows $awake] $pd_rise $pd_fall
 }
 
 # Figures of the whole-circuit run from the data in the run folder
-proc system_figures {code labels windows} {
-    set columns [ladder::read_wrdata [file join [ladder::run_dir] system.data] 9]
-    lassign $columns times output input bus node1 node2 node3 node4 bus_current core_current
+proc system_figures {code labels windows pd_rise pd_fall} {
+    set columns [ladder::read_wrdata [file join [ladder::run_dir] system.data] 11]
+    lassign $columns times output input bus node1 node2 node3 node4 bus_current core_current enable enable_b
     set node5 $output
+    set node3_awake $node3
     set failures 0
 
     # Check the passband gain with the bus off
@@ -575,8 +582,35 @@ proc system_figures {code labels windows} {
             incr failures
         }
     }
+
+    # Check the bus off in power-down with node 3 selected
+    # Node 3 itself is still in power-down, so the bus is held against node 3 before pd rose, and
+    # node 3's gates must be driven off over the whole time.
+    set selected [lindex $windows [lsearch $labels node3]]
+    set reference [lindex [ladder::fourier $times $node3 18e6 1 $selected 9] 0]
+    set bus_amp [lindex [ladder::fourier $times $bus 18e6 1 [expr {$pd_rise + 0.25e-6}] 9] 0]
+    set isolation [expr {20 * log10(max($bus_amp, 1e-12) / $reference)}]
+    set supply $::env(SIGNOFF_VDD)
+    set drives [dict create en2 $enable enb2 [lmap level $enable_b {expr {$supply - $level}}]]
+    lassign [ladder::peak_within $times $drives [expr {$pd_rise + 20e-9}] $pd_fall] where drive
+    figure power_down_isolation_db $isolation
+    figure power_down_gate_drive_v $drive
+    if {$isolation > -20 || $drive > 0.3} {
+        ladder::say [format "bus is not off in power-down: %.1f dB against node 3, %.3f V of gate drive at %s" $isolation $drive $where]
+        incr failures
+    }
     figure code $code
     figure failures $failures
+}
+
+# Inline the fixture with pd driven by the given points
+proc with_power_down {text points} {
+    set fixture [file join $ladder::root benches fixture.inc]
+    set text [string map [list ".include $fixture" [ladder::slurp $fixture]] $text]
+    if {[string first "vpd pd_drive 0 0\n" $text] < 0} {
+        error "the deck has no line 'vpd pd_drive 0 0'"
+    }
+    return [string map [list "vpd pd_drive 0 0\n" "[ladder::pwl_line vpd pd_drive $points]\n"] $text]
 }
 
 # Model cutoff against the transistors
