@@ -215,3 +215,50 @@ C {lab_pin.sym} 580 1000 0 0 {name=lpd34 sig_type=std_logic lab=pd_b}
 C {lab_pin.sym} 620 1030 0 0 {name=lpd35 sig_type=std_logic lab=itest}
 C {lab_pin.sym} 620 1000 0 0 {name=lpd36 sig_type=std_logic lab=vdda}
 T {itest to vdda behind the off test gate, and MP10 takes pt there too} 660 1010 0 0 0.2 0.2 {}
+T {wake-up kick: for about 20 ns after pd falls MK1 and MK2 pull pg down, so the core starts at once. MS1 alone took 0.95 us from the grounded pcas at slow_cold} -1000 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 1300 0 0 {name=MK1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 1270 0 0 {name=lk1 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -1020 1300 0 0 {name=lk2 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} -980 1330 0 0 {name=lk3 sig_type=std_logic lab=kick_mid}
+C {lab_pin.sym} -980 1300 0 0 {name=lk4 sig_type=std_logic lab=vss}
+T {on once pd is low} -940 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1000 1450 0 0 {name=MK2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -980 1420 0 0 {name=lk5 sig_type=std_logic lab=kick_mid}
+C {lab_pin.sym} -1020 1450 0 0 {name=lk6 sig_type=std_logic lab=pd_late}
+C {lab_pin.sym} -980 1480 0 0 {name=lk7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -980 1450 0 0 {name=lk8 sig_type=std_logic lab=vss}
+T {on while pd_late is still high} -940 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1450 0 0 {name=CK model=cap_cmim w=8.25e-6 l=8.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1420 0 0 {name=lk9 sig_type=std_logic lab=pd_late}
+C {lab_pin.sym} 600 1480 0 0 {name=lk10 sig_type=std_logic lab=vss}
+T {one node MIM unit, 100 kOhm to pd, so pd_late follows pd about 10 ns late and no current flows at rest} 620 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1000 1650 0 0 {name=RK1 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -1000 1620 0 0 {name=lk11 sig_type=std_logic lab=pd}
+C {lab_pin.sym} -1000 1680 0 0 {name=lk12 sig_type=std_logic lab=kick1}
+C {sg13g2_pr/rppd.sym} -840 1650 0 0 {name=RK2 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -840 1620 0 0 {name=lk13 sig_type=std_logic lab=kick1}
+C {lab_pin.sym} -840 1680 0 0 {name=lk14 sig_type=std_logic lab=kick2}
+C {sg13g2_pr/rppd.sym} -680 1650 0 0 {name=RK3 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -680 1620 0 0 {name=lk15 sig_type=std_logic lab=kick2}
+C {lab_pin.sym} -680 1680 0 0 {name=lk16 sig_type=std_logic lab=kick3}
+C {sg13g2_pr/rppd.sym} -520 1650 0 0 {name=RK4 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -520 1620 0 0 {name=lk17 sig_type=std_logic lab=kick3}
+C {lab_pin.sym} -520 1680 0 0 {name=lk18 sig_type=std_logic lab=kick4}
+C {sg13g2_pr/rppd.sym} -360 1650 0 0 {name=RK5 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -360 1620 0 0 {name=lk19 sig_type=std_logic lab=kick4}
+C {lab_pin.sym} -360 1680 0 0 {name=lk20 sig_type=std_logic lab=kick5}
+C {sg13g2_pr/rppd.sym} -200 1650 0 0 {name=RK6 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 1620 0 0 {name=lk21 sig_type=std_logic lab=kick5}
+C {lab_pin.sym} -200 1680 0 0 {name=lk22 sig_type=std_logic lab=kick6}
+C {sg13g2_pr/rppd.sym} -40 1650 0 0 {name=RK7 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 1620 0 0 {name=lk23 sig_type=std_logic lab=kick6}
+C {lab_pin.sym} -40 1680 0 0 {name=lk24 sig_type=std_logic lab=kick7}
+C {sg13g2_pr/rppd.sym} 120 1650 0 0 {name=RK8 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 1620 0 0 {name=lk25 sig_type=std_logic lab=kick7}
+C {lab_pin.sym} 120 1680 0 0 {name=lk26 sig_type=std_logic lab=kick8}
+C {sg13g2_pr/rppd.sym} 280 1650 0 0 {name=RK9 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 1620 0 0 {name=lk27 sig_type=std_logic lab=kick8}
+C {lab_pin.sym} 280 1680 0 0 {name=lk28 sig_type=std_logic lab=kick9}
+C {sg13g2_pr/rppd.sym} 440 1650 0 0 {name=RK10 w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 1620 0 0 {name=lk29 sig_type=std_logic lab=kick9}
+C {lab_pin.sym} 440 1680 0 0 {name=lk30 sig_type=std_logic lab=pd_late}
