@@ -366,6 +366,23 @@ Hold too late for a fast vdda ramp
 Rest judged from the ramp
    The first cut of the vddl_late bench took the drop of enb and trimb below vdda from the start of the ramp, and read 0.86 V on trimb3 at typical (``signoff sim signoff/ladder.toml vddl_late --corner typical``). Below a PMOS threshold of vdda no output can be held at vdda, and the heavily loaded trimb nets follow vdda about one threshold behind until vdda passes 1.4 V. The bench now judges the enables (en and trim) from the start of the ramp, because an enable pulled high there would turn a gate on, and the inverted outputs once vdda is up. The trim bits still reach 0.54 V while vdda passes 1.3 V, because their output stage drives the gates of five trim DACs; the bench prints that figure without a row, because the filter does not run at that supply.
 
+Power-down
+----------
+
+These entries come from the work on the power-down pin. Full-filter figures are taken with the extracted integrator1 in node 1 (redrawn with the CMFB's four power-down devices) and schematics elsewhere, and each names the command that gave it.
+
+Start-up string in power-down
+   Pulling pcas to vss keeps the start-up device MS1 off in power-down, but pcas is also the bottom of the diode string MP3 and MP4 from vdda, so the pull-down alone would draw tens of uA through the string. An NMOS switch (MPD4) now opens the string below MP4 in power-down and a PMOS holds the opened end at vdda, so MP3 and MP4 carry nothing. While the filter runs the switch drops 14 to 27 mV on MP4's drain, which moves pcas by at most 55 uV (bias block deck at the four corners, schematic).
+
+Current of the shifters in power-down
+   The power-down current is almost all in the level shifters whose output is high: the pd shifter itself and one per trim bit that is set. Each draws about 0.1 uA at typical and 0.16 uA at fast through its hold path, and the analog core leaks a few nA. At typical, code 15, the filter takes 0.49 uA (``signoff sim signoff/ladder.toml power_down --corner typical``), and at code 31 it would take about 0.6 uA. Holding the trim inputs low in power-down would take the current down to a few nA, but the code must then be restored at wake-up, so this was not done.
+
+Wake-up held by the start-up device
+   The first cut woke in 1.88 us at slow_cold, code 25, against the 2 us row (``signoff sim signoff/ladder.toml power_down --corner slow_cold``). Read from the same deck with the bias nets saved, pcas came back to 1.43 V within 50 ns of pd falling, but MS1, a weak 1 by 10 um device, then raised n1 so slowly that the core drew under 0.03 uA for 0.95 us before it started, and vbn needed another 0.55 us to charge C1. From a supply ramp the same slow start is hidden behind the ramp. The bias now pulls pg down through two NMOS in series for about 20 ns after pd falls: one gated by pd_b, one by a copy of pd delayed by 100 kOhm and one MIM unit, so neither conducts at rest. The core then starts within 5 ns, and the wake-up takes 0.83 us at slow_cold and 0.79 us at fast (same command, each corner). The planted fault that leaves out the pull-down on pcas raises the current at typical from 0.49 to 2.04 uA, so the typical row catches it (same command on a copy with the patch applied).
+
+Bus off in power-down
+   In power-down node 3 carries no signal, so the system bench compares the bus over 0.5 us of power-down with node 3's amplitude before pd rose, and reads node 3's enables over the whole time. At typical, code 15, the bus sits 75.9 dB below node 3 and the enables move by at most 0.4 mV, and 1.6 us after pd falls the bus again follows node 3 within 0.02 dB and 3 degrees (``signoff sim signoff/ladder.toml system --corner typical``, before the wake-up kick). The system transient was 9.5 us and is now 12.4 us, so it runs at reltol=3e-4 in place of 1e-4: at slow the run took 6,507 steps in place of 8,447, the passband gain moved from -0.157 to -0.180 dB, the bus ratios by under 0.02 dB and 0.2 degrees, and the off isolation from -44.4 to -45.5 dB (the deck of ``signoff sim signoff/ladder.toml system --corner slow``, rerun with each tolerance, before power-down). reltol=1e-3 stopped with a timestep too small.
+
 Records outside CI
 ------------------
 
