@@ -17,9 +17,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # Floorplan
-# A 120 um core keeps the power grid's TopMetal stripes (offset 13.6 um, pitch 75.6 um) on it.
-export DIE_AREA = 0 0 160 160
-export CORE_AREA = 20 20 140 140
+# Placement grows the 7,000 um2 of synthesis to about 11,300 um2. A 120 um core held
+# that at 81 % and detailed routing did not converge, so the core is 160 um.
+export DIE_AREA = 0 0 200 200
+export CORE_AREA = 20 20 180 180
 export PLACE_DENSITY = 0.5
 
 # Clock tree within the Liberty's fanout limit of 8
