@@ -60,7 +60,7 @@ build/rtl/test_register.vvp: rtl/test_register.sv
 	iverilog -g2012 -o $@ $<
 
 # Run the tests and the sign-off
-test: all unit register signoff
+test: all unit register control signoff
 
 unit:
 	tclsh tests/run.tcl
@@ -68,6 +68,24 @@ unit:
 register: build/rtl/logic_tb.vvp build/rtl/reset_tb.vvp
 	vvp -n build/rtl/logic_tb.vvp
 	vvp -n build/rtl/reset_tb.vvp
+
+control: build/rtl/control_tb.vvp build/rtl/control_reset_tb.vvp build/rtl/control_logic_tb.vvp
+	vvp -n build/rtl/control_tb.vvp
+	vvp -n build/rtl/control_reset_tb.vvp
+	vvp -n build/rtl/control_logic_tb.vvp
+
+build/rtl/control_tb.vvp: rtl/ladder_control.sv tests/rtl/control_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/control_reset_tb.vvp: rtl/ladder_control.sv tests/rtl/control_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The register's own bench, on the control logic through a register view
+build/rtl/control_logic_tb.vvp: rtl/ladder_control.sv tests/rtl/register_shell.sv model/ladder_model.sv tests/rtl/logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 build/rtl/logic_tb.vvp: rtl/test_register.sv model/ladder_model.sv tests/rtl/logic_tb.sv
 	@mkdir -p $(@D)
