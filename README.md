@@ -13,6 +13,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
  trim[4:0] --> 5 level shifters --> Rb DAC in the bias core, Rdeg DAC in every OTA
  bias --> vbn, vbnc, vbpc to every OTA and CMFB;  vcm_ref (replica of the OTA bottom stack) --> vcm
  sclk sdi sle rst_n --> test_register (vddl) --> 6 level shifters --> 12 test gates --> atb_p, atb_n
+ pd --> level shifter --> bias, vcm_ref, every CMFB and node held off; selects gated low at vddl
 ```
 
 ## Results

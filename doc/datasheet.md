@@ -39,7 +39,11 @@ Drive inp and inn from a stage whose output common mode is the vcm pin. The vcm 
 
 Power-up needs one rule. rst_n must be held low until both vdda and vddl are valid, because the register's state is unknown until it has been reset. A register that comes up selecting a node joins that node to the 2 pF test bus, which detunes the cutoff by about 16 %. With the register reset, the bias and every node's common mode settle within 2 us of the start of a 1 us supply ramp.
 
-Assert pd to power the filter down. The bias core and its start-up circuit, every OTA and every CMFB stop, vcm and every ladder node including outp and outn are pulled to vss, and the test gates are held off whatever the register holds. Release pd and the bias and the nodes settle again as they do at power-up. While vddl is absent pd reads as low, so the filter runs.
+Assert pd to power the filter down. The bias core and its start-up circuit, every OTA and every CMFB stop, vcm and every ladder node including outp and outn are pulled to vss, and the test gates are held off whatever the register holds. The register keeps its contents and the trim pins keep the code, so no new selection or trim is needed after wake-up. When pd falls, the bias core is kicked for about 20 ns and the bias and the nodes settle as after a start-up, within 2 us. While vddl is absent pd reads as low, so the filter runs.
+
+The start-up rule holds with pd as well: hold rst_n low until both supplies are valid. You can power up with pd high, and the filter then comes up powered down once vddl is valid; the wake-up from pd falling is the one given under Results.
+
+In power-down almost all the remaining current flows in the level shifters whose output is high (the pd shifter and one per trim bit set), about 0.1 uA each at typical. The register's leakage is not part of the simulated figure.
 
 The supplies may come up in either order. While vddl is absent, every level shifter holds its output off, so every test gate stays open and every trim bit reads 0, and the filter runs at code 0. When vddl arrives with rst_n low, the trim pins take effect and the filter settles as after an ordinary start-up. Each shifter draws about 0.1 uA from vdda while its output is high and nothing while it is low.
 
