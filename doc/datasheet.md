@@ -41,7 +41,7 @@ Power-up needs one rule. rst_n must be held low until both vdda and vddl are val
 
 Assert pd to power the filter down. The bias core and its start-up circuit, every OTA and every CMFB stop, vcm and every ladder node including outp and outn are pulled to vss, and the test gates are held off whatever the register holds. The register keeps its contents and the trim pins keep the code, so no new selection or trim is needed after wake-up. When pd falls, the bias core is kicked for about 20 ns and the bias and the nodes settle as after a start-up, within 2 us. While vddl is absent pd reads as low, so the filter runs.
 
-The start-up rule holds with pd as well: hold rst_n low until both supplies are valid. You can power up with pd high, and the filter then comes up powered down once vddl is valid; the wake-up from pd falling is the one given under Results.
+The start-up rule holds with pd as well: hold rst_n low until both supplies are valid. The start-up figures were taken with pd low, and a power-up with pd high was not simulated. The wake-up from pd falling is given under Results.
 
 In power-down almost all the remaining current flows in the level shifters whose output is high (the pd shifter and one per trim bit set), about 0.1 uA each at typical. The register's leakage is not part of the simulated figure.
 
