@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test unit register flow signoff response plots records model-records clean
+.PHONY: all netlist rtl layout test unit register control flow flow-control signoff response plots records model-records clean
 .PHONY: record-hd3 record-trim record-crossings record-headroom record-load
 
 all: netlist rtl build/layout/integrator1.gds build/extracted/integrator1_reduced.spice
@@ -98,6 +98,10 @@ build/rtl/reset_tb.vvp: rtl/test_register.sv tests/rtl/reset_tb.sv
 # Register through the stock OpenROAD flow
 flow:
 	tclsh scripts/flow.tcl
+
+# Control logic through the same flow
+flow-control:
+	tclsh scripts/flow.tcl control
 
 # Each configuration is run whole, all at once, and each one's output is printed when all are done;
 # the open items are printed whatever the verdict.

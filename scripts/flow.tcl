@@ -1,8 +1,31 @@
 #!/usr/bin/env tclsh
-# Register through the stock OpenROAD flow
+# Logic through the stock OpenROAD flow
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts flow_read.tcl]
+
+# Pick the design
+# The register's sel outputs are masked by sle, and that race is timed; the control logic's
+# sel gates also take pd, and its power-down power is read instead.
+set design [expr {$argc ? [lindex $argv 0] : "register"}]
+switch -- $design {
+    register {
+        set top test_register
+        set config [file join $root flow config.mk]
+        set sdc [file join $root flow test_register.sdc]
+        set folder flow
+    }
+    control {
+        set top ladder_control
+        set config [file join $root flow control config.mk]
+        set sdc [file join $root flow control ladder_control.sdc]
+        set folder flow_control
+    }
+    default {
+        puts stderr "usage: flow.tcl ?register|control?"
+        exit 2
+    }
+}
 
 # Stop with a reason and no figures
 proc fail {message} {
@@ -31,7 +54,7 @@ set platform_dir [file join $flow_home platforms ihp-sg13g2]
 if {[info exists ::env(SIGNOFF_DIR)]} {
     set work [file join [file normalize $::env(SIGNOFF_DIR)] orfs]
 } else {
-    set work [file join $root build flow]
+    set work [file join $root build $folder]
 }
 file delete -force $work
 file mkdir $work
@@ -40,7 +63,7 @@ set log [file join $work flow.log]
 # Run the stock flow from synthesis to the final layout
 say "running the stock flow in $work"
 set status [catch {
-    exec make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2 >$log 2>@1
+    exec make -C $flow_home DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=2 >$log 2>@1
 } result]
 if {$status} {
     set handle [open $log]
@@ -51,8 +74,8 @@ if {$status} {
 }
 
 # Require every result the figures come from
-set results [file join $work results ihp-sg13g2 test_register base]
-set logs [file join $work logs ihp-sg13g2 test_register base]
+set results [file join $work results ihp-sg13g2 $top base]
+set logs [file join $work logs ihp-sg13g2 $top base]
 foreach name {5_2_route.odb 6_final.odb 6_final.gds} {
     if {![file exists [file join $results $name]] || [file size [file join $results $name]] == 0} {
         fail "missing result $name"
@@ -115,15 +138,19 @@ foreach {corner lib} {
         FLOW_LIB [file join $platform_dir lib $lib] \
         FLOW_ODB [file join $results 6_final.odb] \
         FLOW_RCX [file join $platform_dir rcx_patterns.rules] \
-        FLOW_SDC [file join $root flow test_register.sdc] \
+        FLOW_SDC $sdc \
+        FLOW_SEL_MASK [expr {$design eq "register"}] \
         FLOW_SPEF [file join $work 6_final_$corner.spef]] timing_$corner]
+    foreach kind {setup hold} {
+        lappend figures ${kind}_slack_${corner}_ns [figure_of $text ${kind}_slack_${corner}_ns]
+    }
+    if {$design ne "register"} {
+        continue
+    }
     foreach line [split $text \n] {
         if {[string match "sel\\\[*\\\]: mask *" $line]} {
             say $line
         }
-    }
-    foreach kind {setup hold} {
-        lappend figures ${kind}_slack_${corner}_ns [figure_of $text ${kind}_slack_${corner}_ns]
     }
 
     # Refuse a mask that can let two gates conduct together
@@ -132,6 +159,19 @@ foreach {corner lib} {
         fail "the sel mask arrives [expr {-$lead}] ns after the shadow at the $corner corner, so sel can glitch"
     }
     lappend figures mask_lead_${corner}_ns $lead
+}
+
+# Read the control logic's area and power-down leakage at the typical corner
+if {$design eq "control"} {
+    say "area and power-down leakage at the typical corner"
+    set text [session [file join $root scripts flow_power.tcl] [list \
+        FLOW_LIB [file join $platform_dir lib sg13g2_stdcell_typ_1p20V_25C.lib] \
+        FLOW_ODB [file join $results 6_final.odb] \
+        FLOW_SDC $sdc \
+        FLOW_SPEF [file join $work 6_final_slow.spef]] power]
+    foreach name {cell_area_um2 cells flops power_down_leakage_nw} {
+        lappend figures $name [figure_of $text $name]
+    }
 }
 
 # Print the figures only when every step gave one

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] flow_read.tcl]
 
-foreach name {FLOW_CORNER FLOW_LIB FLOW_ODB FLOW_RCX FLOW_SDC FLOW_SPEF} {
+foreach name {FLOW_CORNER FLOW_LIB FLOW_ODB FLOW_RCX FLOW_SDC FLOW_SEL_MASK FLOW_SPEF} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "flow_timing: $name is not set"
         exit 1
@@ -47,6 +47,13 @@ foreach slack [list $setup $hold] {
 # Print the worst paths for the log
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -fields {slew cap input_pins}
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -fields {slew cap input_pins}
+puts [format "setup_slack_%s_ns = %.4f" $corner $setup]
+puts [format "hold_slack_%s_ns = %.4f" $corner $hold]
+
+# Stop where the sel gates take more than the mask
+if {!$::env(FLOW_SEL_MASK)} {
+    exit 0
+}
 
 # Race the sel mask against the shadow at the rising edge of sle
 # Each sel gate has one input behind a shadow flop and one on the sle tree. The sle
@@ -108,6 +115,4 @@ if {[llength $leads] != 6} {
     exit 1
 }
 
-puts [format "setup_slack_%s_ns = %.4f" $corner $setup]
-puts [format "hold_slack_%s_ns = %.4f" $corner $hold]
 puts [format "mask_lead_%s_ns = %.4f" $corner [tcl::mathfunc::min {*}$leads]]

@@ -1,8 +1,8 @@
-# Control logic area and power in power-down
+# Control logic area and leakage in power-down
 
 foreach name {FLOW_LIB FLOW_ODB FLOW_SDC FLOW_SPEF} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "flow_control_power: $name is not set"
+        puts stderr "flow_power: $name is not set"
         exit 1
     }
 }
@@ -30,18 +30,16 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
 }
 
-# Hold pd high with ref_clk running and every other input quiet
-# Case analysis stops the clock at the static gate, as the gate does in silicon.
+# Hold pd high with every input quiet
+# STA keeps a clock toggling through the static gate whatever the case analysis says, so only
+# the leakage is taken. That no gated edge reaches a flip-flop in power-down is the control
+# bench's check.
 set_case_analysis 1 [get_ports pd]
 set_power_activity -input -activity 0
-set_power_activity -input_ports ref_clk -activity 2 -duty 0.5
 report_power
 
-set total [sta::design_power [sta::cmd_corner]]
-lassign $total internal switching leakage power
+lassign [sta::design_power [sta::cmd_scene]] internal switching leakage power
 puts [format "cell_area_um2 = %.1f" $area]
 puts "cells = $cells"
 puts "flops = $flops"
-puts [format "power_down_total_nw = %.3f" [expr {$power * 1e9}]]
 puts [format "power_down_leakage_nw = %.3f" [expr {$leakage * 1e9}]]
-puts [format "power_down_switching_nw = %.3f" [expr {($internal + $switching) * 1e9}]]

@@ -90,4 +90,4 @@ Run them with:
 
 ## Flow
 
-`tclsh scripts/flow_control.tcl` runs the stock flow on flow/control/config.mk into build/flow_control and prints the route violations, the setup and hold slack at the slow and fast Liberty corners with 5 % derate, the cell area, and the power in power-down from the typical Liberty with ref_clk toggling at 40 MHz.
+`make flow-control` (`tclsh scripts/flow.tcl control`) runs the stock flow on flow/control/config.mk into build/flow_control and prints the route violations, the setup and hold slack at the slow and fast Liberty corners with 5 % derate, the cell area, and the leakage in power-down from the typical Liberty. The switching power in power-down is not taken from STA, which keeps a clock toggling through the static gate; the control bench checks that no gated edge reaches a flip-flop.
