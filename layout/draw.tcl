@@ -1,0 +1,127 @@
+# Drawing procedures for the leaf cells
+
+# Snap to the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Paint one rectangle in microns
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Label a port on a small patch of metal in the current cell
+proc pin {net layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c $layer
+    port make
+}
+
+# Paint one cut with its metal pads, the upper pad 0.2 wide across x
+proc via {layer x y} {
+    set lower [dict get {via1 metal1 via2 metal2 via3 metal3 via4 metal4} $layer]
+    set upper [dict get {via1 metal2 via2 metal3 via3 metal4 via4 metal5} $layer]
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $lower [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    rect $upper [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# Place a kit device with its origin on a point
+proc place {device name x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device tmp_$name {*}$args
+    set def [instance list celldef tmp_$name]
+    select cell tmp_$name
+    delete
+    getcell $def child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+    select clear
+    return $def
+}
+
+# Draw a MOS with one net per diffusion strip and one per finger
+# A finger whose gate is "off" is a dummy, tied to the guard ring. Strips
+# leave upwards on metal2 and the joined gates downwards, so the two
+# groups never meet between rows.
+proc mos {name type l w x y strips gates} {
+    set nf [llength $gates]
+    set pitch [expr {$l + 0.38}]
+    set h [expr {$w / 2.0}]
+    place $type $name $x $y w $w l $l nf $nf guard 1 viagate 0
+    set body [expr {$type eq "sg13_hv_nmos" ? "vss" : "vdda"}]
+
+    # Strips
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        lappend ::up [list $sx [expr {$y + $h - 0.03}] [lindex $strips $i]]
+    }
+
+    # Dummy gates onto the ring, active gates onto a bar below
+    set active {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set fx [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
+        set half [expr {$l / 2.0 - 0.02}]
+        if {[lindex $gates $i] eq "off"} {
+            rect metal1 [expr {$fx - $half}] [expr {$y + $h + 0.14}] [expr {$fx + $half}] [expr {$y + $h + 0.67}]
+            rect metal1 [expr {$fx - $half}] [expr {$y - $h - 0.14}] [expr {$fx + $half}] [expr {$y - $h - 0.67}]
+        } else {
+            lappend active $fx
+            set net [lindex $gates $i]
+        }
+    }
+    set half [expr {$l / 2.0 - 0.07}]
+    if {$active eq ""} {
+        set active [list $x]
+        set net ""
+    }
+    foreach side {-1 1} {
+        if {$net eq ""} break
+        rect metal1 [expr {[lindex $active 0] - $half}] [expr {$y + $side * ($h + 0.325)}] \
+            [expr {[lindex $active end] + $half}] [expr {$y + $side * ($h + 0.115)}]
+    }
+    if {$net ne ""} {
+        set gx [lindex $active [expr {[llength $active] / 2}]]
+        set gy [expr {$y - $h - 0.22}]
+        rect via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
+        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.145}] [expr {$gx + 0.1}] [expr {$gy + 0.145}]
+        lappend ::down [list $gx $gy $net]
+    }
+
+    # Body from the ring's upper left corner
+    set cx [expr {$x - $nf * $pitch / 2.0 - 0.51}]
+    set cy [expr {$y + $h + 0.59}]
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    lappend ::up [list $cx $cy $body]
+
+    return [list [expr {$x - $nf * $pitch / 2.0 - 0.67}] [expr {$y - $h - 0.67}] \
+        [expr {$x + $nf * $pitch / 2.0 + 0.67}] [expr {$y + $h + 0.67}]]
+}
+
+# Draw one rppd unit with its body tied up to vss
+# Pins face the channel below or above, by which end carries the net.
+proc res {name w l x y bottom top} {
+    set def [place rppd $name $x $y w $w l $l bar 0]
+    set half [expr {$w / 2.0 + 0.18}]
+    cellname property $def MASKHINTS_EXTBLOCK "-$half [expr {-$l / 2.0 - 0.61}] $half [expr {$l / 2.0 + 0.61}]"
+    set end [expr {$l / 2.0 + 0.24}]
+    if {$bottom ne ""} {
+        lappend ::down [list $x [expr {$y - $end}] $bottom]
+    }
+    if {$top ne ""} {
+        lappend ::up [list $x [expr {$y + $end}] $top]
+    }
+    set cx [expr {$x - $w / 2.0 - 0.56}]
+    set cy [expr {$y + $l / 2.0 + 0.99}]
+    rect via1 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    rect metal1 [expr {$cx - 0.15}] [expr {$cy - 0.15}] [expr {$cx + 0.15}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$cx - 0.145}] [expr {$cy - 0.145}] [expr {$cx + 0.145}] [expr {$cy + 0.145}]
+    lappend ::up [list $cx $cy vss]
+    return [list [expr {$x - $w / 2.0 - 0.71}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + $w / 2.0 + 0.71}] [expr {$y + $l / 2.0 + 1.14}]]
+}
