@@ -54,6 +54,30 @@ build/extracted/integrator1_reduced.spice: build/layout/integrator1.gds scripts/
 doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
+# Leaf cells drawn on their own, each with its configuration in signoff/
+DRAWN := level_shifter atb_switch vcm_ref
+
+.PHONY: drawn
+drawn: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_reduced.spice) $(DRAWN:%=doc/%_layout.png)
+
+# Run Magic in a folder of the cell's own, so that two cells never share cell views
+$(DRAWN:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout/$*.magic
+	@cd build/layout/$*.magic && rm -f *.mag $*.gds && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/$*.tcl </dev/null >magic.log 2>&1; \
+	  grep -E '^(drawing|writing) ' magic.log
+	@test -s build/layout/$*.magic/$*.gds || { grep -i error build/layout/$*.magic/magic.log; echo "no GDS from layout/$*.tcl"; exit 1; }
+	@mv build/layout/$*.magic/$*.gds $@
+
+# Magic's extraction through signoff's extract command, then reduced as integrator1's
+$(DRAWN:%=build/extracted/%_reduced.spice): build/extracted/%_reduced.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/reduce_extracted.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/reduce_extracted.tcl build/extracted/$*.spice $@
+
+$(DRAWN:%=doc/%_layout.png): doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
+
 # Compile the register for d_cosim
 build/rtl/test_register.vvp: rtl/test_register.sv
 	@mkdir -p $(@D)

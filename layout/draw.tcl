@@ -125,3 +125,128 @@ proc res {name w l x y bottom top} {
     lappend ::up [list $cx $cy vss]
     return [list [expr {$x - $w / 2.0 - 0.71}] [expr {$y - $l / 2.0 - 1.14}] [expr {$x + $w / 2.0 + 0.71}] [expr {$y + $l / 2.0 + 1.14}]]
 }
+
+# Start a small cell with empty channels
+proc start {cell} {
+    load $cell
+    set ::up {}
+    set ::down {}
+    set ::lanes {}
+    set ::reach {}
+    set ::drops {}
+}
+
+# Place MOS devices left to right from a point, bottoms on a base height
+# Each device is {name type l w strips gates}. PMOS devices keep their nwell's
+# 0.69 um beyond the ring, and a change of type leaves a wider gap.
+proc devices {x base list} {
+    set top $base
+    set last ""
+    foreach device $list {
+        lassign $device name type l w strips gates
+        set well [expr {$type eq "sg13_hv_pmos" ? 0.69 : 0.0}]
+        set half [expr {[llength $gates] * ($l + 0.38) / 2.0 + 0.67 + $well}]
+        if {$last ne ""} {
+            set x [expr {$x + ($last eq $type ? 1.0 : 2.5)}]
+        }
+        set edge [mos $name $type $l $w [expr {$x + $half}] [expr {$base + $w / 2.0 + 0.67}] $strips $gates]
+        set top [expr {max($top, [lindex $edge 3])}]
+        set x [expr {$x + 2 * $half}]
+        set last $type
+    }
+    return [list $x $top]
+}
+
+# Draw a square MIM with its top plate strapped to metal4 on the left and its bottom plate on the right
+proc mim {name x y size} {
+    set half [expr {$size / 2.0}]
+    place cap_cmim $name $x $y w $size l $size
+    set top [expr {$y + $half}]
+    set left [expr {$x - $half + 1.0}]
+    set right [expr {$x + $half - 0.9}]
+    set stub [expr {$top + 3.0}]
+    rect metal6 [expr {$left - 0.9}] [expr {$top - 1.0}] [expr {$left + 0.9}] [expr {$top + 2.6}]
+    rect via5 [expr {$left - 0.31}] [expr {$top + 1.29}] [expr {$left + 0.31}] [expr {$top + 1.91}]
+    rect metal5 [expr {$left - 0.5}] [expr {$top + 1.15}] [expr {$left + 0.5}] [expr {$stub + 0.4}]
+    via via4 $left $stub
+    rect metal5 [expr {$right - 0.9}] $top [expr {$right + 0.9}] [expr {$stub + 0.4}]
+    via via4 $right $stub
+    return [list $left $right $stub]
+}
+
+# Allot one metal3 track per net in a channel above a base height
+proc allot {channel base nets} {
+    set y [expr {$base + 0.8}]
+    foreach net $nets {
+        dict set ::lanes $channel $net $y
+        set y [expr {$y + 0.7}]
+    }
+    return [expr {$y - 0.7 + 0.8}]
+}
+
+# Drop pins onto their tracks, on metal2 from devices or metal4 from MIM stubs
+# Two drops of different nets on one layer that would touch stop the script.
+proc drop {channel pins {layer metal2}} {
+    foreach pin $pins {
+        lassign $pin x y net
+        set ty [dict get $::lanes $channel $net]
+        set low [expr {min($y, $ty)}]
+        set high [expr {max($y, $ty)}]
+        foreach other $::drops {
+            lassign $other ox olow ohigh onet olayer
+            if {$olayer eq $layer && $onet ne $net && abs($ox - $x) < 0.5 && min($high, $ohigh) > max($low, $olow) - 0.5} {
+                error "drop of $net at $x meets $onet at $ox"
+            }
+        }
+        lappend ::drops [list $x $low $high $net $layer]
+        if {$layer eq "metal2"} {
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+            via via2 $x $ty
+        } else {
+            rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+            via via3 $x $ty
+        }
+        dict lappend ::reach [list $channel $net] $x
+    }
+}
+
+# Run the tracks to metal4 spines left of a given x and label the ports there
+# A net gets a spine when it is a port or spans two channels.
+proc spines {left ports} {
+    set count {}
+    dict for {key xs} $::reach {
+        dict incr count [lindex $key 1]
+    }
+    set nets $ports
+    dict for {net n} $count {
+        if {$n > 1 && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set x [expr {$left - 0.8}]
+    foreach net $nets {
+        set spine($net) $x
+        set x [expr {$x - 0.8}]
+    }
+    dict for {key xs} $::reach {
+        lassign $key channel net
+        set ty [dict get $::lanes $channel $net]
+        if {[info exists spine($net)]} {
+            lappend xs $spine($net)
+            via via3 $spine($net) $ty
+            lappend level($net) $ty
+        }
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$ty - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$ty + 0.15}]
+    }
+    foreach net $nets {
+        set low [tcl::mathfunc::min {*}$level($net)]
+        set high [tcl::mathfunc::max {*}$level($net)]
+        set high [expr {max($high, $low + 0.45)}]
+        rect metal4 [expr {$spine($net) - 0.15}] [expr {$low - 0.15}] [expr {$spine($net) + 0.15}] [expr {$high + 0.15}]
+        if {$net in $ports} {
+            pin $net metal4 $spine($net) $low
+        }
+    }
+    return [expr {$x + 0.8}]
+}
