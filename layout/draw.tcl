@@ -150,11 +150,38 @@ proc devices {x base list} {
             set x [expr {$x + ($last eq $type ? 1.0 : 2.5)}]
         }
         set edge [mos $name $type $l $w [expr {$x + $half}] [expr {$base + $w / 2.0 + 0.67}] $strips $gates]
+        pads [expr {$x + $half}] [expr {$base + $w / 2.0 + 0.67}] $l $w [llength $gates]
         set top [expr {max($top, [lindex $edge 3])}]
         set x [expr {$x + 2 * $half}]
         set last $type
     }
     return [list $x $top]
+}
+
+# Grow the first metal where a small device leaves too little
+# The gate via of a last finger shorter than 0.45 um lacks its endcap, a single short
+# finger's gate pads and a 0.3 um strip are under the Metal1 minimum area, so each
+# gets a patch kept 0.18 um from the pieces around it.
+proc pads {x y l w nf} {
+    set h [expr {$w / 2.0}]
+    set pitch [expr {$l + 0.38}]
+    set gx [expr {$x + (int($nf / 2) + 0.5 - $nf / 2.0) * $pitch}]
+    set gy [expr {$y - $h - 0.22}]
+    rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.105}] [expr {$gx + 0.15}] [expr {$gy + 0.105}]
+    if {$nf > 1} return
+    if {$l < 1} {
+        foreach side {-1 1} {
+            rect metal1 [expr {$x - 0.3}] [expr {$y + $side * ($h + 0.14)}] [expr {$x + 0.3}] [expr {$y + $side * ($h + 0.325)}]
+        }
+    }
+    if {$w < 0.5} {
+        foreach side {-1 1} {
+            set inner [expr {$x + $side * ($l / 2.0 + 0.04)}]
+            set outer [expr {$x + $side * ($l / 2.0 + 0.44)}]
+            rect metal1 $inner [expr {$y - 0.105}] $outer [expr {$y + 0.105}]
+            rect metal1 [expr {$x + $side * ($l / 2.0 + 0.255)}] [expr {$y - 0.2}] $outer [expr {$y + 0.2}]
+        }
+    }
 }
 
 # Draw a square MIM with its top plate strapped to metal4 on the left and its bottom plate on the right
@@ -194,7 +221,7 @@ proc drop {channel pins {layer metal2}} {
         set high [expr {max($y, $ty)}]
         foreach other $::drops {
             lassign $other ox olow ohigh onet olayer
-            if {$olayer eq $layer && $onet ne $net && abs($ox - $x) < 0.5 && min($high, $ohigh) > max($low, $olow) - 0.5} {
+            if {$olayer eq $layer && $onet ne $net && abs($ox - $x) < 0.5 && min($high, $ohigh) > max($low, $olow) - 0.3} {
                 error "drop of $net at $x meets $onet at $ox"
             }
         }
@@ -210,14 +237,19 @@ proc drop {channel pins {layer metal2}} {
     }
 }
 
-# Run the tracks to metal4 spines left of a given x and label the ports there
+# Run the tracks to metal4 spines leftwards from a given x, in the order given, and label the ports
 # A net gets a spine when it is a port or spans two channels.
-proc spines {left ports} {
+proc spines {left order ports} {
     set count {}
     dict for {key xs} $::reach {
         dict incr count [lindex $key 1]
     }
-    set nets $ports
+    set nets $order
+    foreach net $ports {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
     dict for {net n} $count {
         if {$n > 1 && $net ni $nets} {
             lappend nets $net
