@@ -19,7 +19,7 @@ allot strips $top {vss vdda a b}
 drop strips $::up
 
 # Spines and ports
-spines 0 {a b en en_b vdda vss} {a b en en_b vdda vss}
+join_spines 0 {a b en en_b vdda vss} {a b en en_b vdda vss}
 
 puts "writing atb_switch.gds"
 gds write atb_switch.gds

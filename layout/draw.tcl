@@ -185,7 +185,7 @@ proc pads {x y l w nf} {
 }
 
 # Draw a square MIM with its top plate strapped to metal4 on the left and its bottom plate on the right
-proc mim {name x y size} {
+proc square_mim {name x y size} {
     set half [expr {$size / 2.0}]
     place cap_cmim $name $x $y w $size l $size
     set top [expr {$y + $half}]
@@ -239,7 +239,7 @@ proc drop {channel pins {layer metal2}} {
 
 # Run the tracks to metal4 spines leftwards from a given x, in the order given, and label the ports
 # A net gets a spine when it is a port or spans two channels.
-proc spines {left order ports} {
+proc join_spines {left order ports} {
     set count {}
     dict for {key xs} $::reach {
         dict incr count [lindex $key 1]

@@ -25,7 +25,7 @@ drop gates $low_pins
 # Latch MIM, then the latch, its hold path and the output inverters in one row
 # The latch nodes come first, nearest their spines, because their wiring adds to the
 # MIM's 20 fF and slows the rising edge.
-lassign [mim xc1 -46.6 [expr {$base + 2.4}] 3.6] plate_top plate_bottom stub
+lassign [square_mim xc1 -46.6 [expr {$base + 2.4}] 3.6] plate_top plate_bottom stub
 lassign [devices -42.5 $base [list \
     [list xm2 sg13_hv_nmos 0.45 2 {latch vss latch} {in_b in_b}] \
     [list xm9 sg13_hv_nmos 0.45 0.3 {latch vss} {hold}] \
@@ -46,7 +46,7 @@ drop strips $::up
 drop strips [list [list $plate_top $stub latch] [list $plate_bottom $stub vss]] metal4
 
 # Spines and ports, the latch nodes apart
-spines -51.5 {latch vss in in_b out out_b vddl hold vdda latch_b} {in in_b out out_b vddl vdda vss}
+join_spines -51.5 {latch vss in in_b out out_b vddl hold vdda latch_b} {in in_b out out_b vddl vdda vss}
 
 puts "writing level_shifter.gds"
 gds write level_shifter.gds
