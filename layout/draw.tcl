@@ -134,11 +134,13 @@ proc start {cell} {
     set ::lanes {}
     set ::reach {}
     set ::drops {}
+    set ::edges {}
 }
 
 # Place MOS devices left to right from a point, bottoms on a base height
 # Each device is {name type l w strips gates}. PMOS devices keep their nwell's
-# 0.69 um beyond the ring, and a change of type leaves a wider gap.
+# 0.69 um beyond the ring, and a change of type leaves a wider gap. The edges of
+# every device are kept by name.
 proc devices {x base list} {
     set top $base
     set last ""
@@ -152,6 +154,7 @@ proc devices {x base list} {
         set edge [mos $name $type $l $w [expr {$x + $half}] [expr {$base + $w / 2.0 + 0.67}] $strips $gates]
         pads [expr {$x + $half}] [expr {$base + $w / 2.0 + 0.67}] $l $w [llength $gates]
         set top [expr {max($top, [lindex $edge 3])}]
+        dict set ::edges $name [list $x [expr {$x + 2 * $half}]]
         set x [expr {$x + 2 * $half}]
         set last $type
     }
@@ -238,8 +241,9 @@ proc drop {channel pins {layer metal2}} {
 }
 
 # Run the tracks to metal4 spines leftwards from a given x, in the order given, and label the ports
-# A net gets a spine when it is a port or spans two channels.
-proc join_spines {left order ports} {
+# A net gets a spine when it is a port or spans two channels. A spine may instead be placed
+# at a given x among the devices, where it crosses the row on metal4.
+proc join_spines {left order ports {placed {}}} {
     set count {}
     dict for {key xs} $::reach {
         dict incr count [lindex $key 1]
@@ -251,7 +255,7 @@ proc join_spines {left order ports} {
         }
     }
     dict for {net n} $count {
-        if {$n > 1 && $net ni $nets} {
+        if {$n > 1 && $net ni $nets && ![dict exists $placed $net]} {
             lappend nets $net
         }
     }
@@ -259,6 +263,10 @@ proc join_spines {left order ports} {
     foreach net $nets {
         set spine($net) $x
         set x [expr {$x - 0.8}]
+    }
+    dict for {net sx} $placed {
+        set spine($net) $sx
+        lappend nets $net
     }
     dict for {key xs} $::reach {
         lassign $key channel net
