@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 .PHONY: all netlist rtl layout test unit register control flow flow-control signoff response plots records model-records clean
 .PHONY: record-hd3 record-trim record-crossings record-headroom record-load
 
-all: netlist rtl build/layout/integrator1.gds build/extracted/integrator1_reduced.spice
+all: netlist rtl build/layout/integrator1.gds build/extracted/integrator1_reduced.spice drawn
 
 netlist: $(NETLISTS)
 
@@ -32,7 +32,7 @@ layout: build/layout/integrator1.gds doc/integrator1_layout.png
 
 # Run Magic in the build folder, so that no cell views land in the sources
 # Magic stays up after a script error, so the GDS is removed first and must come back.
-build/layout/integrator1.gds: layout/integrator1.tcl
+build/layout/integrator1.gds: layout/integrator1.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@cd $(@D) && rm -f *.mag integrator1.gds && magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
