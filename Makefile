@@ -129,11 +129,13 @@ flow-control:
 
 # Each configuration is run whole, all at once, and each one's output is printed when all are done;
 # the open items are printed whatever the verdict.
+# Each runs four benches at a time. With eight side by side, each starting decks of its own, a
+# CMFB deck took 136 s of processor time against 76 s with four beside it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j 4 $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
