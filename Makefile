@@ -129,8 +129,9 @@ flow-control:
 
 # Each configuration is run whole, all at once, and each one's output is printed when all are done;
 # the open items are printed whatever the verdict.
-# Each runs four benches at a time. With eight side by side, each starting decks of its own, a
-# CMFB deck took 136 s of processor time against 76 s with four beside it.
+# Each runs four benches at a time, because processor time grows with the load on this machine.
+# Eight copies of one CMFB deck side by side took 136 s each, four took 97 s and one 76 s, with
+# other work running beside them.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build/logs; status=0; pids=""; \
