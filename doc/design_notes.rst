@@ -307,6 +307,9 @@ Model block deck without a hint
 CI still over its budget
    The clean-clone ``.ci/run`` at commit 1d86f8b took 46 min 37 s and 263.1 processor-minutes, against 30 minutes and 180: the ladder's rows took 28.5 minutes with eight cores oversubscribed (a load average near 16), and the three planted faults 15.3 minutes after them. The cuts above and the search of three or four points were not enough. The largest costs left are the system transient (about 9 minutes a corner), the three CMFB decks (about 2.5 minutes each a corner), the two-tone transient (about 6 minutes a corner) and the faults' own trim and model runs at four corners. With the model block deck's hint the next clean-clone run, at commit f459475, took 41 min 04 s and 252.6 processor-minutes (rows 30.4 minutes, faults 7.5 minutes), and no run of a sign-off row or a planted fault fell back to source stepping or a transient operating point. The item stays open in ``signoff/pending``.
 
+Processor time and the load
+   Eight copies of the trimmed code's CMFB deck at typical, started together beside other work (a load average near 11), took 127 to 137 s of processor time each, four copies beside other work 93 to 99 s each, and one copy with a load near 5 took 76 s; its Tian sweeps and transient took 61 s of ngspice's own analysis time when run alone (``rusage``). The processor time of a run thus nearly doubles when the machine's eight cores are oversubscribed, as they were in CI with every configuration running at once and each bench starting decks of its own. Each configuration now runs four benches at a time (``signoff run -j 4``). In the same step the IM3 transient took a fixed 1 ns step in place of 0.25 ns (the figure within 0.1 dB, 88 s in place of 374 s of processor time at slow, and -96 dBc with tones ten times smaller), the CMFB step transient a largest step of 4 ns (every judged figure within its limits, 118 s in place of 198 s a deck), and the planted trim and test-bus faults aim at copies of their rows at typical alone, so that a fault no longer reruns four corners.
+
 Noise at the hot corner with the smallest capacitors
 ---------------------------------------------------
 
