@@ -55,7 +55,7 @@ doc/integrator1_layout.png: build/layout/integrator1.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # Leaf cells drawn on their own, each with its configuration in signoff/
-DRAWN := level_shifter atb_switch vcm_ref
+DRAWN := level_shifter atb_switch vcm_ref bias
 
 .PHONY: drawn
 drawn: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/extracted/%_reduced.spice) $(DRAWN:%=doc/%_layout.png)
