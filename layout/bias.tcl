@@ -84,7 +84,8 @@ proc close_row {name} {
     set ::down {}
 }
 
-# Draw a square MIM as square_mim does, above the generator's default 30 um limit
+# Draw a square MIM as square_mim does, with the generator's size limits raised
+# The generator clips w and l to 30 um by default, and the plates then miss their stubs.
 proc wide_mim {name x y size} {
     set half [expr {$size / 2.0}]
     place cap_cmim $name $x $y w $size l $size wmax $size lmax $size
