@@ -13,19 +13,19 @@ C {iopin.sym} -1100 -700 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -1100 -660 0 0 {name=p7 lab=vddl}
 C {iopin.sym} -1100 -620 0 0 {name=p8 lab=vss}
 T {integrating preamplifier: clk high lets the pair charge dp and dn from vss} -800 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -680 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -720 -650 0 0 {name=l2 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} -680 -620 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -680 -650 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {tail: a triode PMOS that limits the pair to tens of uA, so the pair runs near weak inversion} -630 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -450 0 0 {name=M1 l=2u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -450 0 0 {name=M1 l=2.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -480 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -720 -450 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -680 -420 0 1 {name=l7 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -680 -450 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {input: wide and long against mismatch, body on its source for headroom at 3.0 V} -630 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -450 0 0 {name=M2 l=2u w=96u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -450 0 0 {name=M2 l=2.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -480 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -120 -450 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=dn}
@@ -44,13 +44,13 @@ C {lab_pin.sym} -80 -220 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -80 -250 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {reset, as MR1} -30 -260 0 0 0.2 0.2 {}
 T {latch: dp and dn turn on its NMOS inputs, the earlier side pulls its output low} 500 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=MI1 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=MI1 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 1 {name=l21 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 -250 0 0 {name=l22 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 620 -220 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -250 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {second input: large, since its offset is divided only by the preamplifier gain} 670 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -250 0 0 {name=MI2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -250 0 0 {name=MI2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l25 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1180 -250 0 0 {name=l26 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1220 -220 0 1 {name=l27 sig_type=std_logic lab=vss}

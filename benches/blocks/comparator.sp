@@ -13,11 +13,11 @@ xinv_first clock_b drive vddl vss sg13g2_inv_1
 xinv_second clock clock_b vddl vss sg13g2_inv_1
 xshift clock clock_b clk clk_b vddl vdda vss level_shifter
 
-* Toggle the input by one step each cycle for 2 us, then ramp it up and down over 8 us each
+* Ramp the input up and down over 8 us each, then toggle it by one step each cycle for 2 us
 * The input changes 20 ns before each rising clock edge.
+vramp ramp 0 pwl(0 {-span} 8u {span} 16u {-span})
 vsquare square 0 pulse({-step} {step} 5n 1n 1n 49n 100n)
-vramp ramp 0 pwl(0 {-span} 2u {-span} 10u {span} 18u {-span})
-bdiff diff 0 v = time < 2u ? v(square) : v(ramp)
+bdiff diff 0 v = time < 16u ? v(ramp) : v(square)
 binp inp 0 v = {vcm_in} + v(diff) / 2
 binn inn 0 v = {vcm_in} - v(diff) / 2
 
@@ -34,20 +34,21 @@ cwire out 0 10f
 .save v(clk) v(out) v(diff) i(vdda_cmp) i(vddl)
 .tran 20p 19u 0 0.2n
 
-* Measure the decision time from the comparator clock at one step of overdrive
-.meas tran decide_rise trig v(clk) val={vdd/2} rise=21 targ v(out) val={vddl/2} rise=11
-.meas tran decide_fall trig v(clk) val={vdd/2} rise=22 targ v(out) val={vddl/2} fall=11
-.meas tran decision_ns param='1e9*max(decide_rise, decide_fall)'
-
 * Read the input where the output turns on the way up and the way down
-.meas tran offset_up find v(diff) when v(out)={vddl/2} rise=21
-.meas tran offset_down find v(diff) when v(out)={vddl/2} fall=21
+.meas tran offset_up find v(diff) when v(out)={vddl/2} rise=1
+.meas tran offset_down find v(diff) when v(out)={vddl/2} fall=1
 .meas tran offset_mv param='500*(offset_up + offset_down)'
 .meas tran offset_abs_mv param='abs(offset_mv)'
 .meas tran hysteresis_mv param='1000*(offset_up - offset_down)'
 
+* Measure the decision time from the comparator clock at one step of overdrive
+* A sample whose offset exceeds the step gives no decision time.
+.meas tran decide_rise trig v(clk) val={vdd/2} rise=341 targ v(out) val={vddl/2} rise=12
+.meas tran decide_fall trig v(clk) val={vdd/2} rise=342 targ v(out) val={vddl/2} fall=12
+.meas tran decision_ns param='1e9*max(decide_rise, decide_fall)'
+
 * Measure the comparator's current clocked at 20 MHz and held in reset
-.meas tran idd_clocked avg i(vdda_cmp) from=2.5u to=9.5u
+.meas tran idd_clocked avg i(vdda_cmp) from=0.5u to=7.5u
 .meas tran idd_reset avg i(vdda_cmp) from=18.5u to=19u
 .meas tran current_clocked_ua param='-1e6*idd_clocked'
 .meas tran current_reset_na param='-1e9*idd_reset'
