@@ -44,14 +44,14 @@ xsource_ref_degen mirror_source vss vss rppd w=1e-6 l=9e-6 m=1 b=0
 xmirror_diode mirror mirror vdda vdda sg13_hv_pmos w=16u l=1u ng=2 m=1
 xmirror_copy k_high mirror vdda vdda sg13_hv_pmos w=16u l=1u ng=2 m=1
 xsink_cascode k_low vbnc sink_drain vss sg13_hv_nmos w=10u l=0.5u ng=2 m=1
-xr7 k_high r6 vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr6 r6 r5 vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr5 r5 t_high vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr4 t_high vcm vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr3 vcm t_low vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr2 t_low r1 vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr1 r1 r0 vss rppd w=4e-6 l=2.4e-6 m=1 b=0
-xr0 r0 k_low vss rppd w=4e-6 l=2.4e-6 m=1 b=0
+xr7 k_high r6 vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr6 r6 r5 vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr5 r5 t_high vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr4 t_high vcm vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr3 vcm t_low vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr2 t_low r1 vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr1 r1 r0 vss rppd w=2e-6 l=4e-6 m=1 b=0
+xr0 r0 k_low vss rppd w=2e-6 l=4e-6 m=1 b=0
 
 * replica integrator on the filter's code
 xreplica in_p in_n outp outn vcmfb vbn_replica vbnc vbpc
@@ -67,10 +67,10 @@ xin_zero_p vcm in_p zero zero_b vdda vss atb_switch
 xin_zero_n vcm in_n zero zero_b vdda vss atb_switch
 
 * replica capacitor Ct, 2 units of the nodes' MIM per side
-xct_p1 ct_p vss cap_cmim w=56.5u l=56.5u m=1
-xct_p2 ct_p vss cap_cmim w=56.5u l=56.5u m=1
-xct_n1 ct_n vss cap_cmim w=56.5u l=56.5u m=1
-xct_n2 ct_n vss cap_cmim w=56.5u l=56.5u m=1
+xct_p1 ct_p vss cap_cmim w=50.8u l=50.8u m=1
+xct_p2 ct_p vss cap_cmim w=50.8u l=50.8u m=1
+xct_n1 ct_n vss cap_cmim w=50.8u l=50.8u m=1
+xct_n2 ct_n vss cap_cmim w=50.8u l=50.8u m=1
 
 * chopped connection, crossed with the input so the replica's offset cancels
 xct_fwd_p outp ct_p fwd fwd_b vdda vss atb_switch

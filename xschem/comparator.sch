@@ -12,19 +12,19 @@ C {opin.sym} -1100 -740 0 0 {name=p5 lab=out}
 C {iopin.sym} -1100 -700 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -1100 -660 0 0 {name=p7 lab=vddl}
 C {iopin.sym} -1100 -620 0 0 {name=p8 lab=vss}
-T {integrating preamplifier: clk high lets the pair charge dp and dn from vss} -800 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {integrating preamplifier: clk high lets the pair charge dp and dn from vss. In a long reset the tail sinks toward vcm, so each decision first recharges the pair's gate capacitance} -800 -780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -680 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -720 -650 0 0 {name=l2 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} -680 -620 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -680 -650 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {tail: a triode PMOS that limits the pair to tens of uA, so the pair runs near weak inversion} -630 -660 0 0 0.2 0.2 {}
+T {tail: a weak triode PMOS, so the pair runs near weak inversion; 1u/1u missed 25 ns at slow_cold after a long reset} -630 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -450 0 0 {name=M1 l=2.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -480 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -720 -450 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -680 -420 0 1 {name=l7 sig_type=std_logic lab=dp}
 C {lab_pin.sym} -680 -450 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {input: wide and long against mismatch, body on its source for headroom at 3.0 V} -630 -460 0 0 0.2 0.2 {}
+T {input: 640 um2 for about 0.25 mV sigma across the pair, W/L 100 for a high gm/I, body on its source for headroom at 3.0 V} -630 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -450 0 0 {name=M2 l=2.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -480 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -120 -450 0 0 {name=l10 sig_type=std_logic lab=inn}
@@ -49,32 +49,32 @@ C {lab_pin.sym} 620 -280 0 1 {name=l21 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 580 -250 0 0 {name=l22 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 620 -220 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -250 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {second input: large, since its offset is divided only by the preamplifier gain} 670 -260 0 0 0.2 0.2 {}
+T {second input: 32 um2, its offset divided only by the preamplifier gain of about 6; 128 um2 missed the decision at slow_cold} 670 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -250 0 0 {name=MI2 l=2u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -280 0 1 {name=l25 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1180 -250 0 0 {name=l26 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1220 -220 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -250 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {second input, as MI1} 1270 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -450 0 0 {name=MN1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -450 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -480 0 1 {name=l29 sig_type=std_logic lab=la}
 C {lab_pin.sym} 580 -450 0 0 {name=l30 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 620 -420 0 1 {name=l31 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 620 -450 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {cross-coupled NMOS} 670 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -450 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross-coupled NMOS, 4 um2 against the latch offset} 670 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -450 0 0 {name=MN2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 1 {name=l33 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1180 -450 0 0 {name=l34 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1220 -420 0 1 {name=l35 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1220 -450 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {cross-coupled NMOS} 1270 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -650 0 0 {name=MP1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -650 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -680 0 1 {name=l37 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 580 -650 0 0 {name=l38 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 620 -620 0 1 {name=l39 sig_type=std_logic lab=la}
 C {lab_pin.sym} 620 -650 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {cross-coupled PMOS} 670 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -650 0 0 {name=MP2 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross-coupled PMOS, as MN1} 670 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -650 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -680 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 -650 0 0 {name=l42 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1220 -620 0 1 {name=l43 sig_type=std_logic lab=lb}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 820 120 0 1 {name=l101 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 780 150 0 0 {name=l102 sig_type=std_logic lab=q_b}
 C {lab_pin.sym} 820 180 0 1 {name=l103 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 150 0 1 {name=l104 sig_type=std_logic lab=vddl}
-T {source on vddl: off with its gate at vdda, on with it at vss} 870 140 0 0 0.2 0.2 {}
+T {source on vddl: off with its gate at vdda, on with it at vss, so out swings only to vddl} 870 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 350 0 0 {name=MON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 320 0 1 {name=l105 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 350 0 0 {name=l106 sig_type=std_logic lab=q_b}
