@@ -13,12 +13,12 @@ C {iopin.sym} -1100 -700 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -1100 -660 0 0 {name=p7 lab=vddl}
 C {iopin.sym} -1100 -620 0 0 {name=p8 lab=vss}
 T {integrating preamplifier: clk high lets the pair charge dp and dn from vss. In a long reset the tail sinks toward vcm, so each decision first recharges the pair's gate capacitance} -800 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -700 -650 0 0 {name=MT1 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -680 0 1 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -720 -650 0 0 {name=l2 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} -680 -620 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -680 -650 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {tail: a weak triode PMOS, so the pair runs near weak inversion; 1u/1u missed 25 ns at slow_cold after a long reset} -630 -660 0 0 0.2 0.2 {}
+T {tail: a weak triode PMOS, so the pair runs near weak inversion; 2u/1u missed 25 ns at slow after a long reset} -630 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -700 -450 0 0 {name=M1 l=2.5u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -480 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -720 -450 0 0 {name=l6 sig_type=std_logic lab=inp}
