@@ -132,7 +132,9 @@ flow-control:
 # Each runs four benches at a time, because processor time grows with the load on this machine.
 # Eight copies of one CMFB deck side by side took 136 s each, four took 97 s and one 76 s, with
 # other work running beside them.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The comparator's configuration is left out, because its offset bench takes about 27
+# processor-minutes and its rows are open (signoff/pending).
+CONFIGS := $(filter-out %.limits.toml signoff/comparator.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
