@@ -103,15 +103,17 @@ A node's two sides go to atb_p and atb_n. The bias copy, a 1:1 copy of the bias 
 | Cell | View | Design |
 |---|---|---|
 | ota | xschem | NMOS-input telescopic OTA, split source degeneration (trim_dac between the two sources), separate tails on vbn, NMOS and PMOS cascodes, PMOS loads on vcmfb. Four tail units per side, so the current follows the core's. Every tail repeats the vbn diode's 5 um finger and every load the CMFB diode's 8 um finger. Each load and each tail sits on rppd units of its own (about 0.12 V at slow_smallcap), which lowers their noise current at the same bias, and every reference device carries the same resistance per finger. |
-| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn; the reference diode is half an OTA load, for two units against four. Its diode, sense copy and tails carry the OTA's source resistors, finger for finger. |
+| cmfb | xschem | Two degenerated differential pairs against vcm, a cascoded PMOS reference diode whose gate is vcmfb, with its cascode on vbpc as in the OTA. Four tail units from vbn; the reference diode is half an OTA load, for two units against four. Its diode, sense copy and tails carry the OTA's source resistors, finger for finger. In power-down it takes vcmfb and its sense node to vdda and both sides of its node to vss. |
 | trim_dac | xschem | Two mirrored halves of rppd units from each end to a middle node, as described under Trim. |
-| bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a degenerated diode unit held by 20 pF of MIM, replica-made vbnc and vbpc at half a unit of current, and a 1:1 copy of the core current for the test bus. |
-| vcm_ref | xschem | Replica of the OTA bottom stack at half a unit of current and the OTA's current density, decoupled with MIM. |
-| level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. A weak pull-up gated by vddl and a 20 fF MIM on the latch hold the output low while the input is low or vddl is absent. |
-| atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. |
+| bias | xschem | K = 4 beta multiplier with Rb a trim_dac, start-up, vbn from a degenerated diode unit held by 20 pF of MIM, replica-made vbnc and vbpc at half a unit of current, and a 1:1 copy of the core current for the test bus. In power-down every bias line goes to its off rail, the start-up device's gate and the diode string below it are opened, and a kick pulls pg down for about 20 ns after pd falls. Also drawn (layout/bias.tcl). |
+| vcm_ref | xschem | Replica of the OTA bottom stack at half a unit of current and the OTA's current density, decoupled with MIM. vcm goes to vss in power-down. Also drawn (layout/vcm_ref.tcl). |
+| level_shifter | xschem | Cross-coupled sg13_hv latch with an NMOS input pair, driven from kit sg13g2 inverters on vddl. A weak pull-up gated by vddl and a 20 fF MIM on the latch hold the output low while the input is low or vddl is absent. Also drawn (layout/level_shifter.tcl). |
+| atb_switch | xschem | sg13_hv transmission gate, 16 um NMOS and 20 um PMOS. Also drawn (layout/atb_switch.tcl). |
 | integrator1 to integrator5 | SPICE | The OTAs of each node, its CMFB and its grounded capacitors, with a phase-lead rppd in series with C2 to C4. At nodes 1 and 5 the terminating OTA takes its loads' gate through 100 kOhm of rppd, a low-pass near 2.5 MHz that keeps a third of the load gm out of the CMFB loop at its crossover. integrator1 is also drawn (layout/integrator1.tcl). |
-| ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim and 6 select level shifters, and 12 test gates. |
+| ladder_filter | SPICE | The five nodes, bias, vcm_ref, 5 trim, 6 select and 1 power-down level shifters, and 12 test gates. Each select is gated with the inverted pd at vddl. |
 | test_register | SystemVerilog | 8-bit shift register and shadow, one-hot decode, every output low while sle is high, asynchronous reset. |
+| ladder_control | SystemVerilog | The register grown with tuning words, the successive-approximation tuning loop with its neighbour check, the choice of pin or tuned code, power-down gating and a gated ref_clk. Not yet the filter's logic; see its guide beside this datasheet. |
+| comparator, tuner | xschem, SPICE | First cuts of the tuning comparator and replica, not yet in the filter. |
 | ladder_model | SystemVerilog | Real-number model of the five node equations, with the test-bus routing. |
 
 ## Model
