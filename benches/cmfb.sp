@@ -9,10 +9,10 @@
 op
 * common-mode errors
 
-* Step at most 4 ns
-* Against a 1 ns run the judged ripple and swing-back barely move, and the printed overshoot of
-* nodes 1 and 5 reads about 4 points high.
-tran 1n @stop@ 0 4n
+* Step at most 2 ns
+* At 4 ns node 2 rang numerically at fast (0.75 swing-back, none at 1 or 2 ns). At 2 ns the printed
+* overshoots read about 2 points above a 1 ns run's.
+tran 1n @stop@ 0 2n
 * step data
 
 * tian control
