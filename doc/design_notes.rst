@@ -386,6 +386,12 @@ Wake-up held by the start-up device
 Bus off in power-down
    In power-down node 3 carries no signal, so the system bench compares the bus over 0.5 us of power-down with node 3's amplitude before pd rose, and reads node 3's enables over the whole time. At typical, code 15, the bus sits 75.9 dB below node 3 and the enables move by at most 0.4 mV, and 1.6 us after pd falls the bus again follows node 3 within 0.02 dB and 3 degrees (``signoff sim signoff/ladder.toml system --corner typical``, before the wake-up kick). The system transient was 9.5 us and is now 12.4 us, so it runs at reltol=3e-4 in place of 1e-4: at slow the run took 6,507 steps in place of 8,447, the passband gain moved from -0.157 to -0.180 dB, the bus ratios by under 0.02 dB and 0.2 degrees, and the off isolation from -44.4 to -45.5 dB (the deck of ``signoff sim signoff/ladder.toml system --corner slow``, rerun with each tolerance, before power-down). reltol=1e-3 stopped with a timestep too small.
 
+CMFB step at a 4 ns largest step
+   The first clean-clone run with power-down (commit 432b107) failed the cmfb bench at fast: node 2's common-mode step swung back by 0.75 of its 10.5 % overshoot at the trimmed code and at code 0, so no phase margin was given. The same deck rerun with a largest step of 2 ns and of 1 ns gave no swing-back and overshoots of 8.6 and 7.8 %, so the ringing was numerical, made by the 4 ns step that had been checked at slow only. The step transient now takes at most 2 ns, and the bench at fast gives 59.14 degrees at its worst loop, as before the change (``signoff sim signoff/ladder.toml cmfb --corner fast``).
+
+Planted fault on a schematic that was not netlisted again
+   In the same run the planted power-down fault was not caught: the patch removed the pull-down from xschem/bias.sch, but the fault's run simulated build/xschem/bias.spice as it was, with the pull-down, and gave the design's own 0.49 uA. The fault entry now netlists the patched bias before its run (``build = "make build/xschem/bias.spice"``). By hand, with the patch applied and the cell netlisted, the bench gave 2.04 uA at typical.
+
 Records outside CI
 ------------------
 
