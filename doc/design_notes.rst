@@ -390,7 +390,7 @@ CMFB step at a 4 ns largest step
    The first clean-clone run with power-down (commit 432b107) failed the cmfb bench at fast: node 2's common-mode step swung back by 0.75 of its 10.5 % overshoot at the trimmed code and at code 0, so no phase margin was given. The same deck rerun with a largest step of 2 ns and of 1 ns gave no swing-back and overshoots of 8.6 and 7.8 %, so the ringing was numerical, made by the 4 ns step that had been checked at slow only. The step transient now takes at most 2 ns, and the bench at fast gives 59.14 degrees at its worst loop, as before the change (``signoff sim signoff/ladder.toml cmfb --corner fast``).
 
 Planted fault on a schematic that was not netlisted again
-   In the same run the planted power-down fault was not caught: the patch removed the pull-down from xschem/bias.sch, but the fault's run simulated build/xschem/bias.spice as it was, with the pull-down, and gave the design's own 0.49 uA. The fault entry now netlists the patched bias before its run (``build = "make build/xschem/bias.spice"``). By hand, with the patch applied and the cell netlisted, the bench gave 2.04 uA at typical.
+   In the same run the planted power-down fault was not caught: the patch removed the pull-down from xschem/bias.sch, but the fault's run simulated build/xschem/bias.spice as it was, with the pull-down, and gave the design's own 0.49 uA. The fault entry now netlists the patched bias before its run (``build = "make build/xschem/bias.spice"``). By hand, with the patch applied and the cell netlisted, the bench gave 2.04 uA at typical (before the wake-up kick, which is off in power-down).
 
 Records outside CI
 ------------------
