@@ -18,26 +18,26 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit f459475 (`build/signoff/ladder/spec/values.csv` and `build/signoff/integrator1/spec/values.csv` of that run). The run took 41 minutes 04 s on 8 cores and 252.6 processor-minutes: the ladder's rows took 30.4 minutes and its three planted faults 7.5 minutes, with integrator1's configuration running beside them. Both exceed CI's budget of 30 minutes and 180 processor-minutes, which stays listed in `signoff/pending`. The ladder configuration ended `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
+The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit a8932ce (`build/signoff/*/spec/values.csv` of that run). The run took 35 min 10 s on 8 cores and 158.9 processor-minutes, with each configuration running four benches at a time: the ladder's rows took 31.0 minutes and its four planted faults 1.7 minutes after them, with the other configurations beside them. The processor time is within CI's budget of 180 minutes, and the wall time is over its 30 minutes, which stays listed in `signoff/pending`. The ladder configuration ended `SIGNOFF PASS`, the drawn bias, vcm_ref, level_shifter and atb_switch each `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
 
 Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow. The noise row runs at all five corners and every other row at the four where its worst case lies. Rows marked "project" are the project's own, beyond the specification.
 
 | Row | Unit | Limit | typical | slow | fast | slow_cold | slow_smallcap | Source |
 |---|---|---|---|---|---|---|---|---|
 | cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.00 | 19.87 | 20.10 |  | extracted integrator1 |
-| stopband | dB | at least 40 | 47.19 | 45.65 | 48.56 | 45.28 |  | extracted integrator1 |
+| stopband | dB | at least 40 | 47.21 | 45.67 | 48.59 | 45.31 |  | extracted integrator1 |
 | trim_span | % | at least 30 | 30.80 | 30.31 | 30.92 | 30.87 |  | extracted integrator1 |
-| trim_step | % | at most 3 | 2.627 | 2.559 | 2.610 | 2.575 |  | extracted integrator1 |
+| trim_step | % | at most 3 | 2.627 | 2.559 | 2.609 | 2.576 |  | extracted integrator1 |
 | hd3 | dBc | at most -40 | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
 | hd3_stretch | dBc | at most -50 (stretch) | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
-| psrr | dB | at least 35 | 40.52 to 56.71 (10 samples) |  |  |  |  | extracted integrator1 |
-| cmfb_phase_margin | deg | at least 55 | 62.32 | 63.35 | 59.17 | 64.03 |  | extracted integrator1 |
-| startup | us | at most 2 | 1.521 | 1.521 | 1.565 | 1.695 |  | extracted integrator1 |
-| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.2 | 267.6 | extracted integrator1 |
+| psrr | dB | at least 35 | 45.83 to 57.83 (10 samples) |  |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 62.31 | 63.35 | 59.14 | 64.02 |  | extracted integrator1 |
+| startup | us | at most 2 | 1.525 | 1.522 | 1.570 | 1.690 |  | extracted integrator1 |
+| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.3 | 267.7 | extracted integrator1 |
 | power | mW | at most 20 | 18.62 |  |  |  |  | extracted integrator1 |
 | function_typical |  | 0 | 0 |  |  |  |  | extracted integrator1 |
 | function |  | 0 | 0 | 0 | 0 | 0 |  | extracted integrator1 |
-| model_cutoff | % | at most 3 | 0.399 | 0.444 | 0.508 | 0.539 |  | model against extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.407 | 0.438 | 0.503 | 0.533 |  | model against extracted integrator1 |
 | logic_bench |  | 0 | 0 |  |  |  |  | RTL and model |
 | logic_reset |  | 0 | 0 |  |  |  |  | RTL |
 | logic_routed |  | 0 | 0 |  |  |  |  | routed register |
@@ -45,24 +45,42 @@ Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's
 | logic_hold_slow | ns | at least 0 | 0.276 |  |  |  |  | routed register |
 | logic_setup_fast | ns | at least 0 | 29.78 |  |  |  |  | routed register |
 | logic_hold_fast | ns | at least 0 | 0.117 |  |  |  |  | routed register |
-| im3 | dBc | at most -50 (project) | -55.28 | -58.86 | -51.64 | -55.41 |  | extracted integrator1 |
-| peaking | dB | at most 0.2 (project) | 0.00922 | 0 | 0.0239 | 0 |  | extracted integrator1 |
+| im3 | dBc | at most -50 (project) | -55.21 | -58.79 | -51.59 | -55.35 |  | extracted integrator1 |
+| peaking | dB | at most 0.2 (project) | 0.00925 | 0 | 0.024 | 0 |  | extracted integrator1 |
 | power_near_codes | mW | at most 20 (project) | 19.89 |  |  |  |  | extracted integrator1 |
 | cmfb_common_mode | mV | at most 20 (project) | 0.845 | 1.510 | 1.293 | 0.445 |  | extracted integrator1 |
 | cmfb_saturation | V | at least 0 (project) | 0.0579 | 0.0485 | 0.0691 | 0.0408 |  | schematic (node 1's OTAs and CMFB alone) |
-| shifter_rest | V | at most 0.3 (project) | 0.124 | 0.144 | 0.104 | 0.118 |  | extracted integrator1 |
-| select_ramp | V | at most 0.3 (project) | 0.0855 | 0.0808 | 0.0851 | 0.11 |  | extracted integrator1 |
-| vddl_late_settle | us | at most 2 (project) | 0.913 | 1.238 | 0.644 | 1.198 |  | extracted integrator1 |
+| shifter_rest | V | at most 0.3 (project) | 0.123 | 0.143 | 0.104 | 0.118 |  | extracted integrator1 |
+| select_ramp | V | at most 0.3 (project) | 0.0927 | 0.0909 | 0.0906 | 0.110 |  | extracted integrator1 |
+| vddl_late_settle | us | at most 2 (project) | 0.912 | 1.238 | 0.644 | 1.202 |  | extracted integrator1 |
+| power_down_typical | uA | at most 1 (project) | 0.491 |  |  |  |  | extracted integrator1 |
+| power_down | uA | at most 10 (project) | 0.491 | 0.297 | 0.322 | 0.310 |  | extracted integrator1 |
+| wake_up | us | at most 2 (project) | 0.783 | 0.715 | 0.791 | 0.833 |  | extracted integrator1 |
+| control_bench |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
+| control_reset |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
+| tuning_run_time | us | at most 20 (project) | 9.500 |  |  |  |  | control logic RTL |
+| control_register |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
 
 No run of a sign-off row fell back to source stepping or a transient operating point (its logs read for both). Gmin stepping shows only in block decks that hold no whole filter: block_hint.log, the cmfb_op deck (run.log).
 
-The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, and its area is 147,320 um2 (same run). On its own bench, its extracted netlist fed by the schematic bias cells and loaded by integrator2, the first node's gain at 100 kHz is within 0.04 dB of 0 dB at every corner, and its pole lies between 28.97 and 41.62 MHz, outside its stretch row's 32.4 MHz at fast since the OTA's loads and tails took source resistors. The gain row stays open, because the blocks around integrator1 in that bench are not drawn.
+The drawn integrator1 passes DRC with zero errors and matches its schematic in LVS, with the CMFB's four power-down devices, and its area is 147,866 um2 (same run). On its own bench, its extracted netlist fed by the schematic bias cells and loaded by integrator2, the first node's gain at 100 kHz is within 0.04 dB of 0 dB at every corner, and its pole lies between 28.90 and 41.50 MHz, outside its stretch row's 32.4 MHz at typical and fast since the OTA's loads and tails took source resistors. The gain row stays open, because the blocks around integrator1 in that bench are not drawn into it.
 
-The planted faults were each caught in the same run: the register's node field one bit low (caught by spec:logic_bench: 65 (at most 0) at typical); trim bit 3 inverted (caught by spec:trim_step: 40.5567 % (at most 3) at slow_cold; 4 values from 39.968 to 40.557, 4 outside); node 3's test-bus enables swapped (caught by spec:model_cutoff: 22.9596 % (at most 3) at fast; 4 values from 21.211 to 22.96, 4 outside); and in integrator1 an input gate drawn on the wrong net, caught by LVS.
+Four more leaf cells are drawn and signed off alone, each with zero DRC errors, an LVS match and one row on its extracted layout (same run). The full-filter benches still take their schematics.
+
+| Cell | Area (um2) | Row | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| bias | 74,144 | test copy of the core current at code 16 (uA), 34.5 to 51.1 | 45.96 | 45.29 | 48.69 | 36.37 |
+| vcm_ref | 4,477 | vcm at 46 uA into vbn (V), 1.6 to 1.8 | 1.732 |  |  |  |
+| level_shifter | 2,393 | delay (ns), at most 50 | 10.09 | 16.73 | 6.70 | 12.67 |
+| atb_switch | 206 | on resistance from 0.3 V to vdda less 0.3 V (Ohm), at most 1000 | 375 | 580 | 251 | 519 |
+
+The planted faults were each caught in the same run: the register's node field one bit low (spec:logic_bench, 65 at typical), trim bit 3 inverted (spec:trim_step_typical, 40.16 %), node 3's test-bus enables swapped (spec:model_cutoff_typical, 21.78 %), the pull-down on the start-up device's gate left out of the bias (spec:power_down_typical, 2.026 uA against 1 uA), and in integrator1 an input gate drawn on the wrong net, caught by LVS.
 
 ![Trimmed response at every corner](doc/response_corners.png)
 
 ![integrator1 layout](doc/integrator1_layout.png)
+
+![bias layout](doc/bias_layout.png)
 
 The layout of integrator1 (`make layout`): three OTAs with their trim DACs and their load and tail resistors, C1 as a row of unit MIMs, and CMFB1. The response plot was made at commit e1a1645, before the OTA's source resistors, and was not made again.
 
@@ -88,7 +106,7 @@ gnuplot is needed only for the plots (`make response`, `make plots`). Only a sig
 
 ## Running it
 
-The unit tests, the register benches and the whole sign-off on every configuration in `signoff/`, followed by the list of open items (about 20 to 25 minutes on 8 cores):
+The unit tests, the register and control logic benches and the whole sign-off on every configuration in `signoff/` but the comparator's, followed by the list of open items (about 35 minutes on 8 cores):
 
     make test
 
@@ -100,11 +118,15 @@ The layout of integrator1, as a GDS in `build/` and a picture in `doc/integrator
 
     make layout
 
+The other drawn cells (bias, vcm_ref, level_shifter, atb_switch), with their reduced extractions and pictures:
+
+    make drawn
+
 The plots of the datasheet, from runs under `build/plots`:
 
     make plots
 
-Runs too long for CI, each recorded in `doc/design_notes.rst` or the datasheet: `make model-records` (trimmed code and cutoff over temperature through the model, written to `doc/model_records.md`), `make record-hd3`, `make record-trim`, `make record-crossings` and `make record-headroom`. The register flow alone runs with `make flow`.
+Runs too long for CI, each recorded in `doc/design_notes.rst` or the datasheet: `make model-records` (trimmed code and cutoff over temperature through the model, written to `doc/model_records.md`), `make record-hd3`, `make record-trim`, `make record-crossings` and `make record-headroom`. The register flow alone runs with `make flow`, and the control logic (rtl/ladder_control.sv, its guide in `doc/ladder_control.md`) through the same flow with `make flow-control`. The first cuts of the tuning comparator and replica are checked with `signoff run signoff/comparator.toml` (about 27 processor-minutes, open rows).
 
 The pins, operating conditions, trim, register map and results are in `doc/datasheet.md`.
 

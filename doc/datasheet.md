@@ -127,19 +127,19 @@ Each figure below is from the last clean-clone run of `.ci/run` (commit f459475)
 | Row | Unit | Limit | typical | slow | fast | slow_cold | slow_smallcap | Source |
 |---|---|---|---|---|---|---|---|---|
 | cutoff | MHz | 18.4 to 21.6 | 19.95 | 20.00 | 19.87 | 20.10 |  | extracted integrator1 |
-| stopband | dB | at least 40 | 47.19 | 45.65 | 48.56 | 45.28 |  | extracted integrator1 |
+| stopband | dB | at least 40 | 47.21 | 45.67 | 48.59 | 45.31 |  | extracted integrator1 |
 | trim_span | % | at least 30 | 30.80 | 30.31 | 30.92 | 30.87 |  | extracted integrator1 |
-| trim_step | % | at most 3 | 2.627 | 2.559 | 2.610 | 2.575 |  | extracted integrator1 |
+| trim_step | % | at most 3 | 2.627 | 2.559 | 2.609 | 2.576 |  | extracted integrator1 |
 | hd3 | dBc | at most -40 | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
 | hd3_stretch | dBc | at most -50 (stretch) | -68.97 | -69.45 | -65.66 | -68.36 |  | extracted integrator1 |
-| psrr | dB | at least 35 | 40.52 to 56.71 (10 samples) |  |  |  |  | extracted integrator1 |
-| cmfb_phase_margin | deg | at least 55 | 62.32 | 63.35 | 59.17 | 64.03 |  | extracted integrator1 |
-| startup | us | at most 2 | 1.521 | 1.521 | 1.565 | 1.695 |  | extracted integrator1 |
-| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.2 | 267.6 | extracted integrator1 |
+| psrr | dB | at least 35 | 45.83 to 57.83 (10 samples) |  |  |  |  | extracted integrator1 |
+| cmfb_phase_margin | deg | at least 55 | 62.31 | 63.35 | 59.14 | 64.02 |  | extracted integrator1 |
+| startup | us | at most 2 | 1.525 | 1.522 | 1.570 | 1.690 |  | extracted integrator1 |
+| noise | uVrms | at most 300 | 237.8 | 234.2 | 239.4 | 198.3 | 267.7 | extracted integrator1 |
 | power | mW | at most 20 | 18.62 |  |  |  |  | extracted integrator1 |
 | function_typical |  | 0 | 0 |  |  |  |  | extracted integrator1 |
 | function |  | 0 | 0 | 0 | 0 | 0 |  | extracted integrator1 |
-| model_cutoff | % | at most 3 | 0.399 | 0.444 | 0.508 | 0.539 |  | model against extracted integrator1 |
+| model_cutoff | % | at most 3 | 0.407 | 0.438 | 0.503 | 0.533 |  | model against extracted integrator1 |
 | logic_bench |  | 0 | 0 |  |  |  |  | RTL and model |
 | logic_reset |  | 0 | 0 |  |  |  |  | RTL |
 | logic_routed |  | 0 | 0 |  |  |  |  | routed register |
@@ -147,14 +147,21 @@ Each figure below is from the last clean-clone run of `.ci/run` (commit f459475)
 | logic_hold_slow | ns | at least 0 | 0.276 |  |  |  |  | routed register |
 | logic_setup_fast | ns | at least 0 | 29.78 |  |  |  |  | routed register |
 | logic_hold_fast | ns | at least 0 | 0.117 |  |  |  |  | routed register |
-| im3 | dBc | at most -50 (project) | -55.28 | -58.86 | -51.64 | -55.41 |  | extracted integrator1 |
-| peaking | dB | at most 0.2 (project) | 0.00922 | 0 | 0.0239 | 0 |  | extracted integrator1 |
+| im3 | dBc | at most -50 (project) | -55.21 | -58.79 | -51.59 | -55.35 |  | extracted integrator1 |
+| peaking | dB | at most 0.2 (project) | 0.00925 | 0 | 0.024 | 0 |  | extracted integrator1 |
 | power_near_codes | mW | at most 20 (project) | 19.89 |  |  |  |  | extracted integrator1 |
 | cmfb_common_mode | mV | at most 20 (project) | 0.845 | 1.510 | 1.293 | 0.445 |  | extracted integrator1 |
 | cmfb_saturation | V | at least 0 (project) | 0.0579 | 0.0485 | 0.0691 | 0.0408 |  | schematic (node 1's OTAs and CMFB alone) |
-| shifter_rest | V | at most 0.3 (project) | 0.124 | 0.144 | 0.104 | 0.118 |  | extracted integrator1 |
-| select_ramp | V | at most 0.3 (project) | 0.0855 | 0.0808 | 0.0851 | 0.11 |  | extracted integrator1 |
-| vddl_late_settle | us | at most 2 (project) | 0.913 | 1.238 | 0.644 | 1.198 |  | extracted integrator1 |
+| shifter_rest | V | at most 0.3 (project) | 0.123 | 0.143 | 0.104 | 0.118 |  | extracted integrator1 |
+| select_ramp | V | at most 0.3 (project) | 0.0927 | 0.0909 | 0.0906 | 0.110 |  | extracted integrator1 |
+| vddl_late_settle | us | at most 2 (project) | 0.912 | 1.238 | 0.644 | 1.202 |  | extracted integrator1 |
+| power_down_typical | uA | at most 1 (project) | 0.491 |  |  |  |  | extracted integrator1 |
+| power_down | uA | at most 10 (project) | 0.491 | 0.297 | 0.322 | 0.310 |  | extracted integrator1 |
+| wake_up | us | at most 2 (project) | 0.783 | 0.715 | 0.791 | 0.833 |  | extracted integrator1 |
+| control_bench |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
+| control_reset |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
+| tuning_run_time | us | at most 20 (project) | 9.500 |  |  |  |  | control logic RTL |
+| control_register |  | 0 (project) | 0 |  |  |  |  | control logic RTL |
 
 At typical the power is 18.62 mW at the trimmed code (15), 19.33 mW one code above and 19.89 mW two codes above (same run).
 
