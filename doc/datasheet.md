@@ -122,7 +122,7 @@ model/ladder_model.sv integrates the node equations per side with fourth-order R
 
 ## Results
 
-Each figure below is from the last clean-clone run of `.ci/run` (commit f459475), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The psrr row is taken over 10 fixed-seed mismatch samples at typical, power at typical only, and noise at the five corners. Rows marked "project" are the project's own, beyond the specification.
+Each figure below is from the last clean-clone run of `.ci/run` (commit a8932ce), by corner. Every full-filter figure was taken with the drawn integrator1 extracted by Magic in node 1 (its fingers and parallel resistor units merged and its floating metal taken out, every parasitic capacitance kept) and the schematics of the other levels and cells. model_cutoff compares the model with those transistors at the same corner and code, and the register rows come from its RTL, the model and the routed register. The control rows come from the control logic's RTL around a behavioural replica, not yet in the filter. The psrr row is taken over 10 fixed-seed mismatch samples at typical, power at typical only, and noise at the five corners. Rows marked "project" are the project's own, beyond the specification.
 
 | Row | Unit | Limit | typical | slow | fast | slow_cold | slow_smallcap | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -169,25 +169,38 @@ The model's parameters in the same run, from block simulations at the trimmed co
 
 | Corner | Code | Gm (uS) | go (uS) | Model cutoff (MHz) | Transistor cutoff (MHz) | Group delay at 100 kHz (ns) | Largest group delay to the cutoff (ns) |
 |---|---|---|---|---|---|---|---|
-| typical | 15 | 387.4 | 0.371 | 20.031 | 19.951 | 25.6 | 40.3 |
-| slow | 27 | 436.6 | 1.213 | 20.088 | 20.000 | 24.8 | 37.8 |
-| fast | 4 | 346.0 | 0.273 | 19.973 | 19.872 | 26.2 | 42.2 |
-| slow_cold | 25 | 438.4 | 0.533 | 20.211 | 20.102 | 24.6 | 37.4 |
+| typical | 15 | 387.4 | 0.371 | 20.034 | 19.952 | 25.6 | 40.3 |
+| slow | 27 | 436.6 | 1.213 | 20.089 | 20.001 | 24.8 | 37.8 |
+| fast | 4 | 346.0 | 0.273 | 19.973 | 19.873 | 26.2 | 42.3 |
+| slow_cold | 25 | 438.4 | 0.533 | 20.211 | 20.104 | 24.6 | 37.4 |
 
 Over temperature, from -20 to 85 C in 5 C steps, the trimmed code moves from 14 to 17 at tt, 24 to 27 at ss with wcs passives and 5 to 7 at ff with bcs passives; the trimmed cutoff stays between 19.76 and 20.22 MHz, the model stays within 0.61 % of the transistors, and the group delay at 100 kHz lies between 26.4 and 28.1 ns with at most 50.0 ns up to the cutoff (`make model-records`, run once on the sources of the commit that holds the table, before the OTA's source resistors, with the extracted integrator1; listed in full in the model records beside this datasheet). It was not run again on the present circuit.
 
-With vdda ramped in 1 us and vddl held at 0 for 5 us after it, the level shifters rest off (vddl_late bench, same run). The enable figures are the highest en or trim level from the start of the ramp, and the rest figure is the largest drive toward on of any shifter output (en or trim, or vdda less enb or trimb) once vdda is up. The settling is taken from the start of the vddl ramp, against the same steady run as the start-up row.
+With vdda ramped in 1 us and vddl held at 0 for 5 us after it, the level shifters rest off (vddl_late bench, same run). The enable figures are the highest en, pd_hv or trim level from the start of the ramp, and the rest figure is the largest drive toward on of any shifter output (en, pd_hv or trim, or vdda less enb, pd_hv_b or trimb) once vdda is up. The settling is taken from the start of the vddl ramp, against the same steady run as the start-up row.
 
 | Figure | Unit | Limit | typical | slow | fast | slow_cold |
 |---|---|---|---|---|---|---|
 | code |  |  | 15 | 27 | 4 | 25 |
-| select enable during the ramp (ramp_en_max_v) | V | at most 0.3 | 0.0855 | 0.0808 | 0.0851 | 0.11 |
-| trim bit during the ramp (ramp_trim_max_v) | V |  | 0.525 | 0.504 | 0.538 | 0.536 |
-| rest drive, vdda up (drive_max_v) | V | at most 0.3 | 0.124 | 0.144 | 0.104 | 0.118 |
-| bus wires (bus_max_mv) | mV |  | 64.4 | 61.2 | 68 | 60.1 |
-| settling after vddl (settle_us) | us | at most 2 | 0.913 | 1.24 | 0.644 | 1.2 |
+| select or power-down enable during the ramp (ramp_en_max_v) | V | at most 0.3 | 0.0927 | 0.0909 | 0.0906 | 0.110 |
+| trim bit during the ramp (ramp_trim_max_v) | V |  | 0.525 | 0.504 | 0.537 | 0.536 |
+| rest drive, vdda up (drive_max_v) | V | at most 0.3 | 0.123 | 0.143 | 0.104 | 0.118 |
+| bus wires (bus_max_mv) | mV |  | 64.4 | 61.2 | 68.0 | 60.1 |
+| settling after vddl (settle_us) | us | at most 2 | 0.912 | 1.24 | 0.644 | 1.20 |
 
 The largest rest drive is trimb3's dip while the bias comes up, and the bus wires rise only by leakage. The trim bits pass 0.5 V while vdda is near 1.3 V, below the level at which the filter runs, because their output stages drive the gates of five trim DACs.
+
+In power-down (power_down bench, same run) pd rises on steady supplies, the current from vdda and vddl is averaged over 0.5 us from 2 us later, and the wake-up from pd falling is judged as a start-up, against a steady run of the same deck. The whole-circuit run enters power-down with node 3 selected: the bus is compared over 0.5 us of power-down with node 3's amplitude before pd rose, node 3's gate drive is read over the whole time, and 1.6 us after pd falls the bus must follow node 3 again. The register's leakage is not in the current, because the simulated filter holds no logic.
+
+| Figure | Unit | Limit | typical | slow | fast | slow_cold |
+|---|---|---|---|---|---|---|
+| code |  |  | 15 | 27 | 4 | 25 |
+| current in power-down, vdda and vddl | uA | at most 1 at typical, 10 at every corner | 0.491 | 0.297 | 0.322 | 0.310 |
+| wake-up from pd falling | us | at most 2 | 0.783 | 0.715 | 0.791 | 0.833 |
+| bus in power-down against node 3 before it | dB | at most -20 | -67.6 | -64.1 | -67.7 | -77.4 |
+| node 3's gate drive in power-down | mV | at most 300 | 0.41 | 0.45 | 0.24 | 0.48 |
+| bus against node 3 after the wake-up | dB | within 1 | -0.018 | -0.096 | -0.007 | -0.087 |
+
+The current depends on the code, because each trim bit that is set keeps its shifter's hold path drawing about 0.1 uA at typical, and the pd shifter's output is high. At code 31 about 0.6 uA is expected at typical by that count; it was not simulated.
 
 No run of a sign-off row fell back to source stepping or a transient operating point (its logs read for both). Gmin stepping shows only in block decks that hold no whole filter: block_hint.log, the cmfb_op deck (run.log).
 
