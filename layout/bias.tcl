@@ -2,44 +2,6 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Trim DAC, one half from its end (a or b) to mid; the other half mirrors it
-# res NAME FROM TO SERIES PARALLEL; sw NAME DRAIN GATE SOURCE W NF
-set dac_half {
-    res main_fixed1 end main_fixed1 4 1
-    res main_fixed2 main_fixed1 main_fixed2 1 2
-    res main_fixed3 main_fixed2 main_bit3 1 8
-    res main_bit3 main_bit3 main_segment3 1 1
-    sw main_series3 main_segment3 trimb3 main_bit2 5 20
-    sw main_bypass3 main_bit3 trim3 main_bit2 5 20
-    res main_bit2 main_bit2 main_segment2 1 2
-    sw main_series2 main_segment2 trimb2 main_bit1 5 20
-    sw main_bypass2 main_bit2 trim2 main_bit1 5 20
-    res main_bit1 main_bit1 main_segment1 1 4
-    sw main_series1 main_segment1 trimb1 main_bit0 5 20
-    sw main_bypass1 main_bit1 trim1 main_bit0 5 20
-    res main_bit0 main_bit0 main_segment0 1 8
-    sw main_series0 main_segment0 trimb0 mid 5 20
-    sw main_bypass0 main_bit0 trim0 mid 5 20
-    sw copy_on end trim4 copy_on 5 4
-    res copy_fixed1 copy_on copy_fixed1 10 1
-    res copy_fixed2 copy_fixed1 copy_bit3 1 2
-    res copy_bit3_1 copy_bit3 copy_bit3_1 2 1
-    res copy_bit3_2 copy_bit3_1 copy_segment3 1 2
-    sw copy_series3 copy_segment3 trimb3 copy_bit2 5 10
-    sw copy_bypass3 copy_bit3 trim3 copy_bit2 5 10
-    res copy_bit2_1 copy_bit2 copy_bit2_1 1 1
-    res copy_bit2_2 copy_bit2_1 copy_segment2 1 4
-    sw copy_series2 copy_segment2 trimb2 copy_bit1 5 10
-    sw copy_bypass2 copy_bit2 trim2 copy_bit1 5 10
-    res copy_bit1_1 copy_bit1 copy_bit1_1 1 2
-    res copy_bit1_2 copy_bit1_1 copy_segment1 1 8
-    sw copy_series1 copy_segment1 trimb1 copy_bit0 5 10
-    sw copy_bypass1 copy_bit1 trim1 copy_bit0 5 10
-    res copy_bit0_1 copy_bit0 copy_bit0_1 1 4
-    res copy_bit0_2 copy_bit0_1 copy_segment0 1 16
-    sw copy_series0 copy_segment0 trimb0 mid 5 10
-    sw copy_bypass0 copy_bit0 trim0 mid 5 10
-}
 set unit_w 2
 set unit_l 1.8
 set unit_pitch 4.0
@@ -84,23 +46,6 @@ proc close_row {name} {
     set ::down {}
 }
 
-# Draw a square MIM as square_mim does, with the generator's size limits raised
-# The generator clips w and l to 30 um by default, and the plates then miss their stubs.
-proc wide_mim {name x y size} {
-    set half [expr {$size / 2.0}]
-    place cap_cmim $name $x $y w $size l $size wmax $size lmax $size
-    set top [expr {$y + $half}]
-    set left [expr {$x - $half + 1.0}]
-    set right [expr {$x + $half - 0.9}]
-    set stub [expr {$top + 3.0}]
-    rect metal6 [expr {$left - 0.9}] [expr {$top - 1.0}] [expr {$left + 0.9}] [expr {$top + 2.6}]
-    rect via5 [expr {$left - 0.31}] [expr {$top + 1.29}] [expr {$left + 0.31}] [expr {$top + 1.91}]
-    rect metal5 [expr {$left - 0.5}] [expr {$top + 1.15}] [expr {$left + 0.5}] [expr {$stub + 0.4}]
-    via via4 $left $stub
-    rect metal5 [expr {$right - 0.9}] $top [expr {$right + 0.9}] [expr {$stub + 0.4}]
-    via via4 $right $stub
-    return [list $left $right $stub]
-}
 
 puts "drawing bias"
 start bias
@@ -110,7 +55,8 @@ set channels 0
 set mim_size 57.7
 set stubs {}
 foreach k {1 2 3 4} {
-    lassign [wide_mim xc1_$k [expr {($k - 1) * 61.0}] 0 $mim_size] plate_top plate_bottom stub
+    # The generator clips w and l to 30 um unless told, and the plates then miss their stubs.
+    lassign [square_mim xc1_$k [expr {($k - 1) * 61.0}] 0 $mim_size [list wmax $mim_size lmax $mim_size]] plate_top plate_bottom stub
     lappend stubs [list $plate_top $stub vbn] [list $plate_bottom $stub vss]
 }
 set ck_x 219.0

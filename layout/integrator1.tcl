@@ -5,47 +5,10 @@ set mim_unit 8.25
 set mim_grounded 10
 set mim_floating 0
 
-# Rdeg DAC, one half from its end (a or b) to mid; the other half mirrors it
-# res NAME NODE NODE SERIES PARALLEL counts unit rppd; sw NAME DRAIN GATE SOURCE W NF
+# Rdeg DAC units; its table (dac_half) is in draw.tcl
 set dac_unit_w 2
 set dac_unit_l 1.8
 set dac_row_units 14
-set dac_half {
-    res main_fixed1 end main_fixed1 4 1
-    res main_fixed2 main_fixed1 main_fixed2 1 2
-    res main_fixed3 main_fixed2 main_bit3 1 8
-    res main_bit3 main_bit3 main_segment3 1 1
-    sw main_series3 main_segment3 trimb3 main_bit2 5 20
-    sw main_bypass3 main_bit3 trim3 main_bit2 5 20
-    res main_bit2 main_bit2 main_segment2 1 2
-    sw main_series2 main_segment2 trimb2 main_bit1 5 20
-    sw main_bypass2 main_bit2 trim2 main_bit1 5 20
-    res main_bit1 main_bit1 main_segment1 1 4
-    sw main_series1 main_segment1 trimb1 main_bit0 5 20
-    sw main_bypass1 main_bit1 trim1 main_bit0 5 20
-    res main_bit0 main_bit0 main_segment0 1 8
-    sw main_series0 main_segment0 trimb0 mid 5 20
-    sw main_bypass0 main_bit0 trim0 mid 5 20
-    sw copy_on end trim4 copy_on 5 4
-    res copy_fixed1 copy_on copy_fixed1 10 1
-    res copy_fixed2 copy_fixed1 copy_bit3 1 2
-    res copy_bit3_1 copy_bit3 copy_bit3_1 2 1
-    res copy_bit3_2 copy_bit3_1 copy_segment3 1 2
-    sw copy_series3 copy_segment3 trimb3 copy_bit2 5 10
-    sw copy_bypass3 copy_bit3 trim3 copy_bit2 5 10
-    res copy_bit2_1 copy_bit2 copy_bit2_1 1 1
-    res copy_bit2_2 copy_bit2_1 copy_segment2 1 4
-    sw copy_series2 copy_segment2 trimb2 copy_bit1 5 10
-    sw copy_bypass2 copy_bit2 trim2 copy_bit1 5 10
-    res copy_bit1_1 copy_bit1 copy_bit1_1 1 2
-    res copy_bit1_2 copy_bit1_1 copy_segment1 1 8
-    sw copy_series1 copy_segment1 trimb1 copy_bit0 5 10
-    sw copy_bypass1 copy_bit1 trim1 copy_bit0 5 10
-    res copy_bit0_1 copy_bit0 copy_bit0_1 1 4
-    res copy_bit0_2 copy_bit0_1 copy_segment0 1 16
-    sw copy_series0 copy_segment0 trimb0 mid 5 10
-    sw copy_bypass0 copy_bit0 trim0 mid 5 10
-}
 
 # Grid and wiring pitches
 set track_pitch 0.7
