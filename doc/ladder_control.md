@@ -59,7 +59,7 @@ Each trial applies its code, holds the replica in reset for 4N cycles while the 
 
 Five trials set the code bits from the top. A bit is kept when cmp is low. The result c is then the highest code whose cutoff is below the target, and a last trial decides between c and c + 1: it integrates +Vt for N cycles at code c, holds the replica (tune_integrate and tune_reset low) for 4N cycles while code c + 1 settles, integrates -Vt for N cycles at c + 1 and compares. The ramp then stands for the mean of the two codes' Gm, so cmp high means the target lies below the midpoint and c is the nearest code. The tuner must hold its charge through that settling. When c is 31 the last trial is left out.
 
-The decision threshold is k f_ref/N, so N = f_ref/5 MHz keeps the target at 20 MHz. The sequencer takes 44N + 12 reference cycles for a whole run (34N + 10 when the result is 31), and the synchroniser adds two or three. The bench measured these runs from the end of the start word's strobe to tune_enable falling:
+The decision threshold is k f_ref/N, so N = f_ref/5 MHz keeps the target at 20 MHz. The sequencer takes 44N + 12 reference cycles for a whole run (34N + 10 when the result is 31), and the synchroniser adds two or three. The control bench (RTL in Icarus, in the clean-clone CI run at commit a8932ce) measured these runs from the end of the start word's strobe to tune_enable falling:
 
 | f_ref | N | Cycles | Time |
 |---|---|---|---|
@@ -82,12 +82,10 @@ ref_clk passes a static AND with pd low and then the library's latch clock gate 
 
 A tuned code passes when it is the nearest code, or a neighbour that is within 0.3 % of the same distance from the target.
 
-Run them with:
-
-    iverilog -g2012 -o build/control/control_tb.vvp rtl/ladder_control.sv tests/rtl/control_tb.sv && vvp -n build/control/control_tb.vvp
-    iverilog -g2012 -o build/control/control_reset_tb.vvp rtl/ladder_control.sv tests/rtl/control_reset_tb.sv && vvp -n build/control/control_reset_tb.vvp
-    iverilog -g2012 -o build/control/logic_tb.vvp rtl/ladder_control.sv tests/rtl/register_shell.sv model/ladder_model.sv tests/rtl/logic_tb.sv && vvp -n build/control/logic_tb.vvp
+The results are from the clean-clone CI run at commit a8932ce, where the sign-off runs all three. Run them alone with `make control`.
 
 ## Flow
 
 `make flow-control` (`tclsh scripts/flow.tcl control`) runs the stock flow on flow/control/config.mk into build/flow_control and prints the route violations, the setup and hold slack at the slow and fast Liberty corners with 5 % derate, the cell area, and the leakage in power-down from the typical Liberty. The switching power in power-down is not taken from STA, which keeps a clock toggling through the static gate; the control bench checks that no gated edge reaches a flip-flop.
+
+Run once on the sources of commit a8932ce (`make flow-control`, not part of CI), the routed block has no route violation, 726 cells (73 flip-flops) with 13,612 um2 of cell area in a 160 um core, setup and hold slack of 0.930 and 0.295 ns at the slow Liberty corner and 8.71 and 0.125 ns at the fast one, and 272 nW of leakage at the typical corner with pd held high. A 120 um core (81 % full after placement) left about 300 routing violations after 9 minutes of detailed routing, so the core was enlarged.
