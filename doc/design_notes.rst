@@ -392,6 +392,23 @@ CMFB step at a 4 ns largest step
 Planted fault on a schematic that was not netlisted again
    In the same run the planted power-down fault was not caught: the patch removed the pull-down from xschem/bias.sch, but the fault's run simulated build/xschem/bias.spice as it was, with the pull-down, and gave the design's own 0.49 uA. The fault entry now netlists the patched bias before its run (``build = "make build/xschem/bias.spice"``). By hand, with the patch applied and the cell netlisted, the bench gave 2.04 uA at typical (before the wake-up kick, which is off in power-down).
 
+Tuning first cuts
+-----------------
+
+These entries come from the first cuts of the tuning parts, none of which is in the filter yet. The comparator and tuner figures are on the schematic, and the commands are named.
+
+Comparator offset above its target
+   The clocked comparator (an integrating PMOS preamplifier into a latch) decides within 10.1 ns at typical, 16.3 ns at slow and 13.2 ns at slow_cold with 1 mV of overdrive after 2 us of reset, but over 10 fixed-seed samples at typical its offset reaches 0.75 mV in two samples, against 0.6 mV, which is 0.3 % of the 0.2 V threshold (``signoff sim signoff/comparator.toml comparator --corner typical --samples 10``). Turning the mismatch off device by device in the worst sample left about 0.42 mV in the latch's input devices and 0.23 mV in the input pair, behind a preamplifier gain of only about 6. Larger latch inputs or less preamplifier current broke the 25 ns decision at slow and slow_cold. An offset-stored preamplifier or a larger threshold is the next step, so the row stays open.
+
+Decision after a long reset
+   Clocked every 50 ns the comparator decided quickly, but after 2 us of reset its tail node had sunk toward vcm, and each decision first recharged the input pair's gates, which at slow took longer than a reference cycle. The tail was widened from 1 to 3 um and the bench now times the decision after 2 us of reset.
+
+Tuner over its power budget
+   The replica level (one unit OTA with its own CMFB, Ct of about 7.8 pF per side, k Vt of 0.2 V from a divider on vcm, N = 4 at 40 MHz) decides between codes 15 and 16 at typical, with 4.5 mV of ramp a code (benches/blocks/tuner.sp, run by hand), but it draws 613 uA from vdda, about 2 mW against 1 mW, most of it in the unit OTA and its CMFB. No operating point was found by Newton for the bias, vcm_ref and tuner alone (gmin and source stepping and the transient fallback failed too), so that deck ramps its supplies, and it is not a sign-off bench.
+
+Control logic in a 120 um core
+   The control logic grew from 6,965 um2 after synthesis to about 11,300 um2 after placement, 81 % of a 120 um core, and detailed routing still held about 300 violations after 9 minutes. In a 160 um core it routes with none (``make flow-control``).
+
 Records outside CI
 ------------------
 

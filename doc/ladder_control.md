@@ -88,4 +88,4 @@ The results are from the clean-clone CI run at commit a8932ce, where the sign-of
 
 `make flow-control` (`tclsh scripts/flow.tcl control`) runs the stock flow on flow/control/config.mk into build/flow_control and prints the route violations, the setup and hold slack at the slow and fast Liberty corners with 5 % derate, the cell area, and the leakage in power-down from the typical Liberty. The switching power in power-down is not taken from STA, which keeps a clock toggling through the static gate; the control bench checks that no gated edge reaches a flip-flop.
 
-Run once on the sources of commit a8932ce (`make flow-control`, not part of CI), the routed block has no route violation, 726 cells (73 flip-flops) with 13,612 um2 of cell area in a 160 um core, setup and hold slack of 0.930 and 0.295 ns at the slow Liberty corner and 8.71 and 0.125 ns at the fast one, and 272 nW of leakage at the typical corner with pd held high. A 120 um core (81 % full after placement) left about 300 routing violations after 9 minutes of detailed routing, so the core was enlarged.
+Run once with the flow sources as they are at commit a8932ce (`make flow-control`, not part of CI), the routed block has no route violation, 726 cells (73 flip-flops) with 13,612 um2 of cell area in a 160 um core, setup and hold slack of 0.930 and 0.295 ns at the slow Liberty corner and 8.71 and 0.125 ns at the fast one, and 272 nW of leakage at the typical corner with pd held high. A 120 um core (81 % full after placement) left about 300 routing violations after 9 minutes of detailed routing, so the core was enlarged.
