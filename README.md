@@ -18,7 +18,7 @@ The analog blocks use 3.3 V sg13_hv devices, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit a8932ce (`build/signoff/*/spec/values.csv` of that run). The run took 35 min 10 s on 8 cores and 158.9 processor-minutes, with each configuration running four benches at a time: the ladder's rows took 31.0 minutes and its four planted faults 1.7 minutes after them, with the other configurations beside them. The processor time is within CI's budget of 180 minutes, and the wall time is over its 30 minutes, which stays listed in `signoff/pending`. The ladder configuration ended `SIGNOFF PASS`, the drawn bias, vcm_ref, level_shifter and atb_switch each `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
+The figures below come from the last run of `.ci/run` (which runs `make test`) on a clean clone with an empty HOME, at commit a8932ce (`build/signoff/*/spec/values.csv` of that run). The run took 35 min 10 s on 8 cores and 158.9 processor-minutes, with each configuration running four benches at a time: the ladder's rows took 31.0 minutes and its four planted faults 1.7 minutes after them, with the other configurations beside them. The processor time is within CI's budget of 180 minutes, and the wall time is over its 30 minutes, which stays listed in `signoff/pending`. A second clean-clone run at commit 5b52722, after the layout scripts shared their trim DAC table (the same geometry), gave every figure of every configuration unchanged and took 33 min 25 s and 156.2 processor-minutes. The ladder configuration ended `SIGNOFF PASS`, the drawn bias, vcm_ref, level_shifter and atb_switch each `SIGNOFF PASS`, and integrator1's `SIGNOFF OPEN` on the one item in `signoff/pending` that names it.
 
 Every full-filter figure was taken with the drawn integrator1 in node 1: Magic's extraction of its layout, with its gate fingers and parallel resistor units merged and its floating metal taken out by `scripts/reduce_extracted.tcl` (every parasitic capacitance kept). Nodes 2 to 5 and the blocks around the ladder are schematics: leaf cells netlisted from xschem, levels above in hand-written SPICE, junction areas from the kit and estimated wire loads on nodes 2 to 5. signoff labels such a row "met on the schematic", because the leaf cells it names have no layout. model_cutoff compares the real-number model, fed by block simulations at the same corner and code (the extracted integrator1 included), with the transistors. The register rows come from its RTL and the model in Icarus, and from the stock OpenROAD flow. The noise row runs at all five corners and every other row at the four where its worst case lies. Rows marked "project" are the project's own, beyond the specification.
 
