@@ -66,7 +66,7 @@ Every OTA is a copy of one unit cell, and its transconductance is set by resisto
 
 Rb and every Rdeg are the same trim_dac cell on the same code, so Rdeg = Rb and Gm = 2a/((2 + a) n Rb), about 1.17/(n Rb) and 400 uS at the trimmed code. The fourth unit of tail current lowers band-edge intermodulation at the low codes, and the narrower input keeps Gm, and with it the trimmed codes, where three units of current in a 48 um input put them. The cutoff goes as Gm/C, that is as 1/(Rb C), so one code corrects the spread of the rppd resistors, the MIM capacitors and the input devices together.
 
-The trim_dac is two mirrored halves from its ends to a middle node, so supply ripple on its switch gates stays common mode. In each half, bits 0 to 3 choose a graded segment or an equal bypass switch, so the number of conducting switches never changes, and bit 4 switches in a parallel copy string at the ends. Code 0 gives the highest resistance and the lowest cutoff. Over the 32 codes the cutoff spans at least plus and minus 30 % of its centre in steps of at most 3 %.
+The trim_dac is two mirrored halves from its ends to a middle node, so supply ripple on its switch gates stays common mode. In each half, bits 0 to 3 choose a graded segment or an equal bypass switch, so the number of conducting switches never changes, and bit 4 switches in a parallel copy string at the ends. Code 0 gives the highest resistance and the lowest cutoff. Over the 32 codes the cutoff spans at least plus and minus 30 % of its centre in steps of at most 3 % at the four corners above. With slow transistors and the fastest passives, hot at 3.0 V, the span falls short of 30 %, because the top code runs out of headroom.
 
 To trim a part, sweep the code on trim_in[4:0], measure the -3 dB frequency of each code, and keep the code whose cutoff lies nearest 20 MHz. A shorter search finds the same code, provided its points rise with the code: measure code 16, step by the cutoff's nominal rise of about 1.9 % a code and then by the secant of the last two points, and finish with the neighbour on the far side of 20 MHz. It takes three or four measurements. The filter's benches use that search, and fall back to the sweep when its points do not rise or its cutoff misses 20 MHz by more than 1.5 %. A tuned code may land one or two codes above the tester's, and the power stays within 20 mW there (Results).
 
