@@ -424,7 +424,7 @@ Headroom at slow, code 31
    Every one of the 130 OTA and 60 CMFB devices of the ladder is in saturation (``make record-headroom``, benches/blocks/ladder_op.sp). The smallest Vds - Vdsat is 0.084 V in the NMOS cascodes of every OTA and 0.150 V in the CMFB, and every node sits within 0.4 mV of VCM.
 
 Crossings of the ranges
-   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs) and fast_wcs (ff, 3.6 V, -20 C, wcs) at codes 8 and 22, with spans of 31.21 and 31.86 % and largest steps of 2.55 and 2.70 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). At slow_bcs (ss, 3.0 V, 85 C, bcs) the trim span now fails its 30 % limit, because code 31 runs out of headroom on the 3.0 V supply and rises too little above the middle code. The circuit is unchanged and the item stays open in signoff/pending. Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop, and the start-up there settles in 1.32 us (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``). At fast_wcs and slow_bcs the worst loop has 71.2 and 64.9 degrees and the start-up settles in 1.42 and 1.43 us (``signoff sim benches/records.toml cmfb startup --corner fast_wcs,slow_bcs --schematic``). The Vds - Vdsat listings were not run at the crossings.
+   The trim bench meets its rows at fast_hot_low (ff, 3.0 V, 85 C, bcs) and fast_wcs (ff, 3.6 V, -20 C, wcs) at codes 8 and 22, with spans of 31.21 and 31.86 % and largest steps of 2.55 and 2.70 % (``make record-crossings``, stopped after the trim runs and the cmfb run at fast_hot_low). At slow_bcs (ss, 3.0 V, 85 C, bcs) the trim span now fails its 30 % limit, because code 31 runs out of headroom on the 3.0 V supply and rises too little above the middle code. No fix is made yet, and the item stays open in signoff/pending. Before vbn was decoupled, the cmfb bench at fast_hot_low gave 53.4 degrees in node 1 at code 31, and with vbn decoupled it gives 65.4 degrees at its worst loop, and the start-up there settles in 1.32 us (``signoff sim benches/records.toml cmfb startup --corner fast_hot_low --schematic``). At fast_wcs and slow_bcs the worst loop has 71.2 and 64.9 degrees and the start-up settles in 1.42 and 1.43 us (``signoff sim benches/records.toml cmfb startup --corner fast_wcs,slow_bcs --schematic``). The Vds - Vdsat listings were not run at the crossings.
 
 Model over temperature
    The model bench over -20 to 85 C in 5 C steps (``make model-records``), now with the extracted integrator1 and all 22 temperatures at each of the three process corners, gives a model error of at most 0.61 % (tt, 70 C) and trimmed codes 14 to 17 at tt, 24 to 27 at ss with wcs passives, and 5 to 7 at ff with bcs passives, with the trimmed cutoff between 19.76 and 20.22 MHz (doc/model_records.md). An earlier partial run with the schematic of integrator1 gave at most 0.17 %; the cause of the difference was not looked into.

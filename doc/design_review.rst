@@ -230,5 +230,5 @@ The landed design was read and CI was run once on a clean clone (42 min 18 s, 23
    * - G9
      - At slow_bcs (ss, 3.0 V, 85 C, bcs) code 31 runs out of headroom, and the trim span fails its 30 % limit.
      - fails the trim span inside the ranges
-     - None yet: the circuit is unchanged.
+     - None yet.
      - signoff/pending
